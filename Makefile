@@ -1,0 +1,32 @@
+TCLSH ?= tclsh
+SIGNOFF ?= signoff
+CONFIG = signoff/lomtap.toml
+
+.PHONY: all views netlists rtl demo test unit signoff powerstep clean
+
+all: views demo
+
+views: netlists rtl
+
+netlists:
+	$(TCLSH) xschem/netlist.tcl
+
+rtl:
+	$(TCLSH) rtl/build.tcl
+
+demo: views
+	$(TCLSH) benches/demo.tcl
+
+test: views unit signoff
+
+unit:
+	$(TCLSH) tests/all.tcl
+
+signoff: views
+	$(SIGNOFF) run $(CONFIG)
+
+powerstep: views
+	$(TCLSH) benches/powerstep.tcl
+
+clean:
+	rm -rf build

@@ -1,0 +1,130 @@
+Design review
+=============
+
+The plan was broken before design work by reviewers who saw only the specification and the plan. A second reading of the plan and the specification followed, again with no simulation. Every finding is kept below with its failing case, its severity, the fix and the test or run that covers it. Where the covering part is not built yet, the row says so, and the part stands in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - O1
+     - A fade from -10 to -20 dBm and back with the stages above the selected tap parked: no upper tap can ever stand higher, so the first count is kept.
+     - serious
+     - Every stage stays driven in the field and the select switches only bypass. Parking is a test-mode override. The self-selecting segment starts from a seven-stage precharge.
+     - ``rf`` at -20 dBm from the seven-stage precharge. ``make powerstep`` from both ends (recorded, not in CI).
+   * - O2
+     - A slow exponential (tau about 100 us) seen for 10 us passed the 0.05% step escape.
+     - serious
+     - The escape applies only with r outside 0 to 1. Storage is 10 pF. Each peak power has its own precharge and restart.
+     - tcltest ``settle-2``.
+   * - O3
+     - A .dc sweep of the model sees the inductor as a short and the match capacitor as open.
+     - serious
+     - The model works on the envelope with the match as a phasor two-port.
+     - The model bench (not built yet, pending).
+   * - O4
+     - The chain sized for 0.8 V at -20 dBm cannot give the 11.2% that the 8 dB span needs there.
+     - serious
+     - The chain is sized toward 1.06 V at -20 dBm at slow_cold with the monitor load.
+     - ``rf`` at -20 dBm at every corner. The model span (pending).
+   * - O5
+     - The pad, the injection switch and fourteen pump nodes put about 1 pF at ``rf``, so the match keeps 0.6 of the power.
+     - moderate
+     - The rf capacitance is budgeted at about 0.54 pF and held within 0.05 pF over the count.
+     - ``peak`` on the extracted core (the drawn core is pending).
+   * - L1
+     - Independent tap switches near a count boundary share the load and keep seven stages on the way down.
+     - serious
+     - The bypass select of the adjustable-stage paper, with one stable selection per power.
+     - ``make powerstep`` (recorded). ``rf`` prints the selected count.
+   * - L2
+     - A reference with two stacked VGS per branch is unregulated at 0.9 to 1.0 V at slow_cold, so ``pgood`` can glitch.
+     - serious
+     - One VGS and one saturation drop per branch, and a ready signal that holds ``pgood`` low and the shunt off.
+     - ``monitor`` (first rise of a 0 to 1.3 to 0 V ramp) at every corner.
+   * - L3
+     - An hv NMOS gated from ``vddt`` at 1.08 V clips the 1.2 V test drive near 0.25 V.
+     - serious
+     - A transmission gate or boosted NMOS under 2 kohm at slow_cold.
+     - ``testmode`` prints the swing at ``rf``.
+   * - L4
+     - Forcing 7 and then 3 with ``vout`` at 3.0 V puts about 2.7 V across stage 3.
+     - serious
+     - A discharge switch on ``vout`` and a tester sequence that discharges before the count changes.
+     - ``testmode`` with a 7 to 3 change and stress over the run.
+   * - L5
+     - With 1 nF of storage a run needs over 100 us of the whole macro to settle.
+     - serious
+     - 10 pF on chip and a two-pass precharge and restart.
+     - Every RF bench prints its CPU time.
+   * - B1
+     - A macro run for every count, power and load costs over an hour a corner.
+     - serious
+     - Core-only runs with the load stepped inside, and one macro run for the agreement figure.
+     - The model bench (pending).
+   * - B2
+     - The span budget used a 3.0 V ceiling and left out the monitor and limiter current.
+     - serious
+     - The knee and the quiescent current are in the budget and the model.
+     - ``peak`` with the limiter, monitor and storage. The model bench (pending).
+   * - B3
+     - Once the bypass acts, the taps above the selected one sit at its voltage, so a stuck select reads 0% tap error.
+     - serious
+     - The rf run forces counts k - 1 and k + 1 and takes the highest of the taps and the forced outputs.
+     - ``rf`` forced segments. tcltest ``tap-1`` and ``tap-2``.
+   * - B4
+     - A power-up from 0 V and the 0.05% escape read figures too early.
+     - serious
+     - The power-up starts near 0.8 V, windows are at least 1 us, and the escape needs r outside 0 to 1.
+     - tcltest ``settle-3``. ``powerup``.
+   * - B5
+     - The wcs cap corner detunes the fixed inductor from 0.81 to 0.73 of the power.
+     - moderate
+     - The match is centred at the typical cap corner and the chain budget is 16.5% at slow_cold.
+     - ``peak`` at every corner.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Forcing a neighbour count sets ``test_en``, and with ``inject_en`` clear the plan's discharge switch pulls ``vout`` down, so a forced output always reads low and tap error reads 0%.
+     - serious
+     - Discharge is an explicit register command (tap code 1). The neighbours are forced with ``inject_en`` clear and discharge off.
+     - ``controller`` (discharge decode). ``rf`` forced segments.
+   * - R2
+     - A model fitted to cores with parked stages misses the loading of idle driven stages in the field and overstates PCE at the span ends.
+     - serious
+     - The model is fitted to core runs in the field state, all stages driven and self-selecting, and prints no span figure unless it agrees with transistors within 5% at both span ends.
+     - The model bench (pending).
+   * - R3
+     - The plan's tester sequence writes the new count before ``vout`` is discharged, so stage 3 sees about 2.7 V.
+     - serious
+     - Drive off with the old count kept, discharge below 1.5 V, write the new count, drive on.
+     - ``testmode`` 7 to 3 change with stress over the run.
+   * - R4
+     - Limiter margin is checked only with no external capacitor and with 1 uF, but the two loop poles coincide near 1 nF.
+     - serious
+     - ``limiter_loop`` sweeps the external capacitance from 0 to 1 uF at three points a decade at each shunt current and reports the lowest margin.
+     - ``limiter_loop``.
+   * - R5
+     - A 50 ohm termination on ``rf_in`` in test mode stops the chain pumping, and a dead chain reads a pad error near 0.
+     - serious
+     - ``rf_in`` is open in test mode, and no pad error is printed unless the forced tap reaches 1 V.
+     - ``testmode``.

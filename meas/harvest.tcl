@@ -1,0 +1,141 @@
+package provide lomtap::harvest 1.0
+
+namespace eval harvest {
+    variable source_ohm 50.0
+    variable window_min 1e-6          ;# each settling window, s
+    variable drift_max 0.01           ;# remaining drift, share of the output
+    variable step_max 0.0005          ;# escape when r lies outside 0 to 1
+}
+
+# WINDOWS
+# Mean of v over [t0, t1] by the trapezoid rule, with the ends interpolated.
+proc harvest::mean {t v t0 t1} {
+    if {$t1 <= $t0} { error "mean: empty window" }
+    if {$t0 < [lindex $t 0] || $t1 > [lindex $t end]} { error "mean: window \[$t0, $t1\] outside the run" }
+    set area 0.0
+    set last_t {}
+    foreach ti $t vi $v {
+        if {$last_t ne {} && $ti > $t0 && $last_t < $t1} {
+            set a [expr {max($last_t, $t0)}]
+            set b [expr {min($ti, $t1)}]
+            if {$b > $a} {
+                set slope [expr {($vi - $last_v) / ($ti - $last_t)}]
+                set va [expr {$last_v + $slope * ($a - $last_t)}]
+                set vb [expr {$last_v + $slope * ($b - $last_t)}]
+                set area [expr {$area + 0.5 * ($va + $vb) * ($b - $a)}]
+            }
+        }
+        set last_t $ti
+        set last_v $vi
+    }
+    return [expr {$area / ($t1 - $t0)}]
+}
+
+proc harvest::value_at {t v at} {
+    set last_t {}
+    foreach ti $t vi $v {
+        if {$ti >= $at} {
+            if {$last_t eq {} || $ti == $last_t} { return $vi }
+            return [expr {$last_v + ($vi - $last_v) * ($at - $last_t) / ($ti - $last_t)}]
+        }
+        set last_t $ti
+        set last_v $vi
+    }
+    error "value_at: $at is after the run"
+}
+
+# Window length: whole RF cycles adding up to at least window_min.
+proc harvest::window {period} {
+    variable window_min
+    if {$period <= 0} { error "window: period must be positive" }
+    return [expr {ceil($window_min / $period - 1e-9) * $period}]
+}
+
+# SETTLING
+# Three equal windows at the end of the run give means a, b, c. With
+# r = (c - b)/(b - a) between 0 and 1, the remaining drift |(c - b) r/(1 - r)|
+# must be under drift_max of c. Outside that range both steps must be under
+# step_max of c.
+proc harvest::settle {t v period} {
+    variable drift_max
+    variable step_max
+    set width [window $period]
+    set t_end [lindex $t end]
+    if {$t_end - 3 * $width < [lindex $t 0] - 1e-15} {
+        error "settle: run of [expr {$t_end - [lindex $t 0]}] s is shorter than three windows of $width s"
+    }
+    lassign [lmap k {3 2 1} {
+        mean $t $v [expr {$t_end - $k * $width}] [expr {$t_end - ($k - 1) * $width}]
+    }] a b c
+    if {$c == 0} { error "settle: output is zero" }
+
+    set first [expr {$b - $a}]
+    set second [expr {$c - $b}]
+    if {$first != 0 && $second / $first >= 0 && $second / $first < 1} {
+        set r [expr {$second / $first}]
+        set drift [expr {abs($second * $r / (1 - $r))}]
+        set final [expr {$c + $second * $r / (1 - $r)}]
+        set settled [expr {$drift < $drift_max * abs($c)}]
+    } else {
+        set r [expr {$first == 0 ? "inf" : $second / $first}]
+        set drift [expr {max(abs($first), abs($second))}]
+        set final $c
+        set settled [expr {abs($first) < $step_max * abs($c) && abs($second) < $step_max * abs($c)}]
+    }
+    return [dict create a $a b $b c $c r $r settled $settled \
+        drift_pct [expr {100.0 * $drift / abs($c)}] final $final]
+}
+
+# PCE
+# Load power plus the rate of energy stored on cstore, over the last window,
+# against the power available from a 50 ohm source of EMF amplitude emf.
+proc harvest::pce_pct {t v period rload cstore emf} {
+    variable source_ohm
+    if {$rload <= 0 || $cstore < 0 || $emf <= 0} { error "pce: rload, cstore and emf must be positive" }
+    set width [window $period]
+    set t1 [lindex $t end]
+    set t0 [expr {$t1 - $width}]
+    set squares [lmap x $v { expr {$x * $x} }]
+    set p_load [expr {[mean $t $squares $t0 $t1] / $rload}]
+    set v0 [value_at $t $v $t0]
+    set v1 [value_at $t $v $t1]
+    set p_store [expr {$cstore * ($v1 * $v1 - $v0 * $v0) / (2.0 * $width)}]
+    set p_avail [expr {$emf * $emf / (8.0 * $source_ohm)}]
+    return [expr {100.0 * ($p_load + $p_store) / $p_avail}]
+}
+
+# EMF amplitude of a 50 ohm source that makes pin_dbm available.
+proc harvest::emf {pin_dbm} {
+    variable source_ohm
+    return [expr {sqrt(8.0 * $source_ohm * 1e-3 * pow(10.0, $pin_dbm / 10.0))}]
+}
+
+# TAP ERROR
+# Selected output below the highest of the taps and forced outputs, percent.
+proc harvest::tap_error_pct {selected others} {
+    set highest $selected
+    foreach value $others {
+        if {![string is double -strict $value]} { error "tap_error: '$value' is not a number" }
+        set highest [expr {max($highest, $value)}]
+    }
+    if {$highest <= 0} { error "tap_error: no tap stands above 0 V" }
+    return [expr {100.0 * ($highest - $selected) / $highest}]
+}
+
+# SELECTED COUNT
+# counts is a dict of count -> mean select-switch current magnitude. The count
+# whose switch carries the most current is the one selected.
+proc harvest::selected_count {currents} {
+    if {![dict size $currents]} { error "selected_count: no switch currents" }
+    set best {}
+    dict for {count current} $currents {
+        if {![string is double -strict $current]} { error "selected_count: '$current' is not a number" }
+        set current [expr {abs($current)}]
+        if {$best eq {} || $current > $best_current} {
+            set best $count
+            set best_current $current
+        }
+    }
+    if {$best_current <= 0} { error "selected_count: no switch conducts" }
+    return $best
+}
