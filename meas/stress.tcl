@@ -3,6 +3,8 @@ package provide lomtap::stress 1.0
 namespace eval stress {
     # Ratings of every terminal pair, from the SG13G2 Process Specification, section 2
     variable ratings {sg13_lv_nmos 1.65 sg13_lv_pmos 1.65 sg13_hv_nmos 3.3 sg13_hv_pmos 3.3}
+    # kit passives and the off-core inductor carry no MOS rating
+    variable unrated {cap_cmim cap_rfcmim rhigh rppd rsil ptap1 ntap1 lomtap_ind}
 }
 
 # NETLIST
@@ -38,6 +40,7 @@ proc stress::subcircuits {text} {
 # connect to the vector names in `nets`, as a list of {name model d g s b}.
 proc stress::devices {subcircuits cell path nets} {
     variable ratings
+    variable unrated
     if {![dict exists $subcircuits $cell]} { error "stress: no subcircuit $cell" }
     lassign [dict get $subcircuits $cell] ports body
     if {[llength $ports] != [llength $nets]} { error "stress: $path has [llength $nets] nets for [llength $ports] ports of $cell" }
@@ -59,6 +62,8 @@ proc stress::devices {subcircuits cell path nets} {
             lappend found [list $path.$name $model {*}$names]
         } elseif {[dict exists $subcircuits $model]} {
             lappend found {*}[devices $subcircuits $model $path.$name $names]
+        } elseif {$model ni $unrated} {
+            error "stress: $path.$name is a $model, which is neither rated nor a known subcircuit"
         }
     }
     return $found

@@ -1,0 +1,52 @@
+* lomtap powerup: whole macro charges vout at -16 dBm from 0.8 V through the power-good threshold
+.options num_threads=1 method=gear reltol=1e-4
+.param pin_dbm=-16 rload=1e6
+.param emf={sqrt(8*50*1e-3*pwr(10, pin_dbm/10))}
+
+* PRECHARGE
+* vout and the chain start at 0.8 V, and the operating point settles the monitor there, so the
+* run starts from a harvester that has sat just below the threshold.
+.param vstart=0.8 step={vstart/7}
+.ic v(vout)={vstart}
++ v(xdut.xcore.v1)={step} v(xdut.xcore.v2)={2*step} v(xdut.v3)={3*step} v(xdut.v4)={4*step}
++ v(xdut.v5)={5*step} v(xdut.v6)={6*step} v(xdut.v7)={7*step}
++ v(xdut.xcore.x1)={0.5*step} v(xdut.xcore.x2)={1.5*step} v(xdut.xcore.x3)={2.5*step} v(xdut.xcore.x4)={3.5*step}
++ v(xdut.xcore.x5)={4.5*step} v(xdut.xcore.x6)={5.5*step} v(xdut.xcore.x7)={6.5*step}
+
+.include spice/lomtap.spice
+.model lomtap_test_ctrl d_cosim(simulation="ivlng" sim_args=["$ROOT/build/rtl/test_ctrl.vvp"])
+
+* SOURCE AND LOADS
+* Field mode: the tester rail and pins sit at 0 V through the tester's 50 ohm.
+vsource source 0 sin(0 {emf} 915meg)
+rsource source rf_in 50
+xdut rf_in vout pgood 0 vddt test_rstn test_csn test_sck test_sdi test_drive test_pad lomtap
+rload vout 0 {rload}
+cpgood pgood 0 100f
+rpad test_pad 0 1g
+cpad test_pad 0 10p
+rrail vddt 0 50
+rrstn test_rstn 0 50
+rcsn test_csn 0 50
+rsck test_sck 0 50
+rsdi test_sdi 0 50
+rdrive test_drive 0 50
+
+.control
+set num_threads=1
+let period = 1/915e6
+let tstep = period/30
+set tstep = "$&tstep"
+save v(vout) v(pgood)
+tran $tstep 4u 0 $tstep
+
+* first rise of pgood, taken where it crosses half of vout
+let pgood_over_half = v(pgood) - v(vout)/2
+meas tran t_rise when pgood_over_half=0 rise=1
+meas tran pgood_rise_v find v(vout) at=t_rise
+meas tran vout_start find v(vout) at=0
+echo "vout_start_v = $&vout_start"
+echo "pgood_rise_v = $&pgood_rise_v"
+shell tclsh $ROOT/meas/cpu_mark.tcl cpu.txt
+.endc
+.end

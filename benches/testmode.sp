@@ -1,0 +1,134 @@
+* lomtap testmode: production screen with rf_in open, counts 3 to 7 forced in turn, then a 7 to 3 change
+.options num_threads=1 method=gear reltol=1e-4
+
+* SCHEDULE
+* first: count 3 pumped up from vout = 0, seg: each later count, wait: discharge before the 7 to 3 change.
+* Every time is a multiple of the 20 ns drive period.
+.param first=4u seg=2u wait=1.5u
+.param s3=100n e3={s3+first} s4={e3} e4={s4+seg} s5={e4} e5={s5+seg} s6={e5} e6={s6+seg}
++ s7={e6} e7={s7+seg} sd={e7+40n} s8={e7+wait} e8={s8+seg}
+
+.tran 2n {e8}
+
+.include spice/lomtap.spice
+.model lomtap_test_ctrl d_cosim(simulation="ivlng" sim_args=["$ROOT/build/rtl/test_ctrl.vvp"] delay=100p)
+
+* DEVICE AND LOADS
+* rf_in stays open: a 50 ohm termination would tie rf to ground through the match inductor.
+xdut rf_in vout pgood 0 vddt test_rstn test_csn test_sck test_sdi test_drive test_pad lomtap
+cpgood pgood 0 100f
+rpad test_pad 0 1g
+cpad test_pad 0 10p
+
+* SERIAL FRAME
+* One register write: csn low for eight sck pulses, sdi MSB first, set up 10 ns before each rising
+* edge. Frames are stacked in series, so each adds its own bursts to the shared tester lines.
+.subckt tester_frame csn_in csn_out sck_in sck_out sdi_in sdi_out start=0 word=0
+.param b7={floor(word/128)} b6={floor(word/64)-2*floor(word/128)} b5={floor(word/32)-2*floor(word/64)}
++ b4={floor(word/16)-2*floor(word/32)} b3={floor(word/8)-2*floor(word/16)} b2={floor(word/4)-2*floor(word/8)}
++ b1={floor(word/2)-2*floor(word/4)} b0={word-2*floor(word/2)}
+vcsn csn_in csn_out pwl(0 0 {start} 0 {start+1n} {vdd} {start+330n} {vdd} {start+331n} 0)
+vsck sck_out sck_in pulse(0 {vdd} {start+20n} 1n 1n 19n 40n 8)
+vsdi sdi_out sdi_in pwl(0 0 {start+10n} 0 {start+11n} {b7*vdd} {start+50n} {b7*vdd} {start+51n} {b6*vdd}
++ {start+90n} {b6*vdd} {start+91n} {b5*vdd} {start+130n} {b5*vdd} {start+131n} {b4*vdd}
++ {start+170n} {b4*vdd} {start+171n} {b3*vdd} {start+210n} {b3*vdd} {start+211n} {b2*vdd}
++ {start+250n} {b2*vdd} {start+251n} {b1*vdd} {start+290n} {b1*vdd} {start+291n} {b0*vdd}
++ {start+330n} {b0*vdd} {start+331n} 0)
+.ends tester_frame
+
+* TESTER
+vrail rail 0 pwl(0 0 10n {vdd})
+rrail rail vddt 50
+vrstn rstn_source 0 pwl(0 0 50n 0 51n {vdd})
+rrstn rstn_source test_rstn 50
+vcsn csn_idle 0 {vdd}
+vsck sck_idle 0 0
+vsdi sdi_idle 0 0
+
+* words: test_en, inject_en, count k, tap k (219 228 237 246 255), then the discharge command
+* with count 7 (185), then count 3 again
+xcount3 csn_idle csn1 sck_idle sck1 sdi_idle sdi1 tester_frame start={s3} word=219
+xcount4 csn1 csn2 sck1 sck2 sdi1 sdi2 tester_frame start={s4} word=228
+xcount5 csn2 csn3 sck2 sck3 sdi2 sdi3 tester_frame start={s5} word=237
+xcount6 csn3 csn4 sck3 sck4 sdi3 sdi4 tester_frame start={s6} word=246
+xcount7 csn4 csn5 sck4 sck5 sdi4 sdi5 tester_frame start={s7} word=255
+xdischarge csn5 csn6 sck5 sck6 sdi5 sdi6 tester_frame start={sd} word=185
+xrecount3 csn6 csn7 sck6 sck7 sdi6 sdi7 tester_frame start={s8} word=219
+rcsn csn7 test_csn 50
+rsck sck7 test_sck 50
+rsdi sdi7 test_sdi 50
+
+* drive: 1.2 V square at 50 MHz, gated in its low half so no runt pulse reaches the pin
+vclock drive_clock 0 pulse(0 1.2 0 1n 1n 9n 20n)
+vgate drive_gate 0 pwl(0 0 {s3+415n} 0 {s3+416n} 1 {e7+15n} 1 {e7+16n} 0 {s8+415n} 0 {s8+416n} 1)
+bdrive drive_source 0 v=v(drive_clock)*v(drive_gate)
+rdrive drive_source test_drive 50
+
+* SCHEDULE AS NODES
+* The control block reads the schedule from these, so the times are written once.
+vfirst first_value 0 {first}
+vseg seg_value 0 {seg}
+vwait wait_value 0 {wait}
+
+.control
+set num_threads=1
+* XSPICE drops trtol to 1 for the whole circuit; the digital edges here need no such care.
+set xtrtol=7
+save v(vout) v(test_pad) v(xdut.rf) v(xdut.v3) v(xdut.v4) v(xdut.v5) v(xdut.v6) v(xdut.v7)
++ v(first_value) v(seg_value) v(wait_value)
+run
+
+* SCHEDULE
+let first = v(first_value)[0]
+let seg = v(seg_value)[0]
+let wait = v(wait_value)[0]
+let s3 = 100n
+let ends = vector(5)
+let ends[0] = s3 + first
+let ends[1] = ends[0] + seg
+let ends[2] = ends[1] + seg
+let ends[3] = ends[2] + seg
+let ends[4] = ends[3] + seg
+let s8 = ends[4] + wait
+let window = 200n
+
+* PAD AGAINST THE FORCED TAP
+* A tap below 1 V means the chain did not pump, and then a small pad error proves nothing.
+let pad_error = 0
+let lowest_tap = 100
+let index = 0
+foreach k 3 4 5 6 7
+  let t1 = ends[index]
+  let t0 = t1 - window
+  set t0 = "$&t0"
+  set t1 = "$&t1"
+  meas tran pad avg v(test_pad) from=$t0 to=$t1
+  meas tran tap avg v(xdut.v$k) from=$t0 to=$t1
+  meas tran rf_high max v(xdut.rf) from=$t0 to=$t1
+  meas tran rf_low min v(xdut.rf) from=$t0 to=$t1
+  echo "count $k: tap $&tap V, pad $&pad V, rf $&rf_low to $&rf_high V"
+  let pad_error = max(pad_error, abs(pad - tap))
+  let lowest_tap = min(lowest_tap, tap)
+  if index = 0
+    let rf_swing = rf_high - rf_low
+  end
+  let rf_swing = min(rf_swing, rf_high - rf_low)
+  let index = index + 1
+end
+if lowest_tap < 1
+  echo "a forced tap reached only $&lowest_tap V, so no pad error is printed"
+else
+  let pad_error_mv = 1000*pad_error
+  echo "pad_error_mv = $&pad_error_mv"
+end
+echo "rf_swing_v = $&rf_swing"
+
+* 7 TO 3 CHANGE
+let t_change = s8 + 330n
+set t_change = "$&t_change"
+meas tran vout_at_change find v(vout) at=$t_change
+echo "vout_at_change_v = $&vout_at_change"
+
+shell tclsh $ROOT/meas/cpu_mark.tcl cpu.txt
+.endc
+.end

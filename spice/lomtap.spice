@@ -1,0 +1,92 @@
+* lomtap: 915 MHz RF-to-DC harvester macro
+
+.include rect_core.spice
+.include inductor.spice
+
+.subckt lomtap rf_in vout pgood vss vddt test_rstn test_csn test_sck test_sdi test_drive test_pad
+
+* MATCH AND RECTIFIER
+xmatch rf_in rf vss match
+xcore rf vout v3 v4 v5 v6 v7 f3 f4 f5 f6 f7 vss rect_core
+xstorage vout vss storage
+
+* MONITOR AND LIMITER
+xref vout vref nbias pbias ready vss mon_ref
+xcmp vout vref pbias ready pgood vss mon_cmp
+xlimiter vout vout vref nbias ready vss limiter
+
+* TEST PATH
+* The input bridge has a single threshold. With a band it passes through X, and Icarus then
+* takes both 0 to X and X to 1 as rising edges, so every sck edge would shift twice.
+.model lomtap_adc adc_bridge (in_low={vdd/2} in_high={vdd/2} rise_delay=50p fall_delay=50p)
+.model lomtap_dac dac_bridge (out_low=0 out_high={vdd} t_rise=100p t_fall=100p)
+
+* tester pins
+xpin_rstn rstn_buf test_rstn vddt vss sg13g2_buf_1
+xpin_csn csn_buf test_csn vddt vss sg13g2_buf_1
+xpin_sck sck_buf test_sck vddt vss sg13g2_buf_1
+xpin_sdi sdi_buf test_sdi vddt vss sg13g2_buf_1
+
+* controller
+* The model card lomtap_test_ctrl (d_cosim, Icarus) is given by each deck, because
+* its image path depends on where the deck runs.
+apins [rstn_buf csn_buf sck_buf sdi_buf] [rstn_d csn_d sck_d sdi_d] lomtap_adc
+actrl [rstn_d csn_d sck_d sdi_d]
++ [test_en_d inject_en_d force3_d force4_d force5_d force6_d force7_d
++  tap3_d tap4_d tap5_d tap6_d tap7_d discharge_d] lomtap_test_ctrl
+aout [inject_en_d discharge_d force3_d force4_d force5_d force6_d force7_d
++  tap3_d tap4_d tap5_d tap6_d tap7_d]
++ [inject_en_a discharge_a force3_a force4_a force5_a force6_a force7_a
++  tap3_a tap4_a tap5_a tap6_a tap7_a] lomtap_dac
+
+* controller output cells
+xinv_inject_n inject_en_n inject_en_a vddt vss sg13g2_inv_1
+xinv_inject inject_en inject_en_n vddt vss sg13g2_inv_1
+xinv_discharge_n discharge_n discharge_a vddt vss sg13g2_inv_1
+xinv_discharge discharge discharge_n vddt vss sg13g2_inv_1
+xinv_force3_n force3_n force3_a vddt vss sg13g2_inv_1
+xinv_force3 force3 force3_n vddt vss sg13g2_inv_1
+xinv_force4_n force4_n force4_a vddt vss sg13g2_inv_1
+xinv_force4 force4 force4_n vddt vss sg13g2_inv_1
+xinv_force5_n force5_n force5_a vddt vss sg13g2_inv_1
+xinv_force5 force5 force5_n vddt vss sg13g2_inv_1
+xinv_force6_n force6_n force6_a vddt vss sg13g2_inv_1
+xinv_force6 force6 force6_n vddt vss sg13g2_inv_1
+xinv_force7_n force7_n force7_a vddt vss sg13g2_inv_1
+xinv_force7 force7 force7_n vddt vss sg13g2_inv_1
+xinv_tap3_n tap3_n tap3_a vddt vss sg13g2_inv_1
+xinv_tap3 tap3 tap3_n vddt vss sg13g2_inv_1
+xinv_tap4_n tap4_n tap4_a vddt vss sg13g2_inv_1
+xinv_tap4 tap4 tap4_n vddt vss sg13g2_inv_1
+xinv_tap5_n tap5_n tap5_a vddt vss sg13g2_inv_1
+xinv_tap5 tap5 tap5_n vddt vss sg13g2_inv_1
+xinv_tap6_n tap6_n tap6_a vddt vss sg13g2_inv_1
+xinv_tap6 tap6 tap6_n vddt vss sg13g2_inv_1
+xinv_tap7_n tap7_n tap7_a vddt vss sg13g2_inv_1
+xinv_tap7 tap7 tap7_n vddt vss sg13g2_inv_1
+
+* level shifters into the vout domain
+xpresent vddt present vout vss tester_present
+xls_inject inject_en inject_en_n present inject_on_hv inject_off_hv vout vss lshift
+xls_discharge discharge discharge_n present discharge_hv discharge_hv_n vout vss lshift
+xls_force3 force3 force3_n present f3 f3_n vout vss lshift
+xls_force4 force4 force4_n present f4 f4_n vout vss lshift
+xls_force5 force5 force5_n present f5 f5_n vout vss lshift
+xls_force6 force6 force6_n present f6 f6_n vout vss lshift
+xls_force7 force7 force7_n present f7 f7_n vout vss lshift
+xls_tap3 tap3 tap3_n present tap3_hv tap3_hv_n vout vss lshift
+xls_tap4 tap4 tap4_n present tap4_hv tap4_hv_n vout vss lshift
+xls_tap5 tap5 tap5_n present tap5_hv tap5_hv_n vout vss lshift
+xls_tap6 tap6 tap6_n present tap6_hv tap6_hv_n vout vss lshift
+xls_tap7 tap7 tap7_n present tap7_hv tap7_hv_n vout vss lshift
+
+* switches
+* The first injection NMOS is gated straight from the vddt side, so the switch closes
+* while vout is still 0 V. The PMOS and the second NMOS take over the high level once
+* the chain has pumped vout up.
+xinject inject_en inject_on_hv inject_off_hv test_drive rf vss inject
+xdischarge discharge_hv vout vss discharge
+xmux v3 v4 v5 v6 v7 tap3_hv tap4_hv tap5_hv tap6_hv tap7_hv
++ tap3_hv_n tap4_hv_n tap5_hv_n tap6_hv_n tap7_hv_n test_pad vout vss testmux
+
+.ends lomtap
