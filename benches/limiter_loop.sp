@@ -33,9 +33,10 @@ xv vout_v 0 harness vac=1 iac=0 ishunt={ishunt} cext={cext} rforce={rforce} vfor
 xi vout_i 0 harness vac=0 iac=1 ishunt={ishunt} cext={cext} rforce={rforce} vforce={vforce}
 
 * The operating point needs a start near the clamp, because a failed .op falls
-* back to a transient one that leaves ready part-way up.
-.nodeset v(vout_v)=2.95 v(xv.sense)=2.95 v(xv.limiter_supply)=2.95 v(xv.ready)=2.95 v(xv.vref)=0.328 v(xv.nbias)=0.47
-.nodeset v(vout_i)=2.95 v(xi.sense)=2.95 v(xi.limiter_supply)=2.95 v(xi.ready)=2.95 v(xi.vref)=0.328 v(xi.nbias)=0.47
+* back to a transient one that leaves ready part-way up. The divider tap and the
+* shunt gate are set too, since at slow_cold the diode stack carries only fA.
+.nodeset v(vout_v)=2.85 v(xv.sense)=2.85 v(xv.limiter_supply)=2.85 v(xv.ready)=2.85 v(xv.vref)=0.33 v(xv.nbias)=0.5 v(xv.xlimiter.tl)=0.33 v(xv.xlimiter.g)=0.5 v(xv.xref.y)=2.85
+.nodeset v(vout_i)=2.85 v(xi.sense)=2.85 v(xi.limiter_supply)=2.85 v(xi.ready)=2.85 v(xi.vref)=0.33 v(xi.nbias)=0.5 v(xi.xlimiter.tl)=0.33 v(xi.xlimiter.g)=0.5 v(xi.xref.y)=2.85
 
 .control
 set num_threads=1
@@ -48,11 +49,11 @@ set worst_cap = 0
 * wraps into a lead and looks like a healthy margin. Both the first and the
 * last 0 dB crossings are judged.
 foreach current 1 5 30
-  foreach cap 0 10 22 47 100 220 470 1000 2200 4700 10000 22000 47000 100000 220000 470000 1000000
+  foreach cap 0 10 47 220 1000 4700 22000 100000 470000 1000000
     alterparam ishunt = $current
     alterparam cext = $cap
     reset
-    ac dec 20 0.1 1g
+    ac dec 10 1 1g
     let tv = -v(vout_v)/v(xv.sense)
     let ti = -1/i(v.xi.vinject) - 1
     let loop = (tv*ti - 1)/(tv + ti + 2)

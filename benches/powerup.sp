@@ -34,6 +34,7 @@ rdrive test_drive 0 50
 
 .control
 set num_threads=1
+set xtrtol=7
 let period = 1/915e6
 let tstep = period/30
 set tstep = "$&tstep"

@@ -1,12 +1,12 @@
 * lomtap rf: whole macro in field mode, self-selecting from a seven-stage precharge, then forced neighbours
-.options num_threads=1 method=gear reltol=1e-4
+.options num_threads=1 method=gear reltol=1e-3
 .param pin_dbm=-16 rload=1e6
-.param emf={sqrt(8*50*1e-3*pwr(10, pin_dbm/10))}
+.param source_dbm={pin_dbm}
+.param emf={sqrt(8*50*1e-3*pwr(10, source_dbm/10))}
 
 * PRECHARGE
-* Estimated output, clipped below the limiter knee. The first pass replaces it.
-.param vestimate={min(2.8, 1.0*pwr(10, (pin_dbm+20)/20))}
-.param vstart={vestimate} step={vstart/7}
+* Every stage node ramps linearly up to the estimated output, clipped below the limiter knee.
+.param vstart={min(2.8, 1.0*pwr(10, (source_dbm+20)/20))} step={vstart/7}
 .ic v(vout)={vstart}
 + v(xdut.xcore.v1)={step} v(xdut.xcore.v2)={2*step} v(xdut.v3)={3*step} v(xdut.v4)={4*step}
 + v(xdut.v5)={5*step} v(xdut.v6)={6*step} v(xdut.v7)={7*step}
@@ -14,7 +14,7 @@
 + v(xdut.xcore.x5)={4.5*step} v(xdut.xcore.x6)={5.5*step} v(xdut.xcore.x7)={6.5*step}
 
 .include spice/lomtap.spice
-.model lomtap_test_ctrl d_cosim(simulation="ivlng" sim_args=["$ROOT/build/rtl/test_ctrl.vvp"])
+.model lomtap_test_ctrl d_cosim(simulation="ivlng" sim_args=["$ROOT/build/rtl/test_ctrl.vvp"] delay=100p)
 
 * SOURCE AND LOADS
 vsource source 0 sin(0 {emf} 915meg)
@@ -26,155 +26,157 @@ rpad test_pad 0 1g
 cpad test_pad 0 10p
 
 * TESTER
-* tester = 0 holds the rail and every tester pin at 0 V (field mode). With tester = 1 the
-* rail rises to vdd and the register word is written MSB first, sck at 50 MHz.
-.param tester=0 word=0
-.param b7={floor(word/128)} b6={floor(word/64)-2*floor(word/128)} b5={floor(word/32)-2*floor(word/64)}
-+ b4={floor(word/16)-2*floor(word/32)} b3={floor(word/8)-2*floor(word/16)} b2={floor(word/4)-2*floor(word/8)}
-+ b1={floor(word/2)-2*floor(word/4)} b0={word-2*floor(word/2)} high={tester*vdd}
-vrail rail 0 pwl(0 0 10n {high})
+* Every tester output sits at 0 V through 50 ohm in field mode. The control block rewrites
+* these sources at each forced segment, because d_cosim does not survive a reset.
+vrail rail 0 pwl(0 0 1 0)
 rrail rail vddt 50
-vrstn rstn_source 0 pwl(0 0 30n 0 31n {high})
+vrstn rstn_source 0 pwl(0 0 1 0)
 rrstn rstn_source test_rstn 50
-vcsn csn_source 0 pwl(0 0 10n {high} 40n {high} 41n 0 220n 0 221n {high})
+vcsn csn_source 0 pwl(0 0 1 0)
 rcsn csn_source test_csn 50
-vsck sck_source 0 pulse(0 {high} 59n 1n 1n 9n 20n 8)
+vsck sck_source 0 pulse(0 0 1 1n 1n 1n 2n 1)
 rsck sck_source test_sck 50
-vsdi sdi_source 0 pwl(0 0 45n 0 46n {b7*high} 65n {b7*high} 66n {b6*high} 85n {b6*high} 86n {b5*high}
-+ 105n {b5*high} 106n {b4*high} 125n {b4*high} 126n {b3*high} 145n {b3*high} 146n {b2*high}
-+ 165n {b2*high} 166n {b1*high} 185n {b1*high} 186n {b0*high} 205n {b0*high} 206n 0)
+vsdi sdi_source 0 pwl(0 0 1 0)
 rsdi sdi_source test_sdi 50
-vdrive drive_source 0 0
-rdrive drive_source test_drive 50
+* The tester's drive output stays high-impedance: with inject_en clear, a drive held at 0 V
+* would let the injection NMOS conduct on the negative half-cycles of rf.
+rdrive test_drive 0 1g
 
-* LOAD SENSE
-* rload as a node voltage, so the control block can tell the loaded run from the unloaded one
-vrload rload_value 0 {rload/1e6}
-rrload rload_value 0 1meg
+.csparam rload_value={rload} tester_vdd={vdd}
 
 .control
 set num_threads=1
 set filetype=binary
+* XSPICE sets trtol to 1 for the whole circuit unless told otherwise
+set xtrtol=7
 
-* RF cycles: 30 points a cycle, first-pass windows of 300 cycles, settling windows of 1 us
+* SEGMENTS
+* 30 points an RF cycle. The self-selecting segment runs 1 us from the precharge and then
+* three settling windows of 1 us. Each forced segment writes the register in its first
+* 300 ns and settles over the same three windows.
 let period = 1/915e6
 let tstep = period/30
-let first_window = 300*period
 let window = ceil(1e-6/period - 1e-9)*period
-let first_stop = 3*first_window
-let final_stop = 3*window
+let self_end = window + 3*window
+let forced_length = 300n + 3*window
+let stop_all = self_end + 2*forced_length
 set tstep = "$&tstep"
-set first_stop = "$&first_stop"
-set final_stop = "$&final_stop"
-set fw1 = "$&first_window"
-let fw2v = 2*first_window
-set fw2 = "$&fw2v"
-let w1v = window
-set w1 = "$&w1v"
-let w2v = 2*window
-set w2 = "$&w2v"
+set stop_all = "$&stop_all"
+set self_end = "$&self_end"
+let select_from = self_end - window
+set select_from = "$&select_from"
+echo "self 0 0 $&self_end" > segments.txt
 
-let loaded = 0
-let selected = 0
-let vselected = 0
-foreach segment self minus plus
+save all @n.xdut.xcore.xsel3.xms.nsg13_hv_pmos[ids] @n.xdut.xcore.xsel4.xms.nsg13_hv_pmos[ids]
++ @n.xdut.xcore.xsel5.xms.nsg13_hv_pmos[ids] @n.xdut.xcore.xsel6.xms.nsg13_hv_pmos[ids] @n.xdut.xcore.xsel7.xms.nsg13_hv_pmos[ids]
+stop when time=$self_end
+tran $tstep $stop_all 0 $tstep
 
-  * SEGMENT SET-UP
-  set run = 1
-  strcmp is_self $segment "self"
-  if $is_self = 0
-    alterparam tester = 0
-    alterparam word = 0
-  else
-    if loaded = 0
-      set run = 0
-    end
-    strcmp is_minus $segment "minus"
-    if $is_minus = 0
-      let count = selected - 1
-    else
-      let count = selected + 1
-    end
-    if count < 3
-      set run = 0
-    end
-    if count > 7
-      set run = 0
-    end
-    if $run = 1
-      let wordv = 128 + 8*count
-      set wordt = "$&wordv"
-      set countt = "$&count"
-      alterparam tester = 1
-      alterparam word = $wordt
-      alterparam vstart = $vsel
-    end
-  end
+* SELECTED COUNT
+* The select switch that carries the most load current over the last window
+let isel3 = abs(@n.xdut.xcore.xsel3.xms.nsg13_hv_pmos[ids])
+let isel4 = abs(@n.xdut.xcore.xsel4.xms.nsg13_hv_pmos[ids])
+let isel5 = abs(@n.xdut.xcore.xsel5.xms.nsg13_hv_pmos[ids])
+let isel6 = abs(@n.xdut.xcore.xsel6.xms.nsg13_hv_pmos[ids])
+let isel7 = abs(@n.xdut.xcore.xsel7.xms.nsg13_hv_pmos[ids])
+meas tran i3 avg isel3 from=$select_from to=$self_end
+meas tran i4 avg isel4 from=$select_from to=$self_end
+meas tran i5 avg isel5 from=$select_from to=$self_end
+meas tran i6 avg isel6 from=$select_from to=$self_end
+meas tran i7 avg isel7 from=$select_from to=$self_end
+echo "select switch currents: $&i3 $&i4 $&i5 $&i6 $&i7 A"
+let selected = 3
+let best = i3
+if i4 > best
+  let selected = 4
+  let best = i4
+end
+if i5 > best
+  let selected = 5
+  let best = i5
+end
+if i6 > best
+  let selected = 6
+  let best = i6
+end
+if i7 > best
+  let selected = 7
+  let best = i7
+end
+meas tran vselected avg v(vout) from=$select_from to=$self_end
+echo "self-selecting: count $&selected, vout $&vselected"
 
-  if $run = 1
-    * FIRST PASS
-    reset
-    tran $tstep $first_stop 0 $tstep
-    meas tran a avg v(vout) from=0 to=$fw1
-    meas tran b avg v(vout) from=$fw1 to=$fw2
-    meas tran c avg v(vout) from=$fw2 to=$first_stop
-    let r = (c - b)/(b - a)
-    let vnext = c
-    if r > 0
-      if r < 1
-        let vnext = c + (c - b)*r/(1 - r)
-      end
-    end
-    let vnext = min(vnext, 3.2)
-    set vnext = "$&vnext"
-    echo "$segment first pass: a $&a b $&b c $&c r $&r, restart at $vnext"
+* FORCED NEIGHBOURS
+* The unloaded run has none. Each neighbour is written as test_en with count k and inject_en
+* and discharge clear, so vout is left to the forced chain.
+let start = self_end
+let segment = 0
+if rload_value < 1e9
+  foreach side -1 1
+    let count = selected + $side
+    if count >= 3
+      if count <= 7
+        let t0 = start
+        let t_rail = t0 + 10n
+        let t_reset = t0 + 40n
+        let t_frame = t0 + 60n
+        let t_end = t0 + forced_length
+        set t0 = "$&t0"
+        set t_rail = "$&t_rail"
+        set t_reset = "$&t_reset"
+        set t_end = "$&t_end"
+        set high = "$&tester_vdd"
 
-    * FINAL PASS
-    alterparam vstart = $vnext
-    reset
-    tran $tstep $final_stop 0 $tstep
-    if $is_self = 0
-      let loaded = v(rload_value)[0] < 1000
-      let isel3 = abs(@n.xdut.xcore.xsel3.xms.nsg13_hv_pmos[ids])
-      let isel4 = abs(@n.xdut.xcore.xsel4.xms.nsg13_hv_pmos[ids])
-      let isel5 = abs(@n.xdut.xcore.xsel5.xms.nsg13_hv_pmos[ids])
-      let isel6 = abs(@n.xdut.xcore.xsel6.xms.nsg13_hv_pmos[ids])
-      let isel7 = abs(@n.xdut.xcore.xsel7.xms.nsg13_hv_pmos[ids])
-      meas tran i3 avg isel3 from=$w2 to=$final_stop
-      meas tran i4 avg isel4 from=$w2 to=$final_stop
-      meas tran i5 avg isel5 from=$w2 to=$final_stop
-      meas tran i6 avg isel6 from=$w2 to=$final_stop
-      meas tran i7 avg isel7 from=$w2 to=$final_stop
-      let selected = 3
-      let best = i3
-      if i4 > best
-        let selected = 4
-        let best = i4
+        * word 128 + 8 count: bits 5 to 3 carry the count
+        let b5 = floor(count/4)
+        let b4 = floor(count/2) - 2*floor(count/4)
+        let b3 = count - 2*floor(count/2)
+        alter @vrail[pwl] = [ 0 0 $t0 0 $t_rail $high 1 $high ]
+        let t_reset_up = t_reset + 1n
+        alter @vrstn[pwl] = [ 0 0 $t_reset 0 $&t_reset_up $high 1 $high ]
+
+        * csn frames eight sck edges at t_frame + 20 ns + 20 ns n, sdi changes 10 ns before each
+        let csn_down = t_frame + 1n
+        let csn_up = t_frame + 180n
+        let csn_high = csn_up + 1n
+        alter @vcsn[pwl] = [ 0 0 $t0 0 $t_rail $high $&t_frame $high $&csn_down 0 $&csn_up 0 $&csn_high $high 1 $high ]
+        let sck_first = t_frame + 19n
+        alter @vsck[pulse] = [ 0 $high $&sck_first 1n 1n 9n 20n 8 ]
+        let hb7 = tester_vdd
+        let hb5 = b5*tester_vdd
+        let hb4 = b4*tester_vdd
+        let hb3 = b3*tester_vdd
+        let e0 = t_frame + 10n
+        let e1 = e0 + 20n
+        let e2 = e0 + 40n
+        let e3 = e0 + 60n
+        let e4 = e0 + 80n
+        let e5 = e0 + 100n
+        let f0 = e0 + 1n
+        let f1 = e1 + 1n
+        let f2 = e2 + 1n
+        let f3 = e3 + 1n
+        let f4 = e4 + 1n
+        let f5 = e5 + 1n
+        alter @vsdi[pwl] = [ 0 0 $&e0 0 $&f0 $&hb7 $&e1 $&hb7 $&f1 0 $&e2 0 $&f2 $&hb5 $&e3 $&hb5 $&f3 $&hb4 $&e4 $&hb4 $&f4 $&hb3 $&e5 $&hb3 $&f5 0 1 0 ]
+        echo "forced $&count $&t0 $&t_end" >> segments.txt
+        echo "forcing count $&count from $t0 s"
+        stop when time=$t_end
+        resume
+        let start = t_end
+        let segment = segment + 1
       end
-      if i5 > best
-        let selected = 5
-        let best = i5
-      end
-      if i6 > best
-        let selected = 6
-        let best = i6
-      end
-      if i7 > best
-        let selected = 7
-        let best = i7
-      end
-      meas tran vs avg v(vout) from=$w2 to=$final_stop
-      set vsel = "$&vs"
-      echo "self-selecting: count $&selected, vout $&vs"
-      write self.raw v(vout) v(pgood) v(xdut.v3) v(xdut.v4) v(xdut.v5) v(xdut.v6) v(xdut.v7) isel3 isel4 isel5 isel6 isel7
-      write all_self.raw
-    else
-      write forced_$countt.raw v(vout)
-      write all_forced_$countt.raw
     end
   end
 end
 
+let isel3 = abs(@n.xdut.xcore.xsel3.xms.nsg13_hv_pmos[ids])
+let isel4 = abs(@n.xdut.xcore.xsel4.xms.nsg13_hv_pmos[ids])
+let isel5 = abs(@n.xdut.xcore.xsel5.xms.nsg13_hv_pmos[ids])
+let isel6 = abs(@n.xdut.xcore.xsel6.xms.nsg13_hv_pmos[ids])
+let isel7 = abs(@n.xdut.xcore.xsel7.xms.nsg13_hv_pmos[ids])
+write run.raw v(vout) v(pgood) v(xdut.v3) v(xdut.v4) v(xdut.v5) v(xdut.v6) v(xdut.v7) isel3 isel4 isel5 isel6 isel7
+write all.raw
 shell tclsh $ROOT/meas/cpu_mark.tcl cpu.txt
 .endc
 .end

@@ -1,5 +1,8 @@
 * lomtap testmode: production screen with rf_in open, counts 3 to 7 forced in turn, then a 7 to 3 change
 .options num_threads=1 method=gear reltol=1e-4
+* abstol and chgtol above the defaults cut the time points by a third and move the pad
+* readings by under 0.2 mV.
+.options abstol=1e-10 chgtol=1e-13
 
 * SCHEDULE
 * first: count 3 pumped up from vout = 0, seg: each later count, wait: discharge before the 7 to 3 change.
@@ -10,6 +13,7 @@
 
 .tran 2n {e8}
 
+.include sg13g2_stdcell.spice
 .include spice/lomtap.spice
 .model lomtap_test_ctrl d_cosim(simulation="ivlng" sim_args=["$ROOT/build/rtl/test_ctrl.vvp"] delay=100p)
 
@@ -75,6 +79,8 @@ set num_threads=1
 * XSPICE drops trtol to 1 for the whole circuit; the digital edges here need no such care.
 set xtrtol=7
 save v(vout) v(test_pad) v(xdut.rf) v(xdut.v3) v(xdut.v4) v(xdut.v5) v(xdut.v6) v(xdut.v7)
++ v(xdut.xcore.v1) v(xdut.xcore.v2) v(xdut.xcore.x1) v(xdut.xcore.x2) v(xdut.xcore.x3)
++ v(xdut.xcore.x4) v(xdut.xcore.x5) v(xdut.xcore.x6) v(xdut.xcore.x7)
 + v(first_value) v(seg_value) v(wait_value)
 run
 
@@ -128,6 +134,29 @@ let t_change = s8 + 330n
 set t_change = "$&t_change"
 meas tran vout_at_change find v(vout) at=$t_change
 echo "vout_at_change_v = $&vout_at_change"
+
+* STRESS
+* Each stage's lv devices span the tap below it, its pump node and its own tap, so these
+* three pairs per stage are taken over the whole run, 7 to 3 change included.
+let below = 0*v(vout)
+let stage = 1
+let worst = 0
+let worst_stage = 0
+foreach tap xdut.xcore.v1 xdut.xcore.v2 xdut.v3 xdut.v4 xdut.v5 xdut.v6 xdut.v7
+  set stage = "$&stage"
+  let pump = v(xdut.xcore.x$stage)
+  let above = v($tap)
+  let peak = max(vecmax(abs(above - below)), max(vecmax(abs(pump - below)), vecmax(abs(above - pump))))
+  if peak > worst
+    let worst = peak
+    let worst_stage = stage
+  end
+  let below = above
+  let stage = stage + 1
+end
+let stress_pct = 100*worst/1.65
+echo "stress_pct = $&stress_pct"
+echo "stress in stage $&worst_stage, $&worst V"
 
 shell tclsh $ROOT/meas/cpu_mark.tcl cpu.txt
 .endc

@@ -9,7 +9,7 @@ set powers {-16 -14 -12}
 
 set best {}
 foreach power $powers {
-    lassign [post::settled [file join $dir peak_$power.raw] "the run at $power dBm"] waves settle
+    lassign [post::settled [waveform::read_raw [file join $dir peak_$power.raw]] "the run at $power dBm"] waves settle
     set pce [post::pce $waves $rload $power]
     puts [format "pce_m%d_pct = %.4f" [expr {-$power}] $pce]
     puts [format "vout_m%d_v = %.5f" [expr {-$power}] [dict get $settle c]]

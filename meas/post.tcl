@@ -15,9 +15,8 @@ proc post::need {name} {
 
 # A settled segment's waveforms and settling result. An unsettled one prints
 # its drift and ends the script with an error, so no figure is printed for it.
-proc post::settled {path what} {
+proc post::settled {waves what} {
     variable period
-    set waves [waveform::read_raw $path]
     set settle [harvest::settle [waveform::column $waves time] [waveform::column $waves v(vout)] $period]
     if {![dict get $settle settled]} {
         puts stderr "$what has not settled: drift [format %.3f [dict get $settle drift_pct]]%, r [dict get $settle r]"

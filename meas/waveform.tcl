@@ -140,3 +140,20 @@ proc waveform::column {waves name} {
     if {![dict exists $waves $name]} { error "waveform: no vector '$name'" }
     return [dict get $waves $name]
 }
+
+# The part of every vector with time in [t0, t1].
+proc waveform::slice {waves t0 t1} {
+    set times [dict get $waves time]
+    set first -1
+    set last -1
+    set index 0
+    foreach t $times {
+        if {$t >= $t0 && $first < 0} { set first $index }
+        if {$t <= $t1} { set last $index }
+        incr index
+    }
+    if {$first < 0 || $last < $first} { error "waveform: nothing in \[$t0, $t1\]" }
+    set result [dict create]
+    dict for {name vector} $waves { dict set result $name [lrange $vector $first $last] }
+    return $result
+}

@@ -37,24 +37,15 @@ C {devices/lab_pin.sym} 1220 30 0 0 {name=l19 lab=l5}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l20 lab=l4}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1500 0 0 0 {name=L6 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -30 0 0 {name=l21 lab=l5}
-C {devices/lab_pin.sym} 1480 0 0 0 {name=l22 lab=l6}
-C {devices/lab_pin.sym} 1520 30 0 0 {name=l23 lab=l6}
+C {devices/lab_pin.sym} 1480 0 0 0 {name=l22 lab=tl}
+C {devices/lab_pin.sym} 1520 30 0 0 {name=l23 lab=tl}
 C {devices/lab_pin.sym} 1520 0 0 0 {name=l24 lab=l5}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 250 0 0 {name=L7 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 220 0 0 {name=l25 lab=l6}
-C {devices/lab_pin.sym} -20 250 0 0 {name=l26 lab=l7}
-C {devices/lab_pin.sym} 20 280 0 0 {name=l27 lab=l7}
-C {devices/lab_pin.sym} 20 250 0 0 {name=l28 lab=l6}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 250 0 0 {name=L8 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 320 220 0 0 {name=l29 lab=l7}
-C {devices/lab_pin.sym} 280 250 0 0 {name=l30 lab=tl}
-C {devices/lab_pin.sym} 320 280 0 0 {name=l31 lab=tl}
-C {devices/lab_pin.sym} 320 250 0 0 {name=l32 lab=l7}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 250 0 0 {name=L9 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 620 220 0 0 {name=l33 lab=tl}
-C {devices/lab_pin.sym} 580 250 0 0 {name=l34 lab=vss}
-C {devices/lab_pin.sym} 620 280 0 0 {name=l35 lab=vss}
-C {devices/lab_pin.sym} 620 250 0 0 {name=l36 lab=tl}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 250 0 0 {name=L7 l=1u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 220 0 0 {name=l25 lab=tl}
+C {devices/lab_pin.sym} -20 250 0 0 {name=l26 lab=vss}
+C {devices/lab_pin.sym} 20 280 0 0 {name=l27 lab=vss}
+C {devices/lab_pin.sym} 20 250 0 0 {name=l28 lab=tl}
+T {W 16u: tap sits 6 nVt ln 16 low, a PTAT term that cancels the vref drift} 40 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 900 250 0 0 {name=CT model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 220 0 0 {name=l37 lab=sense}
 C {devices/lab_pin.sym} 900 280 0 0 {name=l38 lab=tl}
