@@ -1,10 +1,10 @@
 * lomtap peak: core with storage, monitor, limiter and 1 Mohm at three powers, each from its own precharge
-.options num_threads=1 method=gear reltol=1e-4
+.options num_threads=1 method=gear reltol=1e-3
 .param pin_dbm=-16 rload=1e6
 .param emf={sqrt(8*50*1e-3*pwr(10, pin_dbm/10))}
 
 * PRECHARGE
-.param vestimate={min(2.8, 1.0*pwr(10, (pin_dbm+20)/20))}
+.param vestimate={min(2.75, 0.95*pwr(10, (pin_dbm+20)/14))}
 .param vstart={vestimate} step={vstart/7}
 .ic v(vout)={vstart}
 + v(xcore.v1)={step} v(xcore.v2)={2*step} v(v3)={3*step} v(v4)={4*step} v(v5)={5*step} v(v6)={6*step} v(v7)={7*step}
@@ -12,7 +12,6 @@
 + v(xcore.x5)={4.5*step} v(xcore.x6)={5.5*step} v(xcore.x7)={6.5*step}
 
 .include spice/rect_core.spice
-.include spice/inductor.spice
 
 * SOURCE
 vsource source 0 sin(0 {emf} 915meg)
@@ -48,7 +47,7 @@ let fw2v = 2*first_window
 set fw2 = "$&fw2v"
 
 foreach power -16 -14 -12
-  let estimate = min(2.8, pwr(10, ($power + 20)/20))
+  let estimate = min(2.75, 0.95*pwr(10, ($power + 20)/14))
   set estimate = "$&estimate"
   alterparam pin_dbm = $power
   alterparam vstart = $estimate

@@ -1,15 +1,20 @@
 #!/usr/bin/env tclsh
-# Steps the core (match, rect_core, storage, limiter, monitor, 1 Mohm) from -24 to -10 to
+# Steps the core (match, rect_core, storage, limiter with its reference, 1 Mohm) from -24 to -10 to
 # -24 dBm in 1 dB steps at typical, and records the selected count against the best forced
 # count at each power. The result is written to doc/powerstep.rst.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root meas harvest.tcl]
 set work [file join $root build powerstep]
 file delete -force $work
 file mkdir $work
 set kit [file join $env(PDK_ROOT) ihp-sg13g2]
 set env(PDK) ihp-sg13g2
 file copy -force [file join $kit libs.tech ngspice .spiceinit] [file join $work .spiceinit]
+# the match netlist includes spice/inductor.spice from the project root
+set f [open [file join $work .spiceinit] a]
+puts $f "setcs sourcepath = ( \$sourcepath $root )"
+close $f
 
 set step_us 5.0                    ;# each power of the sweep
 set workers 4
@@ -25,10 +30,10 @@ proc header {title} {
     foreach {lib section} {cornerMOSlv.lib mos_tt cornerMOShv.lib mos_tt cornerCAP.lib cap_typ cornerRES.lib res_typ} {
         append text ".lib [file join $models $lib] $section\n"
     }
-    foreach cell {match rect_stage1 rect_stage rect_select storage mon_ref mon_cmp limiter} {
+    foreach cell {match rect_stage1 rect_stage rect_select storage mon_ref limiter} {
         append text ".include [file join $root build netlist $cell.spice]\n"
     }
-    append text ".include [file join $root spice rect_core.spice]\n.include [file join $root spice inductor.spice]\n"
+    append text ".include [file join $root spice rect_core.spice]\n"
     return $text
 }
 
@@ -39,9 +44,8 @@ proc core {forces} {
         "xcore rf vout v3 v4 v5 v6 v7 [join $forces] 0 rect_core\n" \
         "xstorage vout 0 storage\n" \
         "xref vout vref nbias pbias ready 0 mon_ref\n" \
-        "xcmp vout vref pbias ready pgood 0 mon_cmp\n" \
         "xlimiter vout vout vref nbias ready 0 limiter\n" \
-        "cpgood pgood 0 100f\nrload vout 0 1meg\n"]
+        "rload vout 0 1meg\n"]
 }
 
 proc precharge {vstart} {
@@ -73,9 +77,9 @@ proc sweep_deck {} {
     append text [core {0 0 0 0 0}]
     append text [precharge [estimate [lindex $powers 0]]]
     append text ".control\nset num_threads=1\nsave v(vout)"
-    foreach k {3 4 5 6 7} { append text " @n.xcore.xsel$k.xms.nsg13_hv_pmos\[ids\]" }
+    foreach k {3 4 5 6 7} { append text " @n.xcore.xsel$k.xm1.nsg13_hv_pmos\[ids\]" }
     append text "\ntran 36p [expr {$t * 1e6}]u 0 36p\n"
-    foreach k {3 4 5 6 7} { append text "let isel$k = abs(@n.xcore.xsel$k.xms.nsg13_hv_pmos\[ids\])\n" }
+    foreach k {3 4 5 6 7} { append text "let isel$k = abs(@n.xcore.xsel$k.xm1.nsg13_hv_pmos\[ids\])\n" }
     set index 0
     foreach dbm $powers {
         set stop [expr {($index + 1) * $step_us}]
@@ -95,7 +99,8 @@ proc forced_deck {dbm count} {
     set text [header "lomtap power step, count $count forced at $dbm dBm"]
     append text ".param vstart=[estimate $dbm]\n"
     append text "vsource source 0 sin(0 [emf $dbm] 915meg)\nrsource source rf_in 50\n"
-    append text [core [lmap k {3 4 5 6 7} { expr {$k == $count ? "vout" : "0"} }]]
+    # forced counts raise f_k up to f7
+    append text [core [lmap k {3 4 5 6 7} { expr {$k >= $count ? "vout" : "0"} }]]
     set step {vstart/7}
     append text ".ic v(vout)={vstart} v(xcore.v1)={$step} v(xcore.v2)={2*$step}"
     foreach k {3 4 5 6 7} { append text " v(v$k)={$k*$step}" }
@@ -171,9 +176,7 @@ set rows {}
 set misses 0
 foreach line [split [dict get $logs sweep] "\n"] {
     if {![regexp {^step (\d+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)} $line -> index dbm vout i3 i4 i5 i6 i7]} { continue }
-    set currents [dict create 3 $i3 4 $i4 5 $i5 6 $i6 7 $i7]
-    set selected 3
-    dict for {k current} $currents { if {$current > [dict get $currents $selected]} { set selected $k } }
+    set selected [harvest::selected_count [dict create 3 $i3 4 $i4 5 $i5 6 $i6 7 $i7]]
     set top {}
     dict for {k value} [dict get $best $dbm] {
         if {$value ne {} && ($top eq {} || $value > [dict get $best $dbm $top])} { set top $k }
@@ -187,7 +190,7 @@ if {[llength $rows] != [llength $powers]} { error "powerstep: the sweep gave [ll
 
 set f [open [file join $root doc powerstep.rst] w]
 puts $f "Power step\n==========\n"
-puts $f "Recorded by ``make powerstep`` (benches/powerstep.tcl) on the schematic at the typical corner. The core with its match, storage, monitor, limiter and 1 Mohm is stepped from -24 to -10 to -24 dBm in 1 dB steps of $step_us us in one transient, and the selected count (the select switch with the most current over the last 1 us of each step) is compared with the forced count that gives the highest settled output at that power. Each forced run has its own precharge and two-pass restart.\n"
+puts $f "Recorded by ``make powerstep`` (benches/powerstep.tcl) on the schematic at the typical corner. The core with its match, storage, limiter (with its reference) and 1 Mohm is stepped from -24 to -10 to -24 dBm in 1 dB steps of $step_us us in one transient, and the selected count (read from the select-switch currents over the last 1 us of each step, as in the rf bench) is compared with the forced count that gives the highest settled output at that power. Each forced run has its own precharge and two-pass restart.\n"
 puts $f ".. list-table::\n   :header-rows: 1\n"
 puts $f "   * - Direction\n     - Power (dBm)\n     - vout (V)\n     - Selected\n     - Best forced\n     - Its vout (V)\n     - Agree"
 foreach row $rows {

@@ -1,5 +1,5 @@
 * lomtap powerup: whole macro charges vout at -16 dBm from 0.8 V through the power-good threshold
-.options num_threads=1 method=gear reltol=1e-4
+.options num_threads=1 method=gear reltol=1e-3
 .param pin_dbm=-16 rload=1e6
 .param emf={sqrt(8*50*1e-3*pwr(10, pin_dbm/10))}
 
@@ -46,7 +46,10 @@ let pgood_over_half = v(pgood) - v(vout)/2
 meas tran t_rise when pgood_over_half=0 rise=1
 meas tran pgood_rise_v find v(vout) at=t_rise
 meas tran vout_start find v(vout) at=0
+meas tran vout_end find v(vout) at=4u
 echo "vout_start_v = $&vout_start"
+echo "vout_end_v = $&vout_end"
+write powerup.raw v(vout) v(pgood)
 echo "pgood_rise_v = $&pgood_rise_v"
 shell tclsh $ROOT/meas/cpu_mark.tcl cpu.txt
 .endc

@@ -6,7 +6,7 @@
 
 * PRECHARGE
 * Every stage node ramps linearly up to the estimated output, clipped below the limiter knee.
-.param vstart={min(2.8, 1.0*pwr(10, (source_dbm+20)/20))} step={vstart/7}
+.param vstart={min(2.75, 0.95*pwr(10, (source_dbm+20)/14))} step={vstart/7}
 .ic v(vout)={vstart}
 + v(xdut.xcore.v1)={step} v(xdut.xcore.v2)={2*step} v(xdut.v3)={3*step} v(xdut.v4)={4*step}
 + v(xdut.v5)={5*step} v(xdut.v6)={6*step} v(xdut.v7)={7*step}
@@ -67,41 +67,37 @@ let select_from = self_end - window
 set select_from = "$&select_from"
 echo "self 0 0 $&self_end" > segments.txt
 
-save all @n.xdut.xcore.xsel3.xms.nsg13_hv_pmos[ids] @n.xdut.xcore.xsel4.xms.nsg13_hv_pmos[ids]
-+ @n.xdut.xcore.xsel5.xms.nsg13_hv_pmos[ids] @n.xdut.xcore.xsel6.xms.nsg13_hv_pmos[ids] @n.xdut.xcore.xsel7.xms.nsg13_hv_pmos[ids]
+save all @n.xdut.xcore.xsel3.xm1.nsg13_hv_pmos[ids] @n.xdut.xcore.xsel4.xm1.nsg13_hv_pmos[ids]
++ @n.xdut.xcore.xsel5.xm1.nsg13_hv_pmos[ids] @n.xdut.xcore.xsel6.xm1.nsg13_hv_pmos[ids] @n.xdut.xcore.xsel7.xm1.nsg13_hv_pmos[ids]
 stop when time=$self_end
 tran $tstep $stop_all 0 $tstep
 
 * SELECTED COUNT
-* The select switch that carries the most load current over the last window
-let isel3 = abs(@n.xdut.xcore.xsel3.xms.nsg13_hv_pmos[ids])
-let isel4 = abs(@n.xdut.xcore.xsel4.xms.nsg13_hv_pmos[ids])
-let isel5 = abs(@n.xdut.xcore.xsel5.xms.nsg13_hv_pmos[ids])
-let isel6 = abs(@n.xdut.xcore.xsel6.xms.nsg13_hv_pmos[ids])
-let isel7 = abs(@n.xdut.xcore.xsel7.xms.nsg13_hv_pmos[ids])
+* Ms3 to Ms6 bypass the stage above their tap and Ms7 joins v7 to vout. The count is the
+* lowest k whose switch carries at least half of the output switch current.
+let isel3 = abs(@n.xdut.xcore.xsel3.xm1.nsg13_hv_pmos[ids])
+let isel4 = abs(@n.xdut.xcore.xsel4.xm1.nsg13_hv_pmos[ids])
+let isel5 = abs(@n.xdut.xcore.xsel5.xm1.nsg13_hv_pmos[ids])
+let isel6 = abs(@n.xdut.xcore.xsel6.xm1.nsg13_hv_pmos[ids])
+let isel7 = abs(@n.xdut.xcore.xsel7.xm1.nsg13_hv_pmos[ids])
 meas tran i3 avg isel3 from=$select_from to=$self_end
 meas tran i4 avg isel4 from=$select_from to=$self_end
 meas tran i5 avg isel5 from=$select_from to=$self_end
 meas tran i6 avg isel6 from=$select_from to=$self_end
 meas tran i7 avg isel7 from=$select_from to=$self_end
 echo "select switch currents: $&i3 $&i4 $&i5 $&i6 $&i7 A"
-let selected = 3
-let best = i3
-if i4 > best
-  let selected = 4
-  let best = i4
-end
-if i5 > best
-  let selected = 5
-  let best = i5
-end
-if i6 > best
+let selected = 7
+if i6 >= 0.5*i7
   let selected = 6
-  let best = i6
 end
-if i7 > best
-  let selected = 7
-  let best = i7
+if i5 >= 0.5*i7
+  let selected = 5
+end
+if i4 >= 0.5*i7
+  let selected = 4
+end
+if i3 >= 0.5*i7
+  let selected = 3
 end
 meas tran vselected avg v(vout) from=$select_from to=$self_end
 echo "self-selecting: count $&selected, vout $&vselected"
@@ -170,11 +166,11 @@ if rload_value < 1e9
   end
 end
 
-let isel3 = abs(@n.xdut.xcore.xsel3.xms.nsg13_hv_pmos[ids])
-let isel4 = abs(@n.xdut.xcore.xsel4.xms.nsg13_hv_pmos[ids])
-let isel5 = abs(@n.xdut.xcore.xsel5.xms.nsg13_hv_pmos[ids])
-let isel6 = abs(@n.xdut.xcore.xsel6.xms.nsg13_hv_pmos[ids])
-let isel7 = abs(@n.xdut.xcore.xsel7.xms.nsg13_hv_pmos[ids])
+let isel3 = abs(@n.xdut.xcore.xsel3.xm1.nsg13_hv_pmos[ids])
+let isel4 = abs(@n.xdut.xcore.xsel4.xm1.nsg13_hv_pmos[ids])
+let isel5 = abs(@n.xdut.xcore.xsel5.xm1.nsg13_hv_pmos[ids])
+let isel6 = abs(@n.xdut.xcore.xsel6.xm1.nsg13_hv_pmos[ids])
+let isel7 = abs(@n.xdut.xcore.xsel7.xm1.nsg13_hv_pmos[ids])
 write run.raw v(vout) v(pgood) v(xdut.v3) v(xdut.v4) v(xdut.v5) v(xdut.v6) v(xdut.v7) isel3 isel4 isel5 isel6 isel7
 write all.raw
 shell tclsh $ROOT/meas/cpu_mark.tcl cpu.txt

@@ -123,19 +123,19 @@ proc harvest::tap_error_pct {selected others} {
 }
 
 # SELECTED COUNT
-# counts is a dict of count -> mean select-switch current magnitude. The count
-# whose switch carries the most current is the one selected.
+# currents is a dict of count -> mean select-switch current, 3 to 7. Ms3 to Ms6
+# bypass the stage above their tap and Ms7 joins v7 to vout, so with count k
+# selected the load current runs through Msk up to Ms7. The count is the lowest
+# k whose switch carries at least half of the output switch's current.
 proc harvest::selected_count {currents} {
-    if {![dict size $currents]} { error "selected_count: no switch currents" }
-    set best {}
-    dict for {count current} $currents {
-        if {![string is double -strict $current]} { error "selected_count: '$current' is not a number" }
-        set current [expr {abs($current)}]
-        if {$best eq {} || $current > $best_current} {
-            set best $count
-            set best_current $current
-        }
+    foreach k {3 4 5 6 7} {
+        if {![dict exists $currents $k]} { error "selected_count: no current for switch $k" }
+        if {![string is double -strict [dict get $currents $k]]} { error "selected_count: '[dict get $currents $k]' is not a number" }
     }
-    if {$best_current <= 0} { error "selected_count: no switch conducts" }
-    return $best
+    set output [expr {abs([dict get $currents 7])}]
+    if {$output <= 0} { error "selected_count: the output switch carries no current" }
+    foreach k {3 4 5 6} {
+        if {abs([dict get $currents $k]) >= 0.5 * $output} { return $k }
+    }
+    return 7
 }

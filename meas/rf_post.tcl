@@ -43,7 +43,7 @@ puts "pgood = [expr {$pgood > 0.5 * $selected ? 1 : 0}]"
 set currents [dict create]
 set taps {}
 foreach k {3 4 5 6 7} {
-    dict set currents $k [harvest::mean $t [waveform::column $self isel$k] $w0 $w1]
+    dict set currents $k [harvest::mean $t [waveform::column $self i(isel$k)] $w0 $w1]
     lappend taps [harvest::mean $t [waveform::column $self v(xdut.v$k)] $w0 $w1]
 }
 set count [harvest::selected_count $currents]

@@ -69,11 +69,15 @@ module test_ctrl (
     assign inject_en = word[6];
     assign discharge = test_en && (tap_field == DischargeCode);
 
-    assign force3 = test_en && (count_field == 3'd3);
-    assign force4 = test_en && (count_field == 3'd4);
-    assign force5 = test_en && (count_field == 3'd5);
-    assign force6 = test_en && (count_field == 3'd6);
-    assign force7 = test_en && (count_field == 3'd7);
+    // A forced count k raises force_k up to force7, which holds every bypass above tap k on.
+    logic forced;
+    assign forced = test_en && (count_field >= 3'd3);
+
+    assign force3 = forced && (count_field <= 3'd3);
+    assign force4 = forced && (count_field <= 3'd4);
+    assign force5 = forced && (count_field <= 3'd5);
+    assign force6 = forced && (count_field <= 3'd6);
+    assign force7 = forced;
 
     assign tap3 = test_en && (tap_field == 3'd3);
     assign tap4 = test_en && (tap_field == 3'd4);

@@ -39,7 +39,7 @@ module test_ctrl_tb;
         forces = '0;
         taps   = '0;
         for (int k = 3; k <= 7; k++) begin
-            if (enable && word[5:3] == k) forces[7 - k] = 1'b1;
+            if (enable && word[5:3] >= 3 && word[5:3] <= k) forces[7 - k] = 1'b1;
             if (enable && word[2:0] == k) taps[7 - k]   = 1'b1;
         end
         return {enable, word[6], forces, taps, enable && word[2:0] == 3'd1};
@@ -134,11 +134,11 @@ module test_ctrl_tb;
         write_word(8'b1011_1001);
         check(13'b1_0_00001_00000_1, "discharge with count 7");
         write_word(8'b1110_0001);
-        check(13'b1_1_01000_00000_1, "discharge with inject_en");
+        check(13'b1_1_01111_00000_1, "discharge with inject_en");
         write_word(8'b0011_1001);
         check(13'b0_0_00000_00000_0, "discharge code outside test mode");
         write_word(8'b1001_1011);
-        check(13'b1_0_10000_10000_0, "count 3, tap 3");
+        check(13'b1_0_11111_10000_0, "count 3, tap 3");
 
         // ASYNCHRONOUS CLEAR OF A LIVE WORD
         write_word(8'b1111_1111);

@@ -160,17 +160,26 @@ test tap-4 {a missing value fails} -body {
     harvest::tap_error_pct 1.0 {0.9 {}}
 } -returnCodes error -match glob -result {*not a number*}
 
-test count-1 {the switch with the most current is selected} -body {
-    list [harvest::selected_count {3 1e-9 4 2.5e-6 5 -3e-8}] [harvest::selected_count {5 -3e-8 4 2.5e-6 3 1e-9}]
-} -result {4 4}
+test count-1 {the lowest bypass carrying the load current is the count} -body {
+    harvest::selected_count {3 1e-9 4 2.4e-6 5 2.45e-6 6 2.5e-6 7 2.5e-6}
+} -result 4
 
-test count-2 {a negative current counts by its size} -body {
-    harvest::selected_count {6 1e-7 7 -4e-7}
+test count-2 {a switch below half of the output current is not selected} -body {
+    list [harvest::selected_count {3 1.2e-6 4 2.6e-6 5 2.6e-6 6 2.6e-6 7 2.6e-6}] \
+        [harvest::selected_count {3 1.4e-6 4 2.6e-6 5 2.6e-6 6 2.6e-6 7 2.6e-6}]
+} -result {4 3}
+
+test count-3 {seven stages when no bypass conducts} -body {
+    harvest::selected_count {3 1e-12 4 1e-12 5 2e-12 6 1e-11 7 -3e-6}
 } -result 7
 
-test count-3 {no conducting switch fails} -body {
-    harvest::selected_count {3 0 4 0}
-} -returnCodes error -match glob -result {*no switch conducts*}
+test count-4 {no output current fails} -body {
+    harvest::selected_count {3 0 4 0 5 0 6 0 7 0}
+} -returnCodes error -match glob -result {*output switch carries no current*}
+
+test count-5 {a missing switch fails} -body {
+    harvest::selected_count {3 1e-6 4 1e-6 7 1e-6}
+} -returnCodes error -match glob -result {*no current for switch 5*}
 
 # STRESS
 set netlist {

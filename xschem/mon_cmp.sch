@@ -4,136 +4,137 @@ K {}
 V {}
 S {}
 E {}
-C {devices/iopin.sym} -400 -400 0 0 {name=p1 lab=vout}
-C {devices/ipin.sym} -400 -360 0 0 {name=p2 lab=vref}
-C {devices/ipin.sym} -400 -320 0 0 {name=p3 lab=pbias}
-C {devices/ipin.sym} -400 -280 0 0 {name=p4 lab=ready}
-C {devices/opin.sym} -400 -240 0 0 {name=p5 lab=pgood}
-C {devices/iopin.sym} -400 -200 0 0 {name=p6 lab=vss}
+T {Typed out by xschem/typeout.tcl from xschem/src/mon_cmp.tcl} -600 -520 0 0 0.3 0.3 {}
+C {devices/iopin.sym} -600 -440 0 0 {name=p1 lab=vout}
+C {devices/ipin.sym} -600 -400 0 0 {name=p2 lab=vref}
+C {devices/ipin.sym} -600 -360 0 0 {name=p3 lab=pbias}
+C {devices/ipin.sym} -600 -320 0 0 {name=p4 lab=ready}
+C {devices/opin.sym} -600 -280 0 0 {name=p5 lab=pgood}
+C {devices/iopin.sym} -600 -240 0 0 {name=p6 lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MTOP l=4u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 30 0 0 {name=l1 lab=dt}
+C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=vout}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=pbias}
-C {devices/lab_pin.sym} 20 -30 0 0 {name=l3 lab=vout}
+C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=dt}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=vout}
-T {4I top limit, the divider draws nothing above it} 40 40 0 0 0.2 0.2 {}
+T {4I top limit, the divider draws nothing above it} -60 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 0 0 0 {name=MD1 l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 320 30 0 0 {name=l5 lab=d2}
+C {devices/lab_pin.sym} 320 -30 0 0 {name=l5 lab=dt}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l6 lab=d2}
-C {devices/lab_pin.sym} 320 -30 0 0 {name=l7 lab=dt}
+C {devices/lab_pin.sym} 320 30 0 0 {name=l7 lab=d2}
 C {devices/lab_pin.sym} 320 0 0 0 {name=l8 lab=dt}
-T {divider, bulk on source, ratio 1/3} 340 40 0 0 0.2 0.2 {}
+T {divider, bulk on source, ratio 1/3} 240 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 0 0 0 {name=MD2 l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 620 30 0 0 {name=l9 lab=tap}
+C {devices/lab_pin.sym} 620 -30 0 0 {name=l9 lab=d2}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l10 lab=tap}
-C {devices/lab_pin.sym} 620 -30 0 0 {name=l11 lab=d2}
+C {devices/lab_pin.sym} 620 30 0 0 {name=l11 lab=tap}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l12 lab=d2}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 0 0 0 {name=MD3 l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 920 30 0 0 {name=l13 lab=vss}
+C {devices/lab_pin.sym} 920 -30 0 0 {name=l13 lab=tap}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l14 lab=vss}
-C {devices/lab_pin.sym} 920 -30 0 0 {name=l15 lab=tap}
+C {devices/lab_pin.sym} 920 30 0 0 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 920 0 0 0 {name=l16 lab=tap}
 C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=CD1 model=cap_cmim w=6.3u l=6.3u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 -30 0 0 {name=l17 lab=vout}
 C {devices/lab_pin.sym} 1200 30 0 0 {name=l18 lab=d2}
-T {about 60 fF across each diode, so a fast ramp divides like DC} 1240 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1500 0 0 0 {name=CD2 model=cap_cmim w=6.3u l=6.3u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1500 -30 0 0 {name=l19 lab=d2}
-C {devices/lab_pin.sym} 1500 30 0 0 {name=l20 lab=tap}
-C {sg13g2_pr/cap_cmim.sym} 0 250 0 0 {name=CD3 model=cap_cmim w=6.3u l=6.3u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 220 0 0 {name=l21 lab=tap}
-C {devices/lab_pin.sym} 0 280 0 0 {name=l22 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 250 0 0 {name=MTAIL l=4u w=28u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 320 280 0 0 {name=l23 lab=s}
-C {devices/lab_pin.sym} 280 250 0 0 {name=l24 lab=pbias}
-C {devices/lab_pin.sym} 320 220 0 0 {name=l25 lab=vout}
-C {devices/lab_pin.sym} 320 250 0 0 {name=l26 lab=vout}
-T {14I tail, about 49 nA} 340 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 250 0 0 {name=MIN l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 620 280 0 0 {name=l27 lab=da}
-C {devices/lab_pin.sym} 580 250 0 0 {name=l28 lab=tap}
-C {devices/lab_pin.sym} 620 220 0 0 {name=l29 lab=s}
-C {devices/lab_pin.sym} 620 250 0 0 {name=l30 lab=s}
-T {lv pair: inputs near 0.33 V, every terminal pair under 1.3 V at vout 3.0 V} 640 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 250 0 0 {name=MREF l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 920 280 0 0 {name=l31 lab=o1}
-C {devices/lab_pin.sym} 880 250 0 0 {name=l32 lab=vref}
-C {devices/lab_pin.sym} 920 220 0 0 {name=l33 lab=s}
-C {devices/lab_pin.sym} 920 250 0 0 {name=l34 lab=s}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 250 0 0 {name=MLD l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1220 220 0 0 {name=l35 lab=da}
-C {devices/lab_pin.sym} 1180 250 0 0 {name=l36 lab=da}
-C {devices/lab_pin.sym} 1220 280 0 0 {name=l37 lab=vss}
-C {devices/lab_pin.sym} 1220 250 0 0 {name=l38 lab=vss}
-T {mirror diode} 1240 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 250 0 0 {name=MLO l=1u w=0.75u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1520 220 0 0 {name=l39 lab=o1}
-C {devices/lab_pin.sym} 1480 250 0 0 {name=l40 lab=da}
-C {devices/lab_pin.sym} 1520 280 0 0 {name=l41 lab=vss}
-C {devices/lab_pin.sym} 1520 250 0 0 {name=l42 lab=vss}
-T {0.375 of the diode while pgood is high} 1540 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 500 0 0 {name=MLH l=1u w=1.25u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 470 0 0 {name=l43 lab=o1}
-C {devices/lab_pin.sym} -20 500 0 0 {name=l44 lab=da}
-C {devices/lab_pin.sym} 20 530 0 0 {name=l45 lab=hs}
-C {devices/lab_pin.sym} 20 500 0 0 {name=l46 lab=vss}
-T {switched 0.625: ratio 1 while pgood is low, about 33 mV at the tap} 40 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 500 0 0 {name=MHS l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 320 470 0 0 {name=l47 lab=hs}
-C {devices/lab_pin.sym} 280 500 0 0 {name=l48 lab=nb}
-C {devices/lab_pin.sym} 320 530 0 0 {name=l49 lab=vss}
-C {devices/lab_pin.sym} 320 500 0 0 {name=l50 lab=vss}
-T {hysteresis switch} 340 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 500 0 0 {name=MG2 l=0.6u w=0.8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 620 470 0 0 {name=l51 lab=o2}
-C {devices/lab_pin.sym} 580 500 0 0 {name=l52 lab=o1}
-C {devices/lab_pin.sym} 620 530 0 0 {name=l53 lab=vss}
-C {devices/lab_pin.sym} 620 500 0 0 {name=l54 lab=vss}
-T {W/L 1.33 at 49 nA tail: trips near balance, light load on o1} 640 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 500 0 0 {name=MLD2 l=4u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 920 530 0 0 {name=l55 lab=o2}
-C {devices/lab_pin.sym} 880 500 0 0 {name=l56 lab=pbias}
-C {devices/lab_pin.sym} 920 470 0 0 {name=l57 lab=vout}
-C {devices/lab_pin.sym} 920 500 0 0 {name=l58 lab=vout}
-T {5I load} 940 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 500 0 0 {name=MI1P l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1220 530 0 0 {name=l59 lab=pgi}
-C {devices/lab_pin.sym} 1180 500 0 0 {name=l60 lab=o2}
-C {devices/lab_pin.sym} 1220 470 0 0 {name=l61 lab=vout}
-C {devices/lab_pin.sym} 1220 500 0 0 {name=l62 lab=vout}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 500 0 0 {name=MI1N l=0.6u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1520 470 0 0 {name=l63 lab=pgi}
-C {devices/lab_pin.sym} 1480 500 0 0 {name=l64 lab=o2}
-C {devices/lab_pin.sym} 1520 530 0 0 {name=l65 lab=vss}
-C {devices/lab_pin.sym} 1520 500 0 0 {name=l66 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 750 0 0 {name=MG1P l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 780 0 0 {name=l67 lab=nb}
-C {devices/lab_pin.sym} -20 750 0 0 {name=l68 lab=pgi}
-C {devices/lab_pin.sym} 20 720 0 0 {name=l69 lab=vout}
-C {devices/lab_pin.sym} 20 750 0 0 {name=l70 lab=vout}
-T {NAND with ready} 40 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 750 0 0 {name=MG2P l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 320 780 0 0 {name=l71 lab=nb}
-C {devices/lab_pin.sym} 280 750 0 0 {name=l72 lab=ready}
-C {devices/lab_pin.sym} 320 720 0 0 {name=l73 lab=vout}
-C {devices/lab_pin.sym} 320 750 0 0 {name=l74 lab=vout}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 750 0 0 {name=MG1N l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 620 720 0 0 {name=l75 lab=nb}
-C {devices/lab_pin.sym} 580 750 0 0 {name=l76 lab=pgi}
-C {devices/lab_pin.sym} 620 780 0 0 {name=l77 lab=gm}
-C {devices/lab_pin.sym} 620 750 0 0 {name=l78 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 750 0 0 {name=MG2N l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 920 720 0 0 {name=l79 lab=gm}
-C {devices/lab_pin.sym} 880 750 0 0 {name=l80 lab=ready}
-C {devices/lab_pin.sym} 920 780 0 0 {name=l81 lab=vss}
-C {devices/lab_pin.sym} 920 750 0 0 {name=l82 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 750 0 0 {name=MO1P l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1220 780 0 0 {name=l83 lab=pgood}
-C {devices/lab_pin.sym} 1180 750 0 0 {name=l84 lab=nb}
-C {devices/lab_pin.sym} 1220 720 0 0 {name=l85 lab=vout}
-C {devices/lab_pin.sym} 1220 750 0 0 {name=l86 lab=vout}
-T {pgood driver, 100 fF load} 1240 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 750 0 0 {name=MO1N l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1520 720 0 0 {name=l87 lab=pgood}
-C {devices/lab_pin.sym} 1480 750 0 0 {name=l88 lab=nb}
-C {devices/lab_pin.sym} 1520 780 0 0 {name=l89 lab=vss}
-C {devices/lab_pin.sym} 1520 750 0 0 {name=l90 lab=vss}
+T {about 60 fF across each diode, so a fast ramp divides like DC} 1140 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 260 0 0 {name=CD2 model=cap_cmim w=6.3u l=6.3u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 230 0 0 {name=l19 lab=d2}
+C {devices/lab_pin.sym} 0 290 0 0 {name=l20 lab=tap}
+C {sg13g2_pr/cap_cmim.sym} 300 260 0 0 {name=CD3 model=cap_cmim w=6.3u l=6.3u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 300 230 0 0 {name=l21 lab=tap}
+C {devices/lab_pin.sym} 300 290 0 0 {name=l22 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 260 0 0 {name=MTAIL l=4u w=28u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 230 0 0 {name=l23 lab=vout}
+C {devices/lab_pin.sym} 580 260 0 0 {name=l24 lab=pbias}
+C {devices/lab_pin.sym} 620 290 0 0 {name=l25 lab=s}
+C {devices/lab_pin.sym} 620 260 0 0 {name=l26 lab=vout}
+T {14I tail, about 49 nA} 540 305 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 260 0 0 {name=MIN l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 920 230 0 0 {name=l27 lab=s}
+C {devices/lab_pin.sym} 880 260 0 0 {name=l28 lab=tap}
+C {devices/lab_pin.sym} 920 290 0 0 {name=l29 lab=da}
+C {devices/lab_pin.sym} 920 260 0 0 {name=l30 lab=s}
+T {lv pair: inputs near 0.33 V, every terminal pair under 1.3 V at vout 3.0 V} 840 305 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 260 0 0 {name=MREF l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 230 0 0 {name=l31 lab=s}
+C {devices/lab_pin.sym} 1180 260 0 0 {name=l32 lab=vref}
+C {devices/lab_pin.sym} 1220 290 0 0 {name=l33 lab=o1}
+C {devices/lab_pin.sym} 1220 260 0 0 {name=l34 lab=s}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 520 0 0 {name=MLD l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 490 0 0 {name=l35 lab=da}
+C {devices/lab_pin.sym} -20 520 0 0 {name=l36 lab=da}
+C {devices/lab_pin.sym} 20 550 0 0 {name=l37 lab=vss}
+C {devices/lab_pin.sym} 20 520 0 0 {name=l38 lab=vss}
+T {mirror diode} -60 565 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 520 0 0 {name=MLO l=1u w=0.75u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 320 490 0 0 {name=l39 lab=o1}
+C {devices/lab_pin.sym} 280 520 0 0 {name=l40 lab=da}
+C {devices/lab_pin.sym} 320 550 0 0 {name=l41 lab=vss}
+C {devices/lab_pin.sym} 320 520 0 0 {name=l42 lab=vss}
+T {0.375 of the diode while pgood is high} 240 565 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 520 0 0 {name=MLH l=1u w=1.25u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 490 0 0 {name=l43 lab=o1}
+C {devices/lab_pin.sym} 580 520 0 0 {name=l44 lab=da}
+C {devices/lab_pin.sym} 620 550 0 0 {name=l45 lab=hs}
+C {devices/lab_pin.sym} 620 520 0 0 {name=l46 lab=vss}
+T {switched 0.625: ratio 1 while pgood is low, about 33 mV at the tap} 540 565 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 520 0 0 {name=MHS l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 920 490 0 0 {name=l47 lab=hs}
+C {devices/lab_pin.sym} 880 520 0 0 {name=l48 lab=nb}
+C {devices/lab_pin.sym} 920 550 0 0 {name=l49 lab=vss}
+C {devices/lab_pin.sym} 920 520 0 0 {name=l50 lab=vss}
+T {hysteresis switch} 840 565 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 520 0 0 {name=MG2 l=0.6u w=0.8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 490 0 0 {name=l51 lab=o2}
+C {devices/lab_pin.sym} 1180 520 0 0 {name=l52 lab=o1}
+C {devices/lab_pin.sym} 1220 550 0 0 {name=l53 lab=vss}
+C {devices/lab_pin.sym} 1220 520 0 0 {name=l54 lab=vss}
+T {W/L 1.33 at 49 nA tail: trips near balance, light load on o1} 1140 565 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 780 0 0 {name=MLD2 l=4u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 750 0 0 {name=l55 lab=vout}
+C {devices/lab_pin.sym} -20 780 0 0 {name=l56 lab=pbias}
+C {devices/lab_pin.sym} 20 810 0 0 {name=l57 lab=o2}
+C {devices/lab_pin.sym} 20 780 0 0 {name=l58 lab=vout}
+T {5I load} -60 825 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 780 0 0 {name=MI1P l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 320 750 0 0 {name=l59 lab=vout}
+C {devices/lab_pin.sym} 280 780 0 0 {name=l60 lab=o2}
+C {devices/lab_pin.sym} 320 810 0 0 {name=l61 lab=pgi}
+C {devices/lab_pin.sym} 320 780 0 0 {name=l62 lab=vout}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 780 0 0 {name=MI1N l=0.6u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 750 0 0 {name=l63 lab=pgi}
+C {devices/lab_pin.sym} 580 780 0 0 {name=l64 lab=o2}
+C {devices/lab_pin.sym} 620 810 0 0 {name=l65 lab=vss}
+C {devices/lab_pin.sym} 620 780 0 0 {name=l66 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 780 0 0 {name=MG1P l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 920 750 0 0 {name=l67 lab=vout}
+C {devices/lab_pin.sym} 880 780 0 0 {name=l68 lab=pgi}
+C {devices/lab_pin.sym} 920 810 0 0 {name=l69 lab=nb}
+C {devices/lab_pin.sym} 920 780 0 0 {name=l70 lab=vout}
+T {NAND with ready} 840 825 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 780 0 0 {name=MG2P l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 750 0 0 {name=l71 lab=vout}
+C {devices/lab_pin.sym} 1180 780 0 0 {name=l72 lab=ready}
+C {devices/lab_pin.sym} 1220 810 0 0 {name=l73 lab=nb}
+C {devices/lab_pin.sym} 1220 780 0 0 {name=l74 lab=vout}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1040 0 0 {name=MG1N l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 1010 0 0 {name=l75 lab=nb}
+C {devices/lab_pin.sym} -20 1040 0 0 {name=l76 lab=pgi}
+C {devices/lab_pin.sym} 20 1070 0 0 {name=l77 lab=gm}
+C {devices/lab_pin.sym} 20 1040 0 0 {name=l78 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 1040 0 0 {name=MG2N l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 320 1010 0 0 {name=l79 lab=gm}
+C {devices/lab_pin.sym} 280 1040 0 0 {name=l80 lab=ready}
+C {devices/lab_pin.sym} 320 1070 0 0 {name=l81 lab=vss}
+C {devices/lab_pin.sym} 320 1040 0 0 {name=l82 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 1040 0 0 {name=MO1P l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 1010 0 0 {name=l83 lab=vout}
+C {devices/lab_pin.sym} 580 1040 0 0 {name=l84 lab=nb}
+C {devices/lab_pin.sym} 620 1070 0 0 {name=l85 lab=pgood}
+C {devices/lab_pin.sym} 620 1040 0 0 {name=l86 lab=vout}
+T {pgood driver, 100 fF load} 540 1085 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 1040 0 0 {name=MO1N l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 920 1010 0 0 {name=l87 lab=pgood}
+C {devices/lab_pin.sym} 880 1040 0 0 {name=l88 lab=nb}
+C {devices/lab_pin.sym} 920 1070 0 0 {name=l89 lab=vss}
+C {devices/lab_pin.sym} 920 1040 0 0 {name=l90 lab=vss}

@@ -72,7 +72,9 @@ proc typeout {cell} {
             lassign $offset dx dy
             lappend lines "C {devices/lab_pin.sym} [expr {$x + $dx}] [expr {$y + $dy}] 0 0 {name=l[incr label] lab=[dict get $pins $pin]}"
         }
-        lappend lines "T {$reason} [expr {$x - 60}] [expr {$y + 45}] 0 0 0.2 0.2 {}"
+        if {$reason ne {}} {
+            lappend lines "T {$reason} [expr {$x - 60}] [expr {$y + 45}] 0 0 0.2 0.2 {}"
+        }
     }
 
     set f [open [file join $root xschem $cell.sch] w]

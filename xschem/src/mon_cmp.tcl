@@ -1,0 +1,31 @@
+port iopin vout
+port ipin vref
+port ipin pbias
+port ipin ready
+port opin pgood
+port iopin vss
+
+device MTOP sg13_hv_pmos {w 8u l 4u} {S vout G pbias D dt B vout} {4I top limit, the divider draws nothing above it}
+device MD1 sg13_hv_pmos {w 2u l 1u} {S dt G d2 D d2 B dt} {divider, bulk on source, ratio 1/3}
+device MD2 sg13_hv_pmos {w 2u l 1u} {S d2 G tap D tap B d2} {}
+device MD3 sg13_hv_pmos {w 2u l 1u} {S tap G vss D vss B tap} {}
+device CD1 cap_cmim {w 6.3u l 6.3u} {c0 vout c1 d2} {about 60 fF across each diode, so a fast ramp divides like DC}
+device CD2 cap_cmim {w 6.3u l 6.3u} {c0 d2 c1 tap} {}
+device CD3 cap_cmim {w 6.3u l 6.3u} {c0 tap c1 vss} {}
+device MTAIL sg13_hv_pmos {w 28u l 4u} {S vout G pbias D s B vout} {14I tail, about 49 nA}
+device MIN sg13_lv_pmos {w 2u l 1u} {S s G tap D da B s} {lv pair: inputs near 0.33 V, every terminal pair under 1.3 V at vout 3.0 V}
+device MREF sg13_lv_pmos {w 2u l 1u} {S s G vref D o1 B s} {}
+device MLD sg13_hv_nmos {w 2u l 1u} {D da G da S vss B vss} {mirror diode}
+device MLO sg13_hv_nmos {w 0.75u l 1u} {D o1 G da S vss B vss} {0.375 of the diode while pgood is high}
+device MLH sg13_hv_nmos {w 1.25u l 1u} {D o1 G da S hs B vss} {switched 0.625: ratio 1 while pgood is low, about 33 mV at the tap}
+device MHS sg13_hv_nmos {w 1u l 0.6u} {D hs G nb S vss B vss} {hysteresis switch}
+device MG2 sg13_hv_nmos {w 0.8u l 0.6u} {D o2 G o1 S vss B vss} {W/L 1.33 at 49 nA tail: trips near balance, light load on o1}
+device MLD2 sg13_hv_pmos {w 10u l 4u} {S vout G pbias D o2 B vout} {5I load}
+device MI1P sg13_hv_pmos {w 0.5u l 0.5u} {S vout G o2 D pgi B vout} {}
+device MI1N sg13_hv_nmos {w 0.5u l 0.6u} {D pgi G o2 S vss B vss} {}
+device MG1P sg13_hv_pmos {w 0.5u l 0.5u} {S vout G pgi D nb B vout} {NAND with ready}
+device MG2P sg13_hv_pmos {w 0.5u l 0.5u} {S vout G ready D nb B vout} {}
+device MG1N sg13_hv_nmos {w 1u l 0.6u} {D nb G pgi S gm B vss} {}
+device MG2N sg13_hv_nmos {w 1u l 0.6u} {D gm G ready S vss B vss} {}
+device MO1P sg13_hv_pmos {w 2u l 0.5u} {S vout G nb D pgood B vout} {pgood driver, 100 fF load}
+device MO1N sg13_hv_nmos {w 1u l 0.6u} {D pgood G nb S vss B vss} {}

@@ -1,0 +1,38 @@
+port iopin vout
+port opin vref
+port opin nbias
+port opin pbias
+port opin ready
+port iopin vss
+
+device MP1 sg13_hv_pmos {w 2u l 4u} {S vout G pbias D pbias B vout} {W 2u L 4u: long PMOS mirror, low VSG for the 0.75 V floor}
+device MP2 sg13_hv_pmos {w 2u l 4u} {S vout G pbias D nbias B vout} {mirror of XMP1, feeds the nbias diode}
+device MN1 sg13_hv_nmos {w 1u l 2u} {D nbias G nbias S vss B vss} {nbias diode, unit NMOS}
+device MN2 sg13_hv_nmos {w 4u l 2u} {D pbias G nbias S ns B vss} {K = 4 against XMN1, sets the PTAT drop}
+device MR1 sg13_lv_nmos {w 0.15u l 17u} {D ns G nbias S ns1 B vss} {lv, 8 x L 17u in series: triode degeneration, about 3.5 nA a branch}
+device MR2 sg13_lv_nmos {w 0.15u l 17u} {D ns1 G nbias S ns2 B vss} {}
+device MR3 sg13_lv_nmos {w 0.15u l 17u} {D ns2 G nbias S ns3 B vss} {}
+device MR4 sg13_lv_nmos {w 0.15u l 17u} {D ns3 G nbias S ns4 B vss} {}
+device MR5 sg13_lv_nmos {w 0.15u l 17u} {D ns4 G nbias S ns5 B vss} {}
+device MR6 sg13_lv_nmos {w 0.15u l 17u} {D ns5 G nbias S ns6 B vss} {}
+device MR7 sg13_lv_nmos {w 0.15u l 17u} {D ns6 G nbias S ns7 B vss} {}
+device MR8 sg13_lv_nmos {w 0.15u l 17u} {D ns7 G nbias S vss B vss} {}
+device MP3 sg13_hv_pmos {w 2u l 4u} {S vout G pbias D a B vout} {with XMP4, 2I into node a}
+device MP4 sg13_hv_pmos {w 2u l 4u} {S vout G pbias D a B vout} {with XMP3, 2I into node a}
+device MH sg13_hv_nmos {w 1u l 2u} {D a G a S vss B vss} {hv diode, VGS_hv at unit density}
+device ML sg13_lv_nmos {w 1u l 2u} {D a G a S vref B vss} {lv diode, vref = VGS_hv - VGS_lv}
+device MN3 sg13_hv_nmos {w 1u l 2u} {D vref G nbias S vss B vss} {sinks I from vref, so XMH keeps I}
+device MP5 sg13_hv_pmos {w 2u l 4u} {S vout G pbias D y B vout} {running flag, 2I up}
+device MP6 sg13_hv_pmos {w 2u l 4u} {S vout G pbias D y B vout} {running flag, 2I up}
+device MN5 sg13_hv_nmos {w 1u l 2u} {D y G nbias S vss B vss} {running flag, I down}
+device MN6 sg13_hv_nmos {w 4u l 0.6u} {D y G vss S vss B vss} {off leakage holds y low while unpowered}
+device CY cap_cmim {w 36u l 36u} {c0 y c1 vss} {about 2 pF: ready lags vref, which carries XCV}
+device CK cap_cmim {w 5u l 5u} {c0 vout c1 x} {kick from vout, x follows a ramp until the loop runs}
+device MS2 sg13_hv_pmos {w 10u l 0.5u} {S vout G vout D x B vout} {off PMOS, leakage pull-up of x at DC}
+device MS3 sg13_hv_nmos {w 10u l 1u} {D x G nbias S vss B vss} {W 10u: sinks the kick current of a 1 V/us vout edge once nbias is up}
+device MS1 sg13_hv_nmos {w 0.5u l 1u} {D pbias G x S vss B vss} {start-up pull-down of pg}
+device MB1 sg13_hv_pmos {w 0.5u l 2u} {S vout G y D rb B vout} {ready buffer}
+device MB2 sg13_hv_nmos {w 0.5u l 2u} {D rb G y S vss B vss} {ready buffer}
+device MB3 sg13_hv_pmos {w 0.5u l 2u} {S vout G rb D ready B vout} {ready buffer}
+device MB4 sg13_hv_nmos {w 0.5u l 2u} {D ready G rb S vss B vss} {ready buffer}
+device CV cap_cmim {w 37u l 37u} {c0 vref c1 vss} {2 pF: holds vref against vout edges and the limiter pair}

@@ -32,7 +32,7 @@ The project needs the machine's `signoff` command, which is its sign-off. Only a
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | leaf cells, typed out from the device lists in `xschem/src/`, and the netlist script |
+| `xschem/` | leaf cells, the netlist script, and `typeout.tcl`, which types out the monitor, limiter and test-path leaves from their device lists in `xschem/src/` |
 | `spice/` | `rect_core`, the top `lomtap`, the off-core inductor model |
 | `rtl/` | test controller, its Icarus bench and build script |
 | `benches/` | ngspice decks and command benches |
