@@ -32,9 +32,9 @@ rload vout 0 {rload}
 set num_threads=1
 set filetype=binary
 
-* 30 points an RF cycle, first-pass windows of 300 cycles, settling windows of 1 us
+* 20 points an RF cycle, first-pass windows of 300 cycles, settling windows of 1 us
 let period = 1/915e6
-let tstep = period/30
+let tstep = period/20
 let first_window = 300*period
 let window = ceil(1e-6/period - 1e-9)*period
 let first_stop = 3*first_window

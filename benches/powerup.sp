@@ -36,7 +36,7 @@ rdrive test_drive 0 50
 set num_threads=1
 set xtrtol=7
 let period = 1/915e6
-let tstep = period/30
+let tstep = period/20
 set tstep = "$&tstep"
 save v(vout) v(pgood)
 tran $tstep 4u 0 $tstep

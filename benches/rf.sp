@@ -51,11 +51,11 @@ set filetype=binary
 set xtrtol=7
 
 * SEGMENTS
-* 30 points an RF cycle. The self-selecting segment runs 1 us from the precharge and then
+* 20 points an RF cycle. The self-selecting segment runs 1 us from the precharge and then
 * three settling windows of 1 us. Each forced segment writes the register in its first
 * 300 ns and settles over the same three windows.
 let period = 1/915e6
-let tstep = period/30
+let tstep = period/20
 let window = ceil(1e-6/period - 1e-9)*period
 let self_end = window + 3*window
 let forced_length = 300n + 3*window

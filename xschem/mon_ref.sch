@@ -156,31 +156,55 @@ C {devices/lab_pin.sym} -20 1300 0 0 {name=l98 lab=x}
 C {devices/lab_pin.sym} 20 1330 0 0 {name=l99 lab=vss}
 C {devices/lab_pin.sym} 20 1300 0 0 {name=l100 lab=vss}
 T {start-up pull-down of pg} -60 1345 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 1300 0 0 {name=MB1 l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 1300 0 0 {name=MS4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 1270 0 0 {name=l101 lab=vout}
-C {devices/lab_pin.sym} 280 1300 0 0 {name=l102 lab=y}
-C {devices/lab_pin.sym} 320 1330 0 0 {name=l103 lab=rb}
+C {devices/lab_pin.sym} 280 1300 0 0 {name=l102 lab=vout}
+C {devices/lab_pin.sym} 320 1330 0 0 {name=l103 lab=leak}
 C {devices/lab_pin.sym} 320 1300 0 0 {name=l104 lab=vout}
-T {ready buffer} 240 1345 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 1300 0 0 {name=MB2 l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 620 1270 0 0 {name=l105 lab=rb}
-C {devices/lab_pin.sym} 580 1300 0 0 {name=l106 lab=y}
-C {devices/lab_pin.sym} 620 1330 0 0 {name=l107 lab=vss}
-C {devices/lab_pin.sym} 620 1300 0 0 {name=l108 lab=vss}
-T {ready buffer} 540 1345 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 1300 0 0 {name=MB3 l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 920 1270 0 0 {name=l109 lab=vout}
-C {devices/lab_pin.sym} 880 1300 0 0 {name=l110 lab=rb}
-C {devices/lab_pin.sym} 920 1330 0 0 {name=l111 lab=ready}
-C {devices/lab_pin.sym} 920 1300 0 0 {name=l112 lab=vout}
-T {ready buffer} 840 1345 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1300 0 0 {name=MB4 l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1220 1270 0 0 {name=l113 lab=ready}
-C {devices/lab_pin.sym} 1180 1300 0 0 {name=l114 lab=rb}
+T {off lv PMOS, about 20 pA of leakage that is nearly independent of vout} 240 1345 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 1300 0 0 {name=MS5 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 1270 0 0 {name=l105 lab=leak}
+C {devices/lab_pin.sym} 580 1300 0 0 {name=l106 lab=pbias}
+C {devices/lab_pin.sym} 620 1330 0 0 {name=l107 lab=idle}
+C {devices/lab_pin.sym} 620 1300 0 0 {name=l108 lab=vout}
+T {cascode, holds XMS4 to about 0.2 V drain-source at any vout} 540 1345 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 1300 0 0 {name=MS6 l=5u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 920 1270 0 0 {name=l109 lab=idle}
+C {devices/lab_pin.sym} 880 1300 0 0 {name=l110 lab=nbias}
+C {devices/lab_pin.sym} 920 1330 0 0 {name=l111 lab=vss}
+C {devices/lab_pin.sym} 920 1300 0 0 {name=l112 lab=vss}
+T {W/L 0.06: takes over from XMS4 once XMN1 carries about 0.15 nA} 840 1345 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1300 0 0 {name=MS7 l=4u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1270 0 0 {name=l113 lab=pbias}
+C {devices/lab_pin.sym} 1180 1300 0 0 {name=l114 lab=idle}
 C {devices/lab_pin.sym} 1220 1330 0 0 {name=l115 lab=vss}
 C {devices/lab_pin.sym} 1220 1300 0 0 {name=l116 lab=vss}
-T {ready buffer} 1140 1345 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1560 0 0 {name=CV model=cap_cmim w=37u l=37u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 1530 0 0 {name=l117 lab=vref}
-C {devices/lab_pin.sym} 0 1590 0 0 {name=l118 lab=vss}
-T {2 pF: holds vref against vout edges and the limiter pair} -60 1605 0 0 0.2 0.2 {}
+T {DC start-up pull-down of pbias, keeps the loop out of its leakage state} 1140 1345 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1560 0 0 {name=MB1 l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 1530 0 0 {name=l117 lab=vout}
+C {devices/lab_pin.sym} -20 1560 0 0 {name=l118 lab=y}
+C {devices/lab_pin.sym} 20 1590 0 0 {name=l119 lab=rb}
+C {devices/lab_pin.sym} 20 1560 0 0 {name=l120 lab=vout}
+T {ready buffer} -60 1605 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 1560 0 0 {name=MB2 l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 320 1530 0 0 {name=l121 lab=rb}
+C {devices/lab_pin.sym} 280 1560 0 0 {name=l122 lab=y}
+C {devices/lab_pin.sym} 320 1590 0 0 {name=l123 lab=vss}
+C {devices/lab_pin.sym} 320 1560 0 0 {name=l124 lab=vss}
+T {ready buffer} 240 1605 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 1560 0 0 {name=MB3 l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 1530 0 0 {name=l125 lab=vout}
+C {devices/lab_pin.sym} 580 1560 0 0 {name=l126 lab=rb}
+C {devices/lab_pin.sym} 620 1590 0 0 {name=l127 lab=ready}
+C {devices/lab_pin.sym} 620 1560 0 0 {name=l128 lab=vout}
+T {ready buffer} 540 1605 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 1560 0 0 {name=MB4 l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 920 1530 0 0 {name=l129 lab=ready}
+C {devices/lab_pin.sym} 880 1560 0 0 {name=l130 lab=rb}
+C {devices/lab_pin.sym} 920 1590 0 0 {name=l131 lab=vss}
+C {devices/lab_pin.sym} 920 1560 0 0 {name=l132 lab=vss}
+T {ready buffer} 840 1605 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 1560 0 0 {name=CV model=cap_cmim w=37u l=37u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1200 1530 0 0 {name=l133 lab=vref}
+C {devices/lab_pin.sym} 1200 1590 0 0 {name=l134 lab=vss}
+T {2 pF: holds vref against vout edges and the limiter pair} 1140 1605 0 0 0.2 0.2 {}

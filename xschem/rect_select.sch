@@ -30,7 +30,7 @@ C {devices/lab_pin.sym} 320 170 0 0 {name=l9 lab=n1}
 C {devices/lab_pin.sym} 280 200 0 0 {name=l10 lab=bias}
 C {devices/lab_pin.sym} 320 230 0 0 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 320 200 0 0 {name=l12 lab=vss}
-T {same sink as M5; a weaker diode side lags and latches bypasses on} 220 250 0 0 0.2 0.2 {}
+T {same as M5: a weaker diode side lags and can latch a bypass on} 220 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 0 0 0 {name=M4 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 -30 0 0 {name=l13 lab=c}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l14 lab=n1}
