@@ -47,7 +47,10 @@ let fw2v = 2*first_window
 set fw2 = "$&fw2v"
 
 foreach power -16 -14 -12
-  let estimate = min(2.75, 0.95*pwr(10, ($power + 20)/14))
+  let estimate = 0.95*10^(($power + 20)/14)
+  if estimate > 2.75
+    let estimate = 2.75
+  end
   set estimate = "$&estimate"
   alterparam pin_dbm = $power
   alterparam vstart = $estimate
@@ -65,7 +68,9 @@ foreach power -16 -14 -12
       let vnext = c + (c - b)*r/(1 - r)
     end
   end
-  let vnext = min(vnext, 3.2)
+  if vnext > 3.2
+    let vnext = 3.2
+  end
   set vnext = "$&vnext"
   echo "$power dBm first pass: a $&a b $&b c $&c r $&r, restart at $vnext"
 
@@ -73,7 +78,7 @@ foreach power -16 -14 -12
   alterparam vstart = $vnext
   reset
   tran $tstep $final_stop 0 $tstep
-  write peak_$power.raw v(vout)
+  write peak_{$power}.raw v(vout)
 end
 
 shell tclsh $ROOT/meas/cpu_mark.tcl cpu.txt

@@ -19,8 +19,11 @@ Monitor and limiter
 - **Limiter crossover too high at 1 uA.** The shunt-gate pole is slow at low current. A larger feed-forward capacitor sets the divider's high-frequency ratio below 1/9, which lowers the crossover while the diodes keep the DC ratio.
 - **A fast ramp kicked vref by 48 mV.** The 2 pF on ``vref`` holds it, and the ``ready`` delay was lengthened so that ``ready`` still follows ``vref``.
 - **A 6.3 V spike on the reference resistor node.** The quasi-static model of one 160 um channel dumped its channel charge onto the node at once. Eight 17 um devices in series give 0.54 V at the same current.
-- **Power-up overshoot of pgood.** pgood rose at 1.158 V on a 1 V/us ramp because of about 160 ns of comparator delay (scratch run from a held 0.8 V). Open at this point.
-- **Limiter knee below 2.75 V at fast_hot.** The shunt drew 534 nA at 2.75 V at fast_hot. Open at this point.
+- **Power-up overshoot of pgood.** pgood rose at 1.158 V on a 1 V/us ramp because of about 160 ns of comparator delay (scratch run from a held 0.8 V).
+- **Reference stuck in its leakage state.** In the whole-macro power-up at typical, ``pgood`` never rose while ``vout`` climbed from 0.8 to 1.15 V. The self-biased reference has a stable state at about 15 pA, and the operating point at 0.8 V landed in it (``vref`` 0.191 V instead of 0.328 V). The start-up only acted on ``vout`` edges. A start-up branch that acts at DC was added: an lv PMOS kept off (MS4) leaks about 20 pA through an hv cascode (MS5) into a node that pulls ``pbias`` down (MS7) until ``nbias`` shows current (MS6). A scratch replay of the power-up then gave a rise at 1.0515 V. The ``ready`` flag still reads high in the leakage state, which is left open.
+- **Limiter knee below 2.75 V at fast_hot.** The shunt drew 534 nA at 2.75 V at fast_hot, because the reference falls with temperature (0.334 V at 0 C, 0.315 V at 70 C) and the 1:9 divider follows it. The divider is now seven diodes with a bottom diode 16 times wider, whose added drop rises with temperature and cancels the drift. The 30 nA point stays within 2.81 to 2.83 V (hand runs at the three corners), but the clamp with 8 uA reads 3.036 V at fast_hot. A sharper knee cost too much phase margin.
+- **limiter_loop operating points at slow_cold.** The diode divider carries only femtoamps at 0 C, so the tap and stack nodes are barely defined and several AC operating points fail. Open.
+- **A DC sweep landed in the zero-current state.** Knee sweeps of the limiter must start from nodesets taken from a settled transient.
 
 Test path
 ---------
@@ -32,3 +35,23 @@ Test path
 - **Test-mode runs four times too slow.** A 0.2 ns print step also capped the time step, and XSPICE lowers ``trtol`` to 1. A 2 ns step, ``xtrtol=7`` and looser ``abstol`` and ``chgtol`` cut the time points by a third, with pad readings within 0.2 mV.
 - **Injection NMOS conducts on negative rf half-cycles when test_drive is held at 0 V.** At -10 dBm it draws 8.8 uA from ``rf``. In the field the pin floats, and the rf bench keeps the tester's drive output high-impedance. The switch itself is not changed yet.
 - **d_cosim does not survive a reset.** After ``reset`` the controller instance reports no inputs or outputs, so a restarted run cannot write the register. The rf bench therefore runs its segments as one transient and rewrites the tester sources with ``alter`` at each ``stop``, without the two-pass restart.
+
+Rectifier and whole-macro benches
+---------------------------------
+
+- **Floating parked stages leaked.** Compensated stages left floating above the selected tap leaked heavily, so forced count 3 at -20 dBm gave 0.69 V against 1.05 V with ideal switches. Parking is now done by the bypass switches.
+- **Tap-to-vout switches let the upper stages collapse.** A switch from each tap to ``vout`` clamps from one side only, and the upper stages collapsed (0.82 V at -20 dBm). The select now bypasses the next stage, as in the adjustable-stage paper (section 3.1).
+- **Md in the field made the count walk down.** With Md3 to Md6 following the field select, the diode-connected last device lost voltage and the select stepped down a count at a time (forced count 3 at -20 dBm fell from 0.95 to 0.76 V). Md now acts only when a count is forced, which departs from the architecture and is open.
+- **Unmatched comparator halves latched bypasses on.** A weaker diode side lagged. The halves are now matched.
+- **Select hunts at -20 dBm.** Each level-one stage has two stable states, and once shorted it cannot recover while the load needs more than it gives there. At -20 dBm the self-selecting core lands on count 3 at 0.874 V while counts 4 to 6 give about 0.97 V (core only, typical, about 10% tap error). Open (design review L1).
+- **Comparator bias follows tap v2.** The sinks draw 5 to 40 nA each and up to about 400 nA in all, which costs PCE (peak about 11.6% at typical for the core alone, against about 20% with ideal switches) and is far over the 20 nA allowed for other blocks on ``vout``. Open.
+- **Match not centred.** The rectifier input was 3.9 kohm at -16 dBm, not the 6 kohm that the 79.3 nH and 300 fF match was drawn for. Open.
+
+- **Whole-macro runs cost about 4 CPU-minutes a simulated microsecond.** The architecture budgeted 1.5. The test path alone adds about 200 kit devices (shifters, stdcell buffers and inverters) that are evaluated at every RF time step even though they are idle in the field. At 30 points an RF cycle a loaded rf run took about 40 CPU-minutes. The benches now use 20 points a cycle, which the architecture allows, and the rf bench has no first pass. The rf bench stays over its budget of 6 CPU-minutes a run, so CI needs well over 30 minutes on 8 cores and would not finish on 2.
+- **XSPICE lowers trtol to 1.** With the controller in the deck, ngspice set ``trtol`` to 1 for the whole circuit and took twice as many time points. Every deck with the macro sets ``xtrtol=7``.
+- **The operating point with a 0.8 V precharge failed at reltol 1e-4.** Gmin and source stepping both failed, and the transient operating point that follows ignores ``.ic``, so the power-up started from 0 V. At ``reltol=1e-3`` the operating point converges with the precharge held.
+- **One-hot forces against a thermometer core.** The core holds every bypass above tap k on when count k is forced, so it needs f_k up to f7 raised. The controller now decodes the forced count as a thermometer code.
+- **Inductor instance with m=1.** xschem's inductor symbol added ``m=1`` to the instance of the project's inductor subcircuit, which ngspice refused. The match schematic gives that instance its own format.
+- **Forced segments too short to settle.** In the rf bench each forced neighbour gets 3.3 us from the settled self-selecting output. At typical the forced outputs still drifted 1.5% (-10 dBm), 2.1% (-12 dBm) and 16% (-20 dBm) over the last windows, so the measurement prints no figure for those runs and the tap-error, output and power-good rows there have no value. The forced segments need a longer run or their own precharge and restart, which the controller's ``d_cosim`` instance does not survive. Open.
+- **The chain does not start at slow_cold at -20 and -16 dBm.** From the seven-stage precharge ``vout`` falls to a few millivolts at slow_cold, so the select reads no load current. Not yet analysed. Open.
+- **Control-block arithmetic in the peak bench.** ``pwr()`` and two-argument ``min()`` are numparam functions and do not exist in the ngspice control language, so every first pass of the peak bench failed. The bench now uses ``10^x`` and an ``if``.
