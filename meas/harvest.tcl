@@ -11,7 +11,11 @@ namespace eval harvest {
 # Mean of v over [t0, t1] by the trapezoid rule, with the ends interpolated.
 proc harvest::mean {t v t0 t1} {
     if {$t1 <= $t0} { error "mean: empty window" }
-    if {$t0 < [lindex $t 0] || $t1 > [lindex $t end]} { error "mean: window \[$t0, $t1\] outside the run" }
+    # window ends computed from whole cycles may miss the run's ends by rounding
+    set slack [expr {1e-9 * ([lindex $t end] - [lindex $t 0])}]
+    if {$t0 < [lindex $t 0] - $slack || $t1 > [lindex $t end] + $slack} { error "mean: window \[$t0, $t1\] outside the run" }
+    set t0 [expr {max($t0, [lindex $t 0])}]
+    set t1 [expr {min($t1, [lindex $t end])}]
     set area 0.0
     set last_t {}
     foreach ti $t vi $v {

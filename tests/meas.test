@@ -72,6 +72,16 @@ test mean-1 {mean of a ramp over a window} -body {
     format %.6f [harvest::mean $t $v 1e-6 3e-6]
 } -result 2.000000
 
+test mean-2 {a window that misses the start by rounding is taken to the start} -body {
+    lassign [sampled 3e-6 301 {expr {2.0}}] t v
+    format %.6f [harvest::mean $t $v -4e-22 1e-6]
+} -result 2.000000
+
+test mean-3 {a window well outside the run fails} -body {
+    lassign [sampled 3e-6 301 {expr {2.0}}] t v
+    harvest::mean $t $v -1e-7 1e-6
+} -returnCodes error -match glob -result {*outside the run*}
+
 test window-1 {a window is whole RF cycles of at least 1 us} -body {
     set width [harvest::window $period]
     list [expr {$width >= 1e-6}] [expr {$width - 1e-6 < $period}] [format %.6f [expr {$width / $period}]]

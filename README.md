@@ -23,13 +23,15 @@ All figures come from the schematic, because no layout is drawn yet. They were r
 | Monitor and limiter current at 1.2 V | at most 200 nA | 116.8 nA, met | typical |
 | Reference settling after a 0 to 1.2 V step | at most 1000 us | 139 us at typical, no figure at slow_cold and fast_hot | all three |
 | Limiter phase margin, 1 to 30 uA, 0 to 1 uF | at least 45 deg | 64.1 deg at slow_cold, no figure at typical, negative reading at fast_hot | all three |
+| Power-good rise while the whole macro charges at -16 dBm (powerup) | 0.9 to 1.1 V | 1.044 V, met | typical |
+| Output at -10 dBm with no load (rf) | at most 3.0 V | 2.954 V at typical; no figure at slow_cold and fast_hot, not settled | all three |
 | Output at -20 dBm into 1 Mohm (rf) | at least 0.8 V | 0.80 V at typical and 0.89 V at fast_hot in the self-selecting segment, a few mV at slow_cold; no figure printed | all three |
 | Selected count at -20 / -16 / -12 / -10 dBm, typical (rf) | | 4 / 6 / 7 / 7 | typical |
 | Tap error, -20 to -10 dBm | at most 5% | no figure: forced segments not settled | all three |
 | Pad against tap (testmode) | at most 10 mV | no figure: forced taps reach only 0.2 to 0.7 V | all three |
 | Controller bench failures | 0 | 0 of 277 checks | typical |
 
-CPU time of one run, from the same runs (`cpu_s`, CPU seconds of the ngspice process): monitor 26 to 30 s, iq 4 s, startup 8 s, testmode 253 to 466 s, rf about 1,500 s loaded and 600 s unloaded (estimated from the self-selecting segment of the stopped clean-clone run), controller about 1 s. The rf bench is far over its budget of 6 CPU-minutes, so a whole `make test` takes over an hour on 8 cores.
+CPU time of one run, from the same runs (`cpu_s`, CPU seconds of the ngspice process): monitor 26 to 30 s, iq 4 s, startup 8 s, testmode 253 to 466 s, powerup 411 s, rf about 1,500 s loaded (estimated from the self-selecting segments of the stopped clean-clone run) and 468 s unloaded, controller about 1 s. The rf bench is far over its budget of 6 CPU-minutes, so a whole `make test` takes over an hour on 8 cores.
 
 ## Use
 
