@@ -42,7 +42,7 @@ Two commands do all the set-up and checking:
 | `make` | builds every view (netlists from the xschem leaves, the controller for Icarus and `d_cosim`) and runs the whole macro at -16 dBm into 1 Mohm at typical, printing vout, PCE and the selected count |
 | `make test` | runs the tcltest cases of the measurements, then `signoff run signoff/lomtap.toml`, whole |
 
-`make powerstep` steps the core from -24 to -10 to -24 dBm in 1 dB steps at typical and records the selected count against the best forced count. It is too long for CI, and its result is kept in `doc/powerstep.rst`.
+`make powerstep` steps the core from -24 to -10 to -24 dBm in 1 dB steps at typical and records the selected count against the best forced count in `doc/powerstep.rst`. It is too long for CI, and it has not been run yet: at the present cost of a core run it needs several CPU-hours.
 
 The project needs the machine's `signoff` command, which is its sign-off. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in `signoff/pending`, which CI prints. The kit is found through `PDK_ROOT`, and the tools used are ngspice, xschem, Icarus Verilog, tclsh with tcllib, and make.
 
