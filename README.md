@@ -13,7 +13,7 @@ lomtap is a 915 MHz RF-to-DC harvester hard macro on IHP SG13G2, the supply of a
 
 ## Results
 
-All figures come from the schematic, because no layout is drawn yet. They were read from `signoff sim` runs of the benches on the design as committed here (one bench at a time, and a clean-clone run of `make test` that was stopped partway). The complete table is written by `signoff run signoff/lomtap.toml` to `build/signoff/lomtap/spec/table.md`. Rows that are not met stand in `signoff/pending` with their reasons.
+All figures come from the schematic, because no layout is drawn yet. They were read from a clean-clone run of `make test` on this design (49 minutes on 8 cores, with a few rf runs stopped partway) and from `signoff sim` runs of single benches. The complete table is written by `signoff run signoff/lomtap.toml` to `build/signoff/lomtap/spec/table.md`. Rows that are not met stand in `signoff/pending` with their reasons.
 
 | Row | Limit | Result | Corners run |
 |---|---|---|---|
@@ -31,7 +31,7 @@ All figures come from the schematic, because no layout is drawn yet. They were r
 | Pad against tap (testmode) | at most 10 mV | no figure: forced taps reach only 0.2 to 0.7 V | all three |
 | Controller bench failures | 0 | 0 of 277 checks | typical |
 
-CPU time of one run, from the same runs (`cpu_s`, CPU seconds of the ngspice process): monitor 26 to 30 s, iq 4 s, startup 8 s, testmode 253 to 466 s, powerup 411 s, rf about 1,500 s loaded (estimated from the self-selecting segments of the stopped clean-clone run) and 468 s unloaded, controller about 1 s. The rf bench is far over its budget of 6 CPU-minutes, so a whole `make test` takes over an hour on 8 cores.
+CPU time of one run, from the same runs (`cpu_s`, CPU seconds of the ngspice process): monitor 26 to 30 s, iq 4 s, startup 8 s, testmode 253 to 466 s, powerup 411 s, rf about 1,500 s loaded (estimated from the self-selecting segments) and 468 s unloaded, controller about 1 s. The rf bench is far over its budget of 6 CPU-minutes, so a whole `make test` takes over an hour on 8 cores.
 
 ## Use
 
