@@ -26,7 +26,7 @@ rpad test_pad 0 1g
 cpad test_pad 0 10p
 
 * TESTER
-* Every tester output sits at 0 V through 50 ohm in field mode. The control block rewrites
+* The rail and the four serial pins sit at 0 V through 50 ohm in field mode. The control block rewrites
 * these sources at each forced segment, because d_cosim does not survive a reset.
 vrail rail 0 pwl(0 0 1 0)
 rrail rail vddt 50
