@@ -1,178 +1,172 @@
-* lomtap rf: whole macro in field mode, self-selecting from a seven-stage precharge, then forced neighbours
-.options num_threads=1 method=gear reltol=1e-3
-.param pin_dbm=-16 rload=1e6
+* lomtap rf: harvest path in field mode, self-selecting from a seven-stage precharge, then forced neighbours
+.options num_threads=1 method=trap reltol=1e-3
+.param pin_dbm=-16 rload=1e6 forced=0 rshift=20k
 .param source_dbm={pin_dbm}
 .param emf={sqrt(8*50*1e-3*pwr(10, source_dbm/10))}
 
 * PRECHARGE
-* Every stage node ramps linearly up to the estimated output, clipped below the limiter knee.
-.param vstart={min(2.75, 0.95*pwr(10, (source_dbm+20)/14))} step={vstart/7}
-.ic v(vout)={vstart}
-+ v(xdut.xcore.v1)={step} v(xdut.xcore.v2)={2*step} v(xdut.v3)={3*step} v(xdut.v4)={4*step}
-+ v(xdut.v5)={5*step} v(xdut.v6)={6*step} v(xdut.v7)={7*step}
-+ v(xdut.xcore.x1)={0.5*step} v(xdut.xcore.x2)={1.5*step} v(xdut.xcore.x3)={2.5*step} v(xdut.xcore.x4)={3.5*step}
-+ v(xdut.xcore.x5)={4.5*step} v(xdut.xcore.x6)={5.5*step} v(xdut.xcore.x7)={6.5*step}
+* Every chain node ramps linearly up to the estimated output, clipped below the limiter knee.
+* pre0 is vout, pre1 to pre7 the taps v1 to v7, pre8 to pre14 the pump nodes x1 to x7. They are
+* parameters, so each restart sets them by alterparam before its reset.
+.param vestimate={min(2.75, 0.95*pwr(10, (source_dbm+20)/14))} step={vestimate/7}
+.param pre0={vestimate} pre1={step} pre2={2*step} pre3={3*step} pre4={4*step} pre5={5*step}
++ pre6={6*step} pre7={7*step} pre8={0.5*step} pre9={1.5*step} pre10={2.5*step} pre11={3.5*step}
++ pre12={4.5*step} pre13={5.5*step} pre14={6.5*step}
+.ic v(vout)={pre0} v(xcore.v1)={pre1} v(xcore.v2)={pre2} v(v3)={pre3} v(v4)={pre4} v(v5)={pre5}
++ v(v6)={pre6} v(v7)={pre7} v(xcore.x1)={pre8} v(xcore.x2)={pre9} v(xcore.x3)={pre10}
++ v(xcore.x4)={pre11} v(xcore.x5)={pre12} v(xcore.x6)={pre13} v(xcore.x7)={pre14}
 
-.include spice/lomtap.spice
-.model lomtap_test_ctrl d_cosim(simulation="ivlng" sim_args=["$ROOT/build/rtl/test_ctrl.vvp"] delay=100p)
+.include spice/rect_core.spice
+.include benches/harvest_path.spice
 
-* SOURCE AND LOADS
+* SOURCE AND LOAD
 vsource source 0 sin(0 {emf} 915meg)
 rsource source rf_in 50
-xdut rf_in vout pgood 0 vddt test_rstn test_csn test_sck test_sdi test_drive test_pad lomtap
 rload vout 0 {rload}
-cpgood pgood 0 100f
-rpad test_pad 0 1g
-cpad test_pad 0 10p
 
-* TESTER
-* The rail and the four serial pins sit at 0 V through 50 ohm in field mode. The control block rewrites
-* these sources at each forced segment, because d_cosim does not survive a reset.
-vrail rail 0 pwl(0 0 1 0)
-rrail rail vddt 50
-vrstn rstn_source 0 pwl(0 0 1 0)
-rrstn rstn_source test_rstn 50
-vcsn csn_source 0 pwl(0 0 1 0)
-rcsn csn_source test_csn 50
-vsck sck_source 0 pulse(0 0 1 1n 1n 1n 2n 1)
-rsck sck_source test_sck 50
-vsdi sdi_source 0 pwl(0 0 1 0)
-rsdi sdi_source test_sdi 50
-* The tester's drive output stays high-impedance: with inject_en clear, a drive held at 0 V
-* would let the injection NMOS conduct on the negative half-cycles of rf.
-rdrive test_drive 0 1g
-
-.csparam rload_value={rload} tester_vdd={vdd}
+.csparam rload_value={rload} vestimate_value={vestimate}
 
 .control
 set num_threads=1
 set filetype=binary
-* XSPICE sets trtol to 1 for the whole circuit unless told otherwise
-set xtrtol=7
 
-* SEGMENTS
-* 20 points an RF cycle. The self-selecting segment runs 1 us from the precharge and then
-* three settling windows of 1 us. Each forced segment writes the register in its first
-* 300 ns and settles over the same three windows.
+* TIMING
+* 14 points an RF cycle with trapezoidal integration (see the integration study). A segment is
+* a first pass, a restart from the extrapolated output, and three settling windows of at least
+* 1 us. The self-selecting first pass lasts 2 us, so the select finds its count from the ramp;
+* a forced neighbour starts from the settled selected state, so 1 us serves it.
 let period = 1/915e6
-let tstep = period/20
+let tstep = period/14
 let window = ceil(1e-6/period - 1e-9)*period
-let self_end = window + 3*window
-let forced_length = 300n + 3*window
-let stop_all = self_end + 2*forced_length
+let final = 3*window
 set tstep = "$&tstep"
-set stop_all = "$&stop_all"
-set self_end = "$&self_end"
-let select_from = self_end - window
-set select_from = "$&select_from"
-echo "self 0 0 $&self_end" > segments.txt
+set final = "$&final"
+let selected = 0
+let self_levels = vector(15)
+echo "run $&rload_value" > segments.txt
 
-save all @n.xdut.xcore.xsel3.xm1.nsg13_hv_pmos[ids] @n.xdut.xcore.xsel4.xm1.nsg13_hv_pmos[ids]
-+ @n.xdut.xcore.xsel5.xm1.nsg13_hv_pmos[ids] @n.xdut.xcore.xsel6.xm1.nsg13_hv_pmos[ids] @n.xdut.xcore.xsel7.xm1.nsg13_hv_pmos[ids]
-stop when time=$self_end
-tran $tstep $stop_all 0 $tstep
+foreach side 0 -1 1
+  let offset = $side
+  let count = 0
+  let active = 1
+  let first = 2*window
+  let target = vestimate_value
+  if offset <> 0
+    let count = selected + offset
+    let first = window
+    let target = self_levels[0]
+    if count < 3
+      let active = 0
+    end
+    if count > 7
+      let active = 0
+    end
+    * the unloaded run has no forced segments
+    if rload_value > 1e9
+      let active = 0
+    end
+  end
 
-* SELECTED COUNT
-* Ms3 to Ms6 bypass the stage above their tap and Ms7 joins v7 to vout. The count is the
-* lowest k whose switch carries at least half of the output switch current.
-let isel3 = abs(@n.xdut.xcore.xsel3.xm1.nsg13_hv_pmos[ids])
-let isel4 = abs(@n.xdut.xcore.xsel4.xm1.nsg13_hv_pmos[ids])
-let isel5 = abs(@n.xdut.xcore.xsel5.xm1.nsg13_hv_pmos[ids])
-let isel6 = abs(@n.xdut.xcore.xsel6.xm1.nsg13_hv_pmos[ids])
-let isel7 = abs(@n.xdut.xcore.xsel7.xm1.nsg13_hv_pmos[ids])
-meas tran i3 avg isel3 from=$select_from to=$self_end
-meas tran i4 avg isel4 from=$select_from to=$self_end
-meas tran i5 avg isel5 from=$select_from to=$self_end
-meas tran i6 avg isel6 from=$select_from to=$self_end
-meas tran i7 avg isel7 from=$select_from to=$self_end
-echo "select switch currents: $&i3 $&i4 $&i5 $&i6 $&i7 A"
-let selected = 7
-if i6 >= 0.5*i7
-  let selected = 6
-end
-if i5 >= 0.5*i7
-  let selected = 5
-end
-if i4 >= 0.5*i7
-  let selected = 4
-end
-if i3 >= 0.5*i7
-  let selected = 3
-end
-meas tran vselected avg v(vout) from=$select_from to=$self_end
-echo "self-selecting: count $&selected, vout $&vselected"
-
-* FORCED NEIGHBOURS
-* The unloaded run has none. Each neighbour is written as test_en with count k and inject_en
-* and discharge clear, so vout is left to the forced chain.
-let start = self_end
-let segment = 0
-if rload_value < 1e9
-  foreach side -1 1
-    let count = selected + $side
-    if count >= 3
-      if count <= 7
-        let t0 = start
-        let t_rail = t0 + 10n
-        let t_reset = t0 + 40n
-        let t_frame = t0 + 60n
-        let t_end = t0 + forced_length
-        set t0 = "$&t0"
-        set t_rail = "$&t_rail"
-        set t_reset = "$&t_reset"
-        set t_end = "$&t_end"
-        set high = "$&tester_vdd"
-
-        * word 128 + 8 count: bits 5 to 3 carry the count
-        let b5 = floor(count/4)
-        let b4 = floor(count/2) - 2*floor(count/4)
-        let b3 = count - 2*floor(count/2)
-        alter @vrail[pwl] = [ 0 0 $t0 0 $t_rail $high 1 $high ]
-        let t_reset_up = t_reset + 1n
-        alter @vrstn[pwl] = [ 0 0 $t_reset 0 $&t_reset_up $high 1 $high ]
-
-        * csn frames eight sck edges at t_frame + 20 ns + 20 ns n, sdi changes 10 ns before each
-        let csn_down = t_frame + 1n
-        let csn_up = t_frame + 180n
-        let csn_high = csn_up + 1n
-        alter @vcsn[pwl] = [ 0 0 $t0 0 $t_rail $high $&t_frame $high $&csn_down 0 $&csn_up 0 $&csn_high $high 1 $high ]
-        let sck_first = t_frame + 19n
-        alter @vsck[pulse] = [ 0 $high $&sck_first 1n 1n 9n 20n 8 ]
-        let hb7 = tester_vdd
-        let hb5 = b5*tester_vdd
-        let hb4 = b4*tester_vdd
-        let hb3 = b3*tester_vdd
-        let e0 = t_frame + 10n
-        let e1 = e0 + 20n
-        let e2 = e0 + 40n
-        let e3 = e0 + 60n
-        let e4 = e0 + 80n
-        let e5 = e0 + 100n
-        let f0 = e0 + 1n
-        let f1 = e1 + 1n
-        let f2 = e2 + 1n
-        let f3 = e3 + 1n
-        let f4 = e4 + 1n
-        let f5 = e5 + 1n
-        alter @vsdi[pwl] = [ 0 0 $&e0 0 $&f0 $&hb7 $&e1 $&hb7 $&f1 0 $&e2 0 $&f2 $&hb5 $&e3 $&hb5 $&f3 $&hb4 $&e4 $&hb4 $&f4 $&hb3 $&e5 $&hb3 $&f5 0 1 0 ]
-        echo "forced $&count $&t0 $&t_end" >> segments.txt
-        echo "forcing count $&count from $t0 s"
-        stop when time=$t_end
-        resume
-        let start = t_end
-        let segment = segment + 1
+  if active > 0
+    set count = "$&count"
+    alterparam forced = $count
+    if offset <> 0
+      let index = 0
+      while index < 15
+        set index = "$&index"
+        let level = self_levels[index]
+        set level = "$&level"
+        alterparam pre$index = $level
+        let index = index + 1
       end
     end
+
+    * FIRST PASS
+    reset
+    let first_third = ceil(first/3/period - 1e-9)*period
+    let first_stop = 3*first_third
+    set first_stop = "$&first_stop"
+    save v(vout) v(xcore.v1) v(xcore.v2) v(v3) v(v4) v(v5) v(v6) v(v7) v(xcore.x1) v(xcore.x2)
+    + v(xcore.x3) v(xcore.x4) v(xcore.x5) v(xcore.x6) v(xcore.x7)
+    tran $tstep $first_stop 0 $tstep
+    meas tran start_level find v(vout) at=0
+    echo "pass first $count $&target $&start_level" >> segments.txt
+    let w1 = first_third
+    let w2 = 2*first_third
+    set w1 = "$&w1"
+    set w2 = "$&w2"
+    meas tran a avg v(vout) from=0 to=$w1
+    meas tran b avg v(vout) from=$w1 to=$w2
+    meas tran c avg v(vout) from=$w2 to=$first_stop
+    let vnext = c
+    if b <> a
+      let r = (c - b)/(b - a)
+      if r > 0
+        if r < 1
+          let vnext = c + (c - b)*r/(1 - r)
+        end
+      end
+    end
+    if vnext > 3.2
+      let vnext = 3.2
+    end
+    echo "count $count first pass: $&a $&b $&c V, restart at $&vnext V"
+
+    * RESTART
+    * Every chain node takes its mean over the last window of the first pass, scaled by the
+    * extrapolated output over that window's output.
+    let index = 0
+    foreach node vout xcore.v1 xcore.v2 v3 v4 v5 v6 v7 xcore.x1 xcore.x2 xcore.x3 xcore.x4 xcore.x5 xcore.x6 xcore.x7
+      set index = "$&index"
+      meas tran level avg v($node) from=$w2 to=$first_stop
+      let level = level*vnext/c
+      set level = "$&level"
+      alterparam pre$index = $level
+      let index = index + 1
+    end
+    let target = vnext
+    destroy all
+
+    * SETTLING WINDOWS
+    reset
+    save v(vout) v(pgood) v(v3) v(v4) v(v5) v(v6) v(v7)
+    + v(xcore.ms3) v(xcore.ms4) v(xcore.ms5) v(xcore.ms6) v(xcore.ms7)
+    + v(xcore.v1) v(xcore.v2) v(xcore.x1) v(xcore.x2) v(xcore.x3) v(xcore.x4) v(xcore.x5)
+    + v(xcore.x6) v(xcore.x7)
+    tran $tstep $final 0 $tstep
+    meas tran start_level find v(vout) at=0
+    echo "pass final $count $&target $&start_level" >> segments.txt
+    write segment_{$count}.raw v(vout) v(pgood) v(v3) v(v4) v(v5) v(v6) v(v7)
+    + v(xcore.ms3) v(xcore.ms4) v(xcore.ms5) v(xcore.ms6) v(xcore.ms7)
+    echo "segment $count segment_{$count}.raw" >> segments.txt
+
+    * SELECTED COUNT
+    * The same rule as the measurement: the lowest k from 3 to 6 whose select gate sits below
+    * half of vout, else 7. The forced segments start from this segment's last window.
+    if offset = 0
+      let w0 = final - window
+      set w0 = "$&w0"
+      meas tran vlast avg v(vout) from=$w0 to=$final
+      let selected = 7
+      foreach k 6 5 4 3
+        meas tran gate avg v(xcore.ms{$k}) from=$w0 to=$final
+        if gate < 0.5*vlast
+          let selected = $k
+        end
+      end
+      echo "self-selecting: count $&selected, vout $&vlast V"
+      let index = 0
+      foreach node vout xcore.v1 xcore.v2 v3 v4 v5 v6 v7 xcore.x1 xcore.x2 xcore.x3 xcore.x4 xcore.x5 xcore.x6 xcore.x7
+        set index = "$&index"
+        meas tran level avg v($node) from=$w0 to=$final
+        let self_levels[$index] = level
+        let index = index + 1
+      end
+    end
+    destroy all
   end
 end
 
-let isel3 = abs(@n.xdut.xcore.xsel3.xm1.nsg13_hv_pmos[ids])
-let isel4 = abs(@n.xdut.xcore.xsel4.xm1.nsg13_hv_pmos[ids])
-let isel5 = abs(@n.xdut.xcore.xsel5.xm1.nsg13_hv_pmos[ids])
-let isel6 = abs(@n.xdut.xcore.xsel6.xm1.nsg13_hv_pmos[ids])
-let isel7 = abs(@n.xdut.xcore.xsel7.xm1.nsg13_hv_pmos[ids])
-write run.raw v(vout) v(pgood) v(xdut.v3) v(xdut.v4) v(xdut.v5) v(xdut.v6) v(xdut.v7) isel3 isel4 isel5 isel6 isel7
-write all.raw
 shell tclsh $ROOT/meas/cpu_mark.tcl cpu.txt
 .endc
 .end

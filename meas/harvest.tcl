@@ -127,19 +127,57 @@ proc harvest::tap_error_pct {selected others} {
 }
 
 # SELECTED COUNT
-# currents is a dict of count -> mean select-switch current, 3 to 7. Ms3 to Ms6
-# bypass the stage above their tap and Ms7 joins v7 to vout, so with count k
-# selected the load current runs through Msk up to Ms7. The count is the lowest
-# k whose switch carries at least half of the output switch's current.
-proc harvest::selected_count {currents} {
+# gates is a dict of count -> mean voltage of the select switch gate Ms3 to Ms7,
+# whose nets survive extraction. Msk conducts with its gate low, and with count k
+# selected the bypass Msk carries the load past the stages above tap k, so the count
+# is the lowest k from 3 to 6 whose gate sits below half of vout, else 7.
+proc harvest::count_from_gates {gates vout} {
+    if {![string is double -strict $vout] || $vout <= 0} { error "count_from_gates: vout '$vout' is not a positive voltage" }
     foreach k {3 4 5 6 7} {
-        if {![dict exists $currents $k]} { error "selected_count: no current for switch $k" }
-        if {![string is double -strict [dict get $currents $k]]} { error "selected_count: '[dict get $currents $k]' is not a number" }
+        if {![dict exists $gates $k]} { error "count_from_gates: no gate voltage for switch $k" }
+        if {![string is double -strict [dict get $gates $k]]} { error "count_from_gates: '[dict get $gates $k]' is not a number" }
     }
-    set output [expr {abs([dict get $currents 7])}]
-    if {$output <= 0} { error "selected_count: the output switch carries no current" }
     foreach k {3 4 5 6} {
-        if {abs([dict get $currents $k]) >= 0.5 * $output} { return $k }
+        if {[dict get $gates $k] < 0.5 * $vout} { return $k }
     }
     return 7
+}
+
+# PRECHARGE
+# A failed operating point falls back to a transient one that drops every .ic, so
+# a pass that starts more than 1% (or 1 mV near 0 V) off its precharge is void.
+proc harvest::precharge_held {target first} {
+    foreach value [list $target $first] {
+        if {![string is double -strict $value]} { error "precharge: '$value' is not a number" }
+    }
+    return [expr {abs($first - $target) <= max(0.01 * abs($target), 1e-3)}]
+}
+
+# INPUT ADMITTANCE
+# Phasor {re im} of the fundamental of v over [t0, t1], which must hold whole
+# cycles of period: v = re cos(wt) - im sin(wt).
+proc harvest::phasor {t v period t0 t1} {
+    set w [expr {2.0 * acos(-1) / $period}]
+    set cosine [lmap ti $t vi $v { expr {$vi * cos($w * $ti)} }]
+    set sine [lmap ti $t vi $v { expr {$vi * sin($w * $ti)} }]
+    return [list [expr {2.0 * [mean $t $cosine $t0 $t1]}] [expr {-2.0 * [mean $t $sine $t0 $t1]}]]
+}
+
+# Shunt resistance and capacitance at rf, from the source EMF, the match input and
+# rf: the source current through its 50 ohm over the rf voltage. The match's
+# series branch carries that current, so this is all that loads rf, match
+# capacitor included.
+proc harvest::rf_load {t source rf_in rf period t0 t1} {
+    variable source_ohm
+    lassign [phasor $t $source $period $t0 $t1] s_re s_im
+    lassign [phasor $t $rf_in $period $t0 $t1] i_re i_im
+    lassign [phasor $t $rf $period $t0 $t1] v_re v_im
+    set c_re [expr {($s_re - $i_re) / $source_ohm}]
+    set c_im [expr {($s_im - $i_im) / $source_ohm}]
+    set magnitude [expr {$v_re * $v_re + $v_im * $v_im}]
+    if {$magnitude <= 0} { error "rf_load: no voltage at rf" }
+    set g [expr {($c_re * $v_re + $c_im * $v_im) / $magnitude}]
+    set b [expr {($c_im * $v_re - $c_re * $v_im) / $magnitude}]
+    if {$g <= 0} { error "rf_load: rf takes no power" }
+    return [list [expr {1.0 / $g}] [expr {$b * $period / (2.0 * acos(-1))}]]
 }

@@ -5,7 +5,7 @@ foreach file {waveform harvest stress cpu} { source [file join $root meas $file.
 
 namespace eval post {
     variable period [expr {1.0 / 915e6}]
-    variable cstore 10e-12        ;# on-chip storage on vout
+    variable cstore 5e-12         ;# on-chip storage on vout
 }
 
 proc post::need {name} {
@@ -29,4 +29,60 @@ proc post::pce {waves rload pin_dbm} {
     variable period
     variable cstore
     harvest::pce_pct [waveform::column $waves time] [waveform::column $waves v(vout)] $period $rload $cstore [harvest::emf $pin_dbm]
+}
+
+# SEGMENT LIST
+# Reads the segments.txt that an RF deck writes: a pass line for each transient
+# (pass first|final COUNT PRECHARGE FIRST_POINT, or pass whole for a segment run
+# as one transient) and a segment line for each segment (segment COUNT RAW).
+# Every pass must start on its precharge.
+# Returns a dict of count -> raw file, in the order the deck ran them.
+proc post::segments {path} {
+    if {![file exists $path]} { error "segments: no file $path" }
+    set f [open $path]
+    set lines [split [string trim [read $f]] "\n"]
+    close $f
+    set found [dict create]
+    set passes 0
+    foreach line $lines {
+        set line [string trim $line]
+        if {[regexp {^run \S+$} $line]} { continue }
+        if {[regexp {^pass (first|final|whole) (-?\d+) (\S+) (\S+)$} $line -> kind count target first]} {
+            if {![harvest::precharge_held $target $first]} {
+                error "segments: the $kind pass of segment $count started at $first V against its precharge of $target V, so the run is void"
+            }
+            incr passes [expr {$kind eq "whole" ? 2 : 1}]
+        } elseif {[regexp {^segment (-?\d+) (\S+)$} $line -> count raw]} {
+            if {[dict exists $found $count]} { error "segments: count $count appears twice" }
+            dict set found $count $raw
+        } else {
+            error "segments: garbled line '$line'"
+        }
+    }
+    if {![dict size $found]} { error "segments: no settled segment in $path" }
+    if {$passes != 2 * [dict size $found]} { error "segments: $passes passes for [dict size $found] segments" }
+    return $found
+}
+
+# Mean gate voltages of Ms3 to Ms7 and vout over the last window of a segment,
+# and the count that they decode to.
+proc post::count_of {waves prefix} {
+    variable period
+    set t [waveform::column $waves time]
+    set width [harvest::window $period]
+    set w1 [lindex $t end]
+    set w0 [expr {$w1 - $width}]
+    set vout [harvest::mean $t [waveform::column $waves v(vout)] $w0 $w1]
+    set gates [dict create]
+    foreach k {3 4 5 6 7} {
+        dict set gates $k [harvest::mean $t [waveform::column $waves v(${prefix}ms$k)] $w0 $w1]
+    }
+    return [harvest::count_from_gates $gates $vout]
+}
+
+# A forced segment counts only if its select gates read back the count forced.
+proc post::forced_readback {waves prefix forced} {
+    set count [count_of $waves $prefix]
+    if {$count != $forced} { error "forced count $forced read back as count $count, so the segment is void" }
+    return $count
 }

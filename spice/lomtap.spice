@@ -3,7 +3,8 @@
 .include rect_core.spice
 .include inductor.spice
 
-.subckt lomtap rf_in vout pgood vss vddt test_rstn test_csn test_sck test_sdi test_drive test_pad
+.subckt lomtap_analog rf_in vout pgood vss vddt test_drive test_pad
++ inject_en inject_en_n discharge discharge_n force3 force3_n force4 force4_n force5 force5_n force6 force6_n force7 force7_n tap3 tap3_n tap4 tap4_n tap5 tap5_n tap6 tap6_n tap7 tap7_n
 
 * MATCH AND RECTIFIER
 xmatch rf_in rf vss match
@@ -16,6 +17,36 @@ xcmp vout vref pbias ready pgood vss mon_cmp
 xlimiter vout vout vref nbias ready vss limiter
 
 * TEST PATH
+* level shifters into the vout domain
+xpresent vddt present vout vss tester_present
+xls_inject inject_en inject_en_n present inject_on_hv inject_off_hv vout vss lshift
+xls_discharge discharge discharge_n present discharge_hv discharge_hv_n vout vss lshift
+xls_force3 force3 force3_n present f3 f3_n vout vss lshift
+xls_force4 force4 force4_n present f4 f4_n vout vss lshift
+xls_force5 force5 force5_n present f5 f5_n vout vss lshift
+xls_force6 force6 force6_n present f6 f6_n vout vss lshift
+xls_force7 force7 force7_n present f7 f7_n vout vss lshift
+xls_tap3 tap3 tap3_n present tap3_hv tap3_hv_n vout vss lshift
+xls_tap4 tap4 tap4_n present tap4_hv tap4_hv_n vout vss lshift
+xls_tap5 tap5 tap5_n present tap5_hv tap5_hv_n vout vss lshift
+xls_tap6 tap6 tap6_n present tap6_hv tap6_hv_n vout vss lshift
+xls_tap7 tap7 tap7_n present tap7_hv tap7_hv_n vout vss lshift
+
+* switches
+* The first injection NMOS is gated straight from the vddt side, so the switch closes
+* while vout is still 0 V. The PMOS and the second NMOS take over the high level once
+* the chain has pumped vout up.
+xinject inject_en inject_on_hv inject_off_hv test_drive rf vss inject
+xdischarge discharge_hv vout vss discharge
+xmux v3 v4 v5 v6 v7 tap3_hv tap4_hv tap5_hv tap6_hv tap7_hv
++ tap3_hv_n tap4_hv_n tap5_hv_n tap6_hv_n tap7_hv_n test_pad vout vss testmux
+
+.ends lomtap_analog
+
+.subckt lomtap rf_in vout pgood vss vddt test_rstn test_csn test_sck test_sdi test_drive test_pad
+xanalog rf_in vout pgood vss vddt test_drive test_pad
++ inject_en inject_en_n discharge discharge_n force3 force3_n force4 force4_n force5 force5_n force6 force6_n force7 force7_n tap3 tap3_n tap4 tap4_n tap5 tap5_n tap6 tap6_n tap7 tap7_n lomtap_analog
+
 * The input bridge has a single threshold. With a band it passes through X, and Icarus then
 * takes both 0 to X and X to 1 as rising edges, so every sck edge would shift twice.
 .model lomtap_adc adc_bridge (in_low={vdd/2} in_high={vdd/2} rise_delay=50p fall_delay=50p)
@@ -64,29 +95,5 @@ xinv_tap6_n tap6_n tap6_a vddt vss sg13g2_inv_1
 xinv_tap6 tap6 tap6_n vddt vss sg13g2_inv_1
 xinv_tap7_n tap7_n tap7_a vddt vss sg13g2_inv_1
 xinv_tap7 tap7 tap7_n vddt vss sg13g2_inv_1
-
-* level shifters into the vout domain
-xpresent vddt present vout vss tester_present
-xls_inject inject_en inject_en_n present inject_on_hv inject_off_hv vout vss lshift
-xls_discharge discharge discharge_n present discharge_hv discharge_hv_n vout vss lshift
-xls_force3 force3 force3_n present f3 f3_n vout vss lshift
-xls_force4 force4 force4_n present f4 f4_n vout vss lshift
-xls_force5 force5 force5_n present f5 f5_n vout vss lshift
-xls_force6 force6 force6_n present f6 f6_n vout vss lshift
-xls_force7 force7 force7_n present f7 f7_n vout vss lshift
-xls_tap3 tap3 tap3_n present tap3_hv tap3_hv_n vout vss lshift
-xls_tap4 tap4 tap4_n present tap4_hv tap4_hv_n vout vss lshift
-xls_tap5 tap5 tap5_n present tap5_hv tap5_hv_n vout vss lshift
-xls_tap6 tap6 tap6_n present tap6_hv tap6_hv_n vout vss lshift
-xls_tap7 tap7 tap7_n present tap7_hv tap7_hv_n vout vss lshift
-
-* switches
-* The first injection NMOS is gated straight from the vddt side, so the switch closes
-* while vout is still 0 V. The PMOS and the second NMOS take over the high level once
-* the chain has pumped vout up.
-xinject inject_en inject_on_hv inject_off_hv test_drive rf vss inject
-xdischarge discharge_hv vout vss discharge
-xmux v3 v4 v5 v6 v7 tap3_hv tap4_hv tap5_hv tap6_hv tap7_hv
-+ tap3_hv_n tap4_hv_n tap5_hv_n tap6_hv_n tap7_hv_n test_pad vout vss testmux
 
 .ends lomtap

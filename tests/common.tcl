@@ -1,5 +1,5 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
-foreach file {waveform harvest stress} { source [file join $root meas $file.tcl] }
+source [file join $root meas post.tcl]
 
 set scratch [file join [tcltest::temporaryDirectory] lomtap-tests-[pid]]
 file mkdir $scratch

@@ -170,26 +170,118 @@ test tap-4 {a missing value fails} -body {
     harvest::tap_error_pct 1.0 {0.9 {}}
 } -returnCodes error -match glob -result {*not a number*}
 
-test count-1 {the lowest bypass carrying the load current is the count} -body {
-    harvest::selected_count {3 1e-9 4 2.4e-6 5 2.45e-6 6 2.5e-6 7 2.5e-6}
+test count-1 {the lowest select gate below half of vout is the count} -body {
+    harvest::count_from_gates {3 1.9 4 0.02 5 0.01 6 0.0 7 0.0} 2.0
 } -result 4
 
-test count-2 {a switch below half of the output current is not selected} -body {
-    list [harvest::selected_count {3 1.2e-6 4 2.6e-6 5 2.6e-6 6 2.6e-6 7 2.6e-6}] \
-        [harvest::selected_count {3 1.4e-6 4 2.6e-6 5 2.6e-6 6 2.6e-6 7 2.6e-6}]
+test count-2 {a gate just above half of vout is off, just below it is on} -body {
+    list [harvest::count_from_gates {3 1.01 4 0.1 5 0.1 6 0.1 7 0.1} 2.0] \
+        [harvest::count_from_gates {3 0.99 4 0.1 5 0.1 6 0.1 7 0.1} 2.0]
 } -result {4 3}
 
-test count-3 {seven stages when no bypass conducts} -body {
-    harvest::selected_count {3 1e-12 4 1e-12 5 2e-12 6 1e-11 7 -3e-6}
+test count-3 {seven stages when no bypass gate is low} -body {
+    harvest::count_from_gates {3 1.2 4 1.2 5 1.19 6 1.18 7 0.0} 1.2
 } -result 7
 
-test count-4 {no output current fails} -body {
-    harvest::selected_count {3 0 4 0 5 0 6 0 7 0}
-} -returnCodes error -match glob -result {*output switch carries no current*}
+test count-4 {a vout of zero fails} -body {
+    harvest::count_from_gates {3 0 4 0 5 0 6 0 7 0} 0
+} -returnCodes error -match glob -result {*not a positive voltage*}
 
-test count-5 {a missing switch fails} -body {
-    harvest::selected_count {3 1e-6 4 1e-6 7 1e-6}
-} -returnCodes error -match glob -result {*no current for switch 5*}
+test count-5 {a missing gate fails} -body {
+    harvest::count_from_gates {3 1.0 4 1.0 7 0.0} 1.0
+} -returnCodes error -match glob -result {*no gate voltage for switch 5*}
+
+test count-6 {a garbled gate voltage fails} -body {
+    harvest::count_from_gates {3 1.0 4 nan? 5 1.0 6 1.0 7 0.0} 1.0
+} -returnCodes error -match glob -result {*not a number*}
+
+# PRECHARGE AND SEGMENTS
+proc write_segments {lines} {
+    set path [file join $::scratch segments.txt]
+    set f [open $path w]
+    puts $f [join $lines "\n"]
+    close $f
+    return $path
+}
+
+test precharge-1 {a pass on its precharge holds, one 5% low does not} -body {
+    list [harvest::precharge_held 1.8 1.795] [harvest::precharge_held 1.8 1.71] [harvest::precharge_held 0 0.0004]
+} -result {1 0 1}
+
+test precharge-2 {a pass that starts near 0 V instead of its precharge voids the run} -body {
+    post::segments [write_segments {{run 1E+06} {pass first 0 1.83 1.83} {pass final 0 1.70 0.003} {segment 0 segment_0.raw}}]
+} -returnCodes error -match glob -result {*segment 0 started at 0.003 V against its precharge of 1.70 V*}
+
+test precharge-3 {a waveform that starts off its precharge fails through its segment list} -body {
+    set path [file join $scratch segment_0.raw]
+    write_raw $path {time {0 1e-6 2e-6} v(vout) {0.9 1.6 1.7}}
+    set waves [waveform::read_raw $path]
+    set first [lindex [waveform::column $waves v(vout)] 0]
+    post::segments [write_segments [list {run 1E+06} {pass first 0 1.83 1.83} "pass final 0 1.70 $first" {segment 0 segment_0.raw}]]
+} -returnCodes error -match glob -result {*so the run is void*}
+
+test segments-1 {a good list gives its segments in run order} -body {
+    post::segments [write_segments {{run 1E+06} {pass first 0 1.83 1.8301} {pass final 0 1.70 1.70}
+        {segment 0 segment_0.raw} {pass first 3 1.70 1.70} {pass final 3 1.62 1.62} {segment 3 segment_3.raw}}]
+} -result {0 segment_0.raw 3 segment_3.raw}
+
+test segments-2 {a garbled line fails} -body {
+    post::segments [write_segments {{run 1E+06} {pass first 0 1.83} {segment 0 segment_0.raw}}]
+} -returnCodes error -match glob -result {*garbled line*}
+
+test segments-3 {a segment without its two passes fails} -body {
+    post::segments [write_segments {{run 1E+06} {pass final 0 1.70 1.70} {segment 0 segment_0.raw}}]
+} -returnCodes error -match glob -result {*1 passes for 1 segments*}
+
+proc gate_waves {gates} {
+    set t {}
+    for {set i 0} {$i <= 3000} {incr i} { lappend t [expr {$i * 1e-9}] }
+    set waves [dict create time $t v(vout) [lrepeat 3001 2.0]]
+    foreach k {3 4 5 6 7} { dict set waves v(xcore.ms$k) [lrepeat 3001 [dict get $gates $k]] }
+    return $waves
+}
+
+test readback-1 {a forced segment that reads back its count stands} -body {
+    post::forced_readback [gate_waves {3 2.0 4 2.0 5 0.0 6 0.0 7 0.0}] xcore. 5
+} -result 5
+
+test readback-2 {a forced segment that reads back the self-selected count is void} -body {
+    post::forced_readback [gate_waves {3 2.0 4 0.0 5 0.0 6 0.0 7 0.0}] xcore. 5
+} -returnCodes error -match glob -result {*forced count 5 read back as count 4*}
+
+# RF LOAD
+test phasor-1 {a cosine of 0.3 V at 30 degrees} -body {
+    set period 1e-9
+    lassign [sampled 4e-9 4001 {expr {0.3 * cos(2 * acos(-1) * $t / 1e-9 + acos(-1) / 6)}}] t v
+    lmap x [harvest::phasor $t $v $period 1e-9 3e-9] { format %.4f $x }
+} -result {0.2598 0.1500}
+
+test rfload-1 {2 kohm in parallel with 0.5 pF behind a 50 ohm source} -body {
+    # rf = source x Z/(50 + Z) for Z = 2 kohm || 0.5 pF, worked out with complex phasors
+    set period [expr {1 / 915e6}]
+    set w [expr {2 * acos(-1) / $period}]
+    set y_re [expr {1 / 2000.0}]
+    set y_im [expr {$w * 0.5e-12}]
+    set z_den [expr {$y_re * $y_re + $y_im * $y_im}]
+    set z_re [expr {$y_re / $z_den}]
+    set z_im [expr {-$y_im / $z_den}]
+    set d_re [expr {50 + $z_re}]
+    set d_im $z_im
+    set d2 [expr {$d_re * $d_re + $d_im * $d_im}]
+    set h_re [expr {($z_re * $d_re + $z_im * $d_im) / $d2}]
+    set h_im [expr {($z_im * $d_re - $z_re * $d_im) / $d2}]
+    set amplitude [expr {hypot($h_re, $h_im)}]
+    set phase [expr {atan2($h_im, $h_re)}]
+    lassign [sampled [expr {4 * $period}] 4001 {expr {0.1 * sin(2 * acos(-1) * 915e6 * $t)}}] t source
+    lassign [sampled [expr {4 * $period}] 4001 "expr {0.1 * $amplitude * sin(2 * acos(-1) * 915e6 * \$t + $phase)}"] t rf
+    lassign [harvest::rf_load $t $source $rf $rf $period $period [expr {3 * $period}]] r c
+    list [format %.0f $r] [format %.3f [expr {$c * 1e12}]]
+} -result {2000 0.500}
+
+test rfload-2 {no voltage at rf fails} -body {
+    lassign [sampled 4e-9 401 {expr {sin(2 * acos(-1) * $t / 1e-9)}}] t source
+    harvest::rf_load $t $source $source [lrepeat 401 0.0] 1e-9 1e-9 3e-9
+} -returnCodes error -match glob -result {*no voltage at rf*}
 
 # STRESS
 set netlist {
