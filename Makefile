@@ -2,7 +2,7 @@ TCLSH ?= tclsh
 SIGNOFF ?= signoff
 CONFIG = signoff/lomtap.toml
 
-.PHONY: all views netlists rtl demo test unit signoff powerstep clean
+.PHONY: all views netlists rtl demo test unit signoff powerstep crossings study clean
 
 all: views demo
 
@@ -27,6 +27,12 @@ signoff: views
 
 powerstep: views
 	$(TCLSH) benches/powerstep.tcl
+
+crossings: views
+	$(TCLSH) benches/crossings.tcl | tee build/crossings.txt
+
+study: views
+	$(TCLSH) benches/study.tcl | tee build/study.txt
 
 clean:
 	rm -rf build

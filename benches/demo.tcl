@@ -1,12 +1,12 @@
 #!/usr/bin/env tclsh
-# Runs the whole macro at -16 dBm into 1 Mohm at typical and prints vout, PCE and the selected count.
+# Runs the whole macro in field mode at -16 dBm into 1 Mohm at typical, one run, and prints vout, PCE and the selected count.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
-set log [exec signoff sim signoff/lomtap.toml rf --corner typical --at pin_dbm=-16,rload=1e6 2>@1]
-if {![regexp -line {^rf typical[^:]*: (.*)$} $log -> figures]} {
+set log [exec signoff sim signoff/lomtap.toml field --corner typical --at pin_dbm=-16 --at rload=1e6 --samples 0 2>@1]
+if {![regexp -line {^field typical[^:]*: (.*)$} $log -> figures]} {
     puts $log
-    error "demo: the rf run printed no figures"
+    error "demo: the field run printed no figures"
 }
 set found 0
 foreach item [split $figures ,] {
@@ -19,4 +19,4 @@ if {$found != 3} {
     puts $log
     error "demo: vout_v, pce_pct or count is missing from the run"
 }
-puts "(schematic, typical corner; run folder build/signoff/lomtap.sim.rf)"
+puts "(schematic, typical corner; run folder build/signoff/lomtap.sim.field)"

@@ -55,7 +55,7 @@ if zero_start > 0
   tran $tstep 5u 0 $tstep uic
   meas tran start_level find v(vout) at=0
   echo "pass whole 0 0 $&start_level" >> segments.txt
-  write field.raw v(vout) v(pgood)
+  write field.raw v(vout) v(pgood) v(xdut.xcore.ms3) v(xdut.xcore.ms4) v(xdut.xcore.ms5) v(xdut.xcore.ms6) v(xdut.xcore.ms7)
   echo "segment 0 field.raw" >> segments.txt
 
 else
@@ -121,6 +121,7 @@ else
   * SETTLING WINDOWS
   reset
   save v(vout) v(pgood) v(xdut.present)
+  + v(xdut.xcore.ms3) v(xdut.xcore.ms4) v(xdut.xcore.ms5) v(xdut.xcore.ms6) v(xdut.xcore.ms7)
   + v(xdut.f3) v(xdut.f4) v(xdut.f5) v(xdut.f6) v(xdut.f7) v(xdut.inject_on_hv) v(xdut.discharge_hv)
   + v(xdut.tap3_hv) v(xdut.tap4_hv) v(xdut.tap5_hv) v(xdut.tap6_hv) v(xdut.tap7_hv)
   + v(xdut.f3_n) v(xdut.f4_n) v(xdut.f5_n) v(xdut.f6_n) v(xdut.f7_n) v(xdut.inject_off_hv) v(xdut.discharge_hv_n)
@@ -128,7 +129,7 @@ else
   tran $tstep $final 0 $tstep
   meas tran start_level find v(vout) at=0
   echo "pass final 0 $&target $&start_level" >> segments.txt
-  write field.raw v(vout) v(pgood)
+  write field.raw v(vout) v(pgood) v(xdut.xcore.ms3) v(xdut.xcore.ms4) v(xdut.xcore.ms5) v(xdut.xcore.ms6) v(xdut.xcore.ms7)
   echo "segment 0 field.raw" >> segments.txt
 
 end

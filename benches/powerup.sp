@@ -1,5 +1,5 @@
 * lomtap powerup: whole macro charges vout at -16 dBm from 0.8 V through the power-good threshold
-.options num_threads=1 method=gear reltol=1e-3
+.options num_threads=1 method=trap reltol=1e-3
 .param pin_dbm=-16 rload=1e6
 .param emf={sqrt(8*50*1e-3*pwr(10, pin_dbm/10))}
 
@@ -8,10 +8,10 @@
 * run starts from a harvester that has sat just below the threshold.
 .param vstart=0.8 step={vstart/7}
 .ic v(vout)={vstart}
-+ v(xdut.xcore.v1)={step} v(xdut.xcore.v2)={2*step} v(xdut.v3)={3*step} v(xdut.v4)={4*step}
-+ v(xdut.v5)={5*step} v(xdut.v6)={6*step} v(xdut.v7)={7*step}
-+ v(xdut.xcore.x1)={0.5*step} v(xdut.xcore.x2)={1.5*step} v(xdut.xcore.x3)={2.5*step} v(xdut.xcore.x4)={3.5*step}
-+ v(xdut.xcore.x5)={4.5*step} v(xdut.xcore.x6)={5.5*step} v(xdut.xcore.x7)={6.5*step}
++ v(xdut.xanalog.xcore.v1)={step} v(xdut.xanalog.xcore.v2)={2*step} v(xdut.xanalog.v3)={3*step} v(xdut.xanalog.v4)={4*step}
++ v(xdut.xanalog.v5)={5*step} v(xdut.xanalog.v6)={6*step} v(xdut.xanalog.v7)={7*step}
++ v(xdut.xanalog.xcore.x1)={0.5*step} v(xdut.xanalog.xcore.x2)={1.5*step} v(xdut.xanalog.xcore.x3)={2.5*step} v(xdut.xanalog.xcore.x4)={3.5*step}
++ v(xdut.xanalog.xcore.x5)={4.5*step} v(xdut.xanalog.xcore.x6)={5.5*step} v(xdut.xanalog.xcore.x7)={6.5*step}
 
 .include spice/lomtap.spice
 .model lomtap_test_ctrl d_cosim(simulation="ivlng" sim_args=["$ROOT/build/rtl/test_ctrl.vvp"])
@@ -36,7 +36,7 @@ rdrive test_drive 0 50
 set num_threads=1
 set xtrtol=7
 let period = 1/915e6
-let tstep = period/20
+let tstep = period/14
 set tstep = "$&tstep"
 save v(vout) v(pgood)
 tran $tstep 4u 0 $tstep
@@ -49,8 +49,14 @@ meas tran vout_start find v(vout) at=0
 meas tran vout_end find v(vout) at=4u
 echo "vout_start_v = $&vout_start"
 echo "vout_end_v = $&vout_end"
-write powerup.raw v(vout) v(pgood)
-echo "pgood_rise_v = $&pgood_rise_v"
+
+* A failed operating point drops every .ic, so a run that does not start on its
+* precharge prints no figure.
+if abs(vout_start - 0.8) > 0.008
+  echo "vout started at $&vout_start V instead of the 0.8 V precharge, so the run is void"
+else
+  echo "pgood_rise_v = $&pgood_rise_v"
+end
 shell tclsh $ROOT/meas/cpu_mark.tcl cpu.txt
 .endc
 .end

@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
 # Called from an ngspice deck by `shell`: writes the CPU seconds used so far by the
-# ngspice process that called it to the file named on the command line.
+# ngspice process that called it to the file named on the command line, and its
+# peak resident memory in MB to memory.txt beside it.
 
 proc stat {pid} {
     set f [open /proc/$pid/stat]
@@ -18,6 +19,13 @@ for {set depth 0} {$depth < 6} {incr depth} {
         set ticks [expr {[lindex $fields 12] + [lindex $fields 13]}]
         set f [open [lindex $argv 0] w]
         puts $f [format %.2f [expr {$ticks / 100.0}]]
+        close $f
+        set f [open /proc/$pid/status]
+        set status [read $f]
+        close $f
+        if {![regexp -line {^VmHWM:\s+(\d+) kB} $status -> peak]} { puts stderr "cpu_mark: no VmHWM for $pid"; exit 1 }
+        set f [open [file join [file dirname [lindex $argv 0]] memory.txt] w]
+        puts $f [format %.1f [expr {$peak / 1024.0}]]
         close $f
         exit 0
     }

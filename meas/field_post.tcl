@@ -32,5 +32,7 @@ if {$pin_dbm >= -10} {
     set w0 [expr {$w1 - [harvest::window $post::period]}]
     set pgood [harvest::mean $t [waveform::column $waves v(pgood)] $w0 $w1]
     puts "pgood = [expr {$pgood > 0.5 * $vout ? 1 : 0}]"
+    puts "count = [post::count_of $waves xdut.xcore.]"
 }
 puts "cpu_s = [cpu_seconds $dir]"
+puts "memory_mb = [memory_mb $dir]"

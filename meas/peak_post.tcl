@@ -32,3 +32,4 @@ dict for {power raw} $segments {
 puts [format "pce_pct = %.4f" $best]
 puts "peak_dbm = $best_power"
 puts "cpu_s = [cpu_seconds $dir]"
+puts "memory_mb = [memory_mb $dir]"

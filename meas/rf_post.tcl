@@ -49,3 +49,4 @@ if {$rload < 1e9} {
     error "rf_post: the unloaded run has forced segments"
 }
 puts "cpu_s = [cpu_seconds $dir]"
+puts "memory_mb = [memory_mb $dir]"

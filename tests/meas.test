@@ -283,6 +283,26 @@ test rfload-2 {no voltage at rf fails} -body {
     harvest::rf_load $t $source $source [lrepeat 401 0.0] 1e-9 1e-9 3e-9
 } -returnCodes error -match glob -result {*no voltage at rf*}
 
+# CPU AND MEMORY
+test memory-1 {a run folder without memory.txt fails} -body {
+    set dir [file join $scratch memory_missing]
+    file mkdir $dir
+    memory_mb $dir
+} -returnCodes error -match glob -result {*wrote no memory.txt*}
+
+test memory-2 {a garbled memory.txt fails, a good one reads back} -body {
+    set dir [file join $scratch memory_read]
+    file mkdir $dir
+    set f [open [file join $dir memory.txt] w]
+    puts $f "412.5 MB"
+    close $f
+    set first [catch {memory_mb $dir}]
+    set f [open [file join $dir memory.txt] w]
+    puts $f "412.5"
+    close $f
+    list $first [memory_mb $dir]
+} -result {1 412.5}
+
 # STRESS
 set netlist {
 .subckt pair a b c vss
