@@ -10,6 +10,7 @@ views: netlists rtl
 
 netlists:
 	$(TCLSH) xschem/netlist.tcl
+	$(TCLSH) meas/stress_lines.tcl save benches/field.sp lomtap_analog xdut build/stress/field_save.spice
 
 rtl:
 	$(TCLSH) rtl/build.tcl

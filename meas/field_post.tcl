@@ -9,7 +9,8 @@ set dir [post::need SIGNOFF_DIR]
 set pin_dbm [post::need SIGNOFF_PIN_DBM]
 set rload [post::need SIGNOFF_RLOAD]
 set segments [post::segments [file join $dir segments.txt]]
-set waves [waveform::read_raw [file join $dir [dict get $segments 0]]]
+if {[llength $segments] != 1} { error "field_post: [llength $segments] segments, expected one" }
+set waves [waveform::read_raw [file join $dir [dict get [lindex $segments 0] raw]]]
 
 if {$pin_dbm >= -10} {
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Peak PCE of one peak run, from the segments.txt and peak_DBM.raw files that
+# Peak PCE of one peak run, from the segments.txt and segment_INDEX.raw files that
 # benches/peak.sp wrote, and the load at rf at -16 dBm.
 
 source [file join [file dirname [file normalize [info script]]] post.tcl]
@@ -7,10 +7,12 @@ source [file join [file dirname [file normalize [info script]]] post.tcl]
 set dir [post::need SIGNOFF_DIR]
 set rload 1e6
 set segments [post::segments [file join $dir segments.txt]]
-if {[lsort -integer [dict keys $segments]] ne {-16 -14 -12}} { error "peak_post: powers [dict keys $segments], expected -16, -14 and -12 dBm" }
+set powers [lmap segment $segments { expr {int(round([dict get $segment power]))} }]
+if {$powers ne {-16 -14 -12}} { error "peak_post: powers $powers, expected -16, -14 and -12 dBm" }
 
 set best {}
-dict for {power raw} $segments {
+foreach segment $segments power $powers {
+    set raw [dict get $segment raw]
     lassign [post::settled [waveform::read_raw [file join $dir $raw]] "the run at $power dBm"] waves settle
     set pce [post::pce $waves $rload $power]
     puts [format "pce_m%d_pct = %.4f" [expr {-$power}] $pce]

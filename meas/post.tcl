@@ -33,34 +33,42 @@ proc post::pce {waves rload pin_dbm} {
 
 # SEGMENT LIST
 # Reads the segments.txt that an RF deck writes: a pass line for each transient
-# (pass first|final COUNT PRECHARGE FIRST_POINT, or pass whole for a segment run
-# as one transient) and a segment line for each segment (segment COUNT RAW).
-# Every pass must start on its precharge.
-# Returns a dict of count -> raw file, in the order the deck ran them.
+# (pass first|final INDEX PRECHARGE FIRST_POINT, or pass whole for a segment run
+# as one transient from its start) and a line for each segment (segment INDEX
+# POWER FORCED RAW, FORCED 0 when self-selecting). Every pass must start on its
+# precharge, and every segment needs a first and a final pass, or one whole pass.
+# Returns the segments in the order the deck ran them, each a dict of index,
+# power, forced and raw.
 proc post::segments {path} {
     if {![file exists $path]} { error "segments: no file $path" }
     set f [open $path]
     set lines [split [string trim [read $f]] "\n"]
     close $f
-    set found [dict create]
-    set passes 0
+    set found {}
+    set passes [dict create]
     foreach line $lines {
         set line [string trim $line]
         if {[regexp {^run \S+$} $line]} { continue }
-        if {[regexp {^pass (first|final|whole) (-?\d+) (\S+) (\S+)$} $line -> kind count target first]} {
+        if {[regexp {^pass (first|final|whole) (\d+) (\S+) (\S+)$} $line -> kind index target first]} {
             if {![harvest::precharge_held $target $first]} {
-                error "segments: the $kind pass of segment $count started at $first V against its precharge of $target V, so the run is void"
+                error "segments: the $kind pass of segment $index started at $first V against its precharge of $target V, so the run is void"
             }
-            incr passes [expr {$kind eq "whole" ? 2 : 1}]
-        } elseif {[regexp {^segment (-?\d+) (\S+)$} $line -> count raw]} {
-            if {[dict exists $found $count]} { error "segments: count $count appears twice" }
-            dict set found $count $raw
+            dict lappend passes $index $kind
+        } elseif {[regexp {^segment (\d+) (\S+) (\d) (\S+)$} $line -> index power forced raw] && [string is double -strict $power]} {
+            if {[lsearch -index 1 $found $index] >= 0} { error "segments: segment $index appears twice" }
+            lappend found [dict create index $index power $power forced $forced raw $raw]
         } else {
             error "segments: garbled line '$line'"
         }
     }
-    if {![dict size $found]} { error "segments: no settled segment in $path" }
-    if {$passes != 2 * [dict size $found]} { error "segments: $passes passes for [dict size $found] segments" }
+    if {![llength $found]} { error "segments: no segment in $path" }
+    foreach segment $found {
+        set index [dict get $segment index]
+        set kinds [expr {[dict exists $passes $index] ? [dict get $passes $index] : {}}]
+        if {$kinds ne "whole" && ([lsearch -all $kinds first] ne "0" || "final" ni $kinds)} {
+            error "segments: segment $index has the passes '$kinds'"
+        }
+    }
     return $found
 }
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Figures of one rf run, from the segments.txt and segment_COUNT.raw files that
+# Figures of one rf run, from the segments.txt and segment_INDEX.raw files that
 # benches/rf.sp wrote in its run folder.
 
 source [file join [file dirname [file normalize [info script]]] post.tcl]
@@ -9,10 +9,10 @@ set pin_dbm [post::need SIGNOFF_PIN_DBM]
 set rload [post::need SIGNOFF_RLOAD]
 set period $post::period
 set segments [post::segments [file join $dir segments.txt]]
-if {[lindex [dict keys $segments] 0] ne "0"} { error "rf_post: the run does not start with the self-selecting segment" }
+if {[dict get [lindex $segments 0] forced] != 0} { error "rf_post: the run does not start with the self-selecting segment" }
 
 # SELF-SELECTING SEGMENT
-lassign [post::settled [waveform::read_raw [file join $dir [dict get $segments 0]]] "the self-selecting segment"] self settle
+lassign [post::settled [waveform::read_raw [file join $dir [dict get [lindex $segments 0] raw]]] "the self-selecting segment"] self settle
 puts [format "settle_drift_pct = %.4f" [dict get $settle drift_pct]]
 set selected [dict get $settle c]
 puts [format "vout_v = %.5f" $selected]
@@ -30,22 +30,23 @@ puts "count = $count"
 
 # FORCED NEIGHBOURS
 set forced {}
-foreach k [lrange [dict keys $segments] 1 end] {
+set seen {}
+foreach segment [lrange $segments 1 end] {
+    set k [dict get $segment forced]
     if {abs($k - $count) != 1} { error "rf_post: forced count $k is no neighbour of the selected count $count" }
-    lassign [post::settled [waveform::read_raw [file join $dir [dict get $segments $k]]] "forced count $k"] waves settle_k
+    lassign [post::settled [waveform::read_raw [file join $dir [dict get $segment raw]]] "forced count $k"] waves settle_k
     post::forced_readback $waves xcore. $k
     puts [format "vout_forced%d_v = %.5f" $k [dict get $settle_k c]]
     lappend forced [dict get $settle_k c]
+    lappend seen $k
 }
 set expected [lmap k [list [expr {$count - 1}] [expr {$count + 1}]] { expr {$k >= 3 && $k <= 7 ? $k : [continue]} }]
 
 # The unloaded run has no forced segments, and prints no tap error.
 if {$rload < 1e9} {
-    if {[lsort [lrange [dict keys $segments] 1 end]] ne [lsort $expected]} {
-        error "rf_post: forced counts [lsort [lrange [dict keys $segments] 1 end]], expected [lsort $expected]"
-    }
+    if {[lsort $seen] ne [lsort $expected]} { error "rf_post: forced counts [lsort $seen], expected [lsort $expected]" }
     puts [format "tap_error_pct = %.4f" [harvest::tap_error_pct $selected [concat $taps $forced]]]
-} elseif {[dict size $segments] > 1} {
+} elseif {[llength $seen]} {
     error "rf_post: the unloaded run has forced segments"
 }
 puts "cpu_s = [cpu_seconds $dir]"

@@ -209,7 +209,7 @@ test precharge-1 {a pass on its precharge holds, one 5% low does not} -body {
 } -result {1 0 1}
 
 test precharge-2 {a pass that starts near 0 V instead of its precharge voids the run} -body {
-    post::segments [write_segments {{run 1E+06} {pass first 0 1.83 1.83} {pass final 0 1.70 0.003} {segment 0 segment_0.raw}}]
+    post::segments [write_segments {{run 1E+06} {pass first 0 1.83 1.83} {pass final 0 1.70 0.003} {segment 0 -16 0 segment_0.raw}}]
 } -returnCodes error -match glob -result {*segment 0 started at 0.003 V against its precharge of 1.70 V*}
 
 test precharge-3 {a waveform that starts off its precharge fails through its segment list} -body {
@@ -217,21 +217,28 @@ test precharge-3 {a waveform that starts off its precharge fails through its seg
     write_raw $path {time {0 1e-6 2e-6} v(vout) {0.9 1.6 1.7}}
     set waves [waveform::read_raw $path]
     set first [lindex [waveform::column $waves v(vout)] 0]
-    post::segments [write_segments [list {run 1E+06} {pass first 0 1.83 1.83} "pass final 0 1.70 $first" {segment 0 segment_0.raw}]]
+    post::segments [write_segments [list {run 1E+06} {pass first 0 1.83 1.83} "pass final 0 1.70 $first" {segment 0 -16 0 segment_0.raw}]]
 } -returnCodes error -match glob -result {*so the run is void*}
 
-test segments-1 {a good list gives its segments in run order} -body {
-    post::segments [write_segments {{run 1E+06} {pass first 0 1.83 1.8301} {pass final 0 1.70 1.70}
-        {segment 0 segment_0.raw} {pass first 3 1.70 1.70} {pass final 3 1.62 1.62} {segment 3 segment_3.raw}}]
-} -result {0 segment_0.raw 3 segment_3.raw}
+test segments-1 {a good list gives its segments in run order, a retried pass included} -body {
+    set found [post::segments [write_segments {{run 1E+06} {pass first 0 1.83 1.8301} {pass final 0 1.70 1.70}
+        {pass final 0 1.66 1.66} {segment 0 -16 0 segment_0.raw} {pass first 1 1.70 1.70} {pass final 1 1.62 1.62}
+        {segment 1 -16 3 segment_1.raw}}]]
+    lmap segment $found { list [dict get $segment forced] [dict get $segment raw] }
+} -result {{0 segment_0.raw} {3 segment_1.raw}}
 
 test segments-2 {a garbled line fails} -body {
-    post::segments [write_segments {{run 1E+06} {pass first 0 1.83} {segment 0 segment_0.raw}}]
+    post::segments [write_segments {{run 1E+06} {pass first 0 1.83} {segment 0 -16 0 segment_0.raw}}]
 } -returnCodes error -match glob -result {*garbled line*}
 
-test segments-3 {a segment without its two passes fails} -body {
-    post::segments [write_segments {{run 1E+06} {pass final 0 1.70 1.70} {segment 0 segment_0.raw}}]
-} -returnCodes error -match glob -result {*1 passes for 1 segments*}
+test segments-3 {a segment without its first pass fails} -body {
+    post::segments [write_segments {{run 1E+06} {pass final 0 1.70 1.70} {segment 0 -16 0 segment_0.raw}}]
+} -returnCodes error -match glob -result {*segment 0 has the passes 'final'*}
+
+test segments-4 {a power-up run from 0 V is one whole pass} -body {
+    set found [post::segments [write_segments {{run field} {pass whole 0 0 0.0002} {segment 0 -10 0 segment_0.raw}}]]
+    dict get [lindex $found 0] power
+} -result -10
 
 proc gate_waves {gates} {
     set t {}
@@ -348,6 +355,21 @@ test stress-5 {ngspice reads the peaks of a raw file} -body {
     set peaks [stress::peaks_raw $path $pairs $scratch]
     list [format %.3f [dict get $peaks {in xdut.mid}]] [format %.3f [dict get $peaks {0 out}]] [format %.1f [lindex [stress::worst $pairs $peaks] 0]]
 } -result {1.300 2.000 115.2}
+
+test stress-6 {the save lines name every node of the pairs once, ground left out} -body {
+    source [file join $root meas stress_lines.tcl]
+    set text "$netlist\nxdut in out 0 top\n"
+    stress::save_lines [stress::instance_pairs $text top xdut]
+} -result {.save v(in) v(out) v(xdut.mid)}
+
+test stress-7 {a peaks file for another netlist fails} -body {
+    set pairs [stress::instance_pairs "$netlist\nxdut in out 0 top\n" top xdut]
+    set path [file join $scratch stress_peaks.txt]
+    set f [open $path w]
+    puts $f "pairs 2\n0 0.5\n1 0.7"
+    close $f
+    stress::read_peaks $path $pairs
+} -returnCodes error -match glob -result {*not for these*}
 
 file delete -force $scratch
 cleanupTests

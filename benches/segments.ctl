@@ -1,0 +1,208 @@
+* HARVEST SEGMENTS
+* Shared by the rf, peak and field decks, which set before it: segment_total, segment_power and
+* segment_offset (vectors, one entry a segment: the input power, and 0 for a self-selecting
+* segment or -1 and +1 for a forced neighbour of the last selected count), core (path of the rectifier core), top (path
+* prefix of the tap nets), extra (more vectors to save in every pass) and rload_value. The deck
+* gives the parameters pin_dbm, forced and pre0 to pre14, the precharge of vout, the taps v1 to v7
+* and the pump nodes x1 to x7, as .ic values.
+*
+* A segment is a first pass (2 us self-selecting, 1 us for a forced neighbour, which starts from the
+* settled selected state), a restart from the extrapolated output with every chain node taken from
+* the end of the first pass, and three settling windows of at least 1 us. A final pass that has not
+* settled is restarted once more from its own extrapolation. Every pass logs its precharge and its
+* first point to segments.txt, and each segment writes segment_INDEX.raw and a line
+* segment INDEX POWER FORCED RAW.
+.control
+set num_threads=1
+set filetype=binary
+
+let period = 1/915e6
+let tstep = period/14
+let window = ceil(1e-6/period - 1e-9)*period
+let final = 3*window
+set tstep = "$&tstep"
+set final = "$&final"
+let selected = 0
+let self_levels = vector(15)
+let levels = vector(15)
+let target = 0
+let vnext = 0
+let settled = 0
+let attempt = 0
+let segment = 0
+echo "run $&rload_value" > segments.txt
+
+while segment < segment_total
+  let power = segment_power[segment]
+  let offset = segment_offset[segment]
+  let count = 0
+  let active = 1
+  let first = 2*window
+  if offset <> 0
+    let count = selected + offset
+    let first = window
+    if count < 3
+      let active = 0
+    end
+    if count > 7
+      let active = 0
+    end
+    if rload_value > 1e9
+      let active = 0
+    end
+  end
+
+  if active > 0
+    set index = "$&segment"
+    set count = "$&count"
+    set power = "$&power"
+    alterparam pin_dbm = $power
+    alterparam forced = $count
+
+    * PRECHARGE
+    * A self-selecting segment starts from a seven-stage ramp to the estimated output, a forced
+    * one from the last selected state.
+    let estimate = 0.95*10^((power + 20)/14)
+    if estimate > 2.75
+      let estimate = 2.75
+    end
+    let node = 0
+    while node < 15
+      let level = estimate*node/7
+      if node = 0
+        let level = estimate
+      end
+      if node > 7
+        let level = estimate*(node - 7.5)/7
+      end
+      if offset <> 0
+        let level = self_levels[node]
+      end
+      set node = "$&node"
+      let levels[$node] = level
+      let node = node + 1
+    end
+    let target = levels[0]
+
+    * PASSES
+    * pass 0 is the first pass, 1 and 2 are settling passes.
+    let pass = 0
+    let settled = 0
+    while pass < 3
+      let node = 0
+      while node < 15
+        let level = levels[node]
+        set node = "$&node"
+        set level = "$&level"
+        alterparam pre$node = $level
+        let node = node + 1
+      end
+      reset
+      save v(vout) v(pgood) v(source) v(rf_in) v({$top}rf) v({$top}v3) v({$top}v4) v({$top}v5) v({$top}v6) v({$top}v7)
+      + v({$core}.v1) v({$core}.v2) v({$core}.x1) v({$core}.x2) v({$core}.x3) v({$core}.x4) v({$core}.x5)
+      + v({$core}.x6) v({$core}.x7) v({$core}.ms3) v({$core}.ms4) v({$core}.ms5) v({$core}.ms6) v({$core}.ms7) $extra
+      let run_length = final
+      if pass = 0
+        let run_length = 3*ceil(first/3/period - 1e-9)*period
+      end
+      set run_length = "$&run_length"
+      tran $tstep $run_length 0 $tstep
+      let start_level = v(vout)[0]
+      if pass = 0
+        echo "pass first $index $&target $&start_level" >> segments.txt
+      else
+        echo "pass final $index $&target $&start_level" >> segments.txt
+      end
+
+      * SETTLING AND EXTRAPOLATION
+      let third = run_length/3
+      let w1 = third
+      let w2 = 2*third
+      set w1 = "$&w1"
+      set w2 = "$&w2"
+      meas tran a avg v(vout) from=0 to=$w1
+      meas tran b avg v(vout) from=$w1 to=$w2
+      meas tran c avg v(vout) from=$w2 to=$run_length
+      let vnext = c
+      let settled = 0
+      if abs(c - b) < 0.0005*c
+        if abs(b - a) < 0.0005*c
+          let settled = 1
+        end
+      end
+      if b <> a
+        let r = (c - b)/(b - a)
+        if r >= 0
+          if r < 1
+            let vnext = c + (c - b)*r/(1 - r)
+            if abs(vnext - c) < 0.01*c
+              let settled = 1
+            end
+          end
+        end
+      end
+      if vnext > 3.2
+        let vnext = 3.2
+      end
+      echo "segment $index pass $&pass: windows $&a $&b $&c V, settled $&settled, extrapolated $&vnext V"
+
+      if pass > 0
+        if settled > 0
+          let pass = 3
+        end
+      end
+      if pass < 3
+        let pass = pass + 1
+        if pass < 3
+
+          * RESTART
+          let node = 0
+          foreach net vout {$core}.v1 {$core}.v2 {$top}v3 {$top}v4 {$top}v5 {$top}v6 {$top}v7 {$core}.x1 {$core}.x2 {$core}.x3 {$core}.x4 {$core}.x5 {$core}.x6 {$core}.x7
+            set node = "$&node"
+            meas tran level avg v($net) from=$w2 to=$run_length
+            let levels[$node] = level*vnext/c
+            let node = node + 1
+          end
+          let target = vnext
+          destroy all
+        end
+      end
+    end
+
+    * SEGMENT RESULT
+    write segment_{$index}.raw v(vout) v(pgood) v(source) v(rf_in) v({$top}rf) v({$top}v3) v({$top}v4) v({$top}v5)
+    + v({$top}v6) v({$top}v7) v({$core}.ms3) v({$core}.ms4) v({$core}.ms5) v({$core}.ms6) v({$core}.ms7)
+    echo "segment $index $power $count segment_{$index}.raw" >> segments.txt
+
+    * SELECTED COUNT
+    * The rule of the measurement: the lowest k from 3 to 6 whose select gate sits below half
+    * of vout, else 7. Forced neighbours start from this segment's last window.
+    if offset = 0
+      let w0 = final - window
+      set w0 = "$&w0"
+      meas tran vlast avg v(vout) from=$w0 to=$final
+      let selected = 7
+      foreach k 6 5 4 3
+        meas tran gate avg v({$core}.ms{$k}) from=$w0 to=$final
+        if gate < 0.5*vlast
+          let selected = $k
+        end
+      end
+      echo "segment $index: self-selected count $&selected, vout $&vlast V"
+      let node = 0
+      foreach net vout {$core}.v1 {$core}.v2 {$top}v3 {$top}v4 {$top}v5 {$top}v6 {$top}v7 {$core}.x1 {$core}.x2 {$core}.x3 {$core}.x4 {$core}.x5 {$core}.x6 {$core}.x7
+        set node = "$&node"
+        meas tran level avg v($net) from=$w0 to=$final
+        let self_levels[$node] = level
+        let node = node + 1
+      end
+    end
+
+    * The deck reads the last segment's last pass after this script.
+    if segment < segment_total - 1
+      destroy all
+    end
+  end
+  let segment = segment + 1
+end
+.endc
