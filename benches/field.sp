@@ -45,8 +45,11 @@ set high = ( f3_n f4_n f5_n f6_n f7_n inject_off_hv discharge_hv_n tap3_hv_n tap
 let segment_total = 1
 let segment_power = vector(1)*0 + power_value
 let segment_offset = vector(1)*0
-set core = "xdut.xcore"
-set top = "xdut."
+set chain = ( vout xdut.xcore.v1 xdut.xcore.v2 xdut.v3 xdut.v4 xdut.v5 xdut.v6 xdut.v7 xdut.xcore.x1 xdut.xcore.x2
++ xdut.xcore.x3 xdut.xcore.x4 xdut.xcore.x5 xdut.xcore.x6 xdut.xcore.x7 )
+set taps = ( xdut.v3 xdut.v4 xdut.v5 xdut.v6 xdut.v7 )
+set gates = ( xdut.xcore.ms3 xdut.xcore.ms4 xdut.xcore.ms5 xdut.xcore.ms6 xdut.xcore.ms7 )
+set rf = xdut.rf
 set extra = ( v(xdut.present) v(xdut.f3) v(xdut.f4) v(xdut.f5) v(xdut.f6) v(xdut.f7) v(xdut.inject_on_hv)
 + v(xdut.discharge_hv) v(xdut.tap3_hv) v(xdut.tap4_hv) v(xdut.tap5_hv) v(xdut.tap6_hv) v(xdut.tap7_hv)
 + v(xdut.f3_n) v(xdut.f4_n) v(xdut.f5_n) v(xdut.f6_n) v(xdut.f7_n) v(xdut.inject_off_hv) v(xdut.discharge_hv_n)
@@ -75,15 +78,18 @@ end
 
 * FIELD LEVELS
 * Every shifter output and tester_present against the level it must hold with no tester, over
-* the power-up or the segment's last pass
+* the segment's last pass, or over the power-up once vout has passed the 1.0 V power-good
+* threshold. Below about 1 V the hv devices of the shifters are barely on, and no output has a
+* defined level.
 let gap = 0
+let supplied = v(vout) >= 1.0
 foreach net $low
-  let net_gap = vecmax(abs(v(xdut.$net)))
+  let net_gap = vecmax(abs(v(xdut.$net))*supplied)
   echo "field level of $net: $&net_gap V off 0 V"
   let gap = max(gap, net_gap)
 end
 foreach net $high
-  let net_gap = vecmax(abs(v(xdut.$net) - v(vout)))
+  let net_gap = vecmax(abs(v(xdut.$net) - v(vout))*supplied)
   echo "field level of $net: $&net_gap V off vout"
   let gap = max(gap, net_gap)
 end

@@ -1,10 +1,11 @@
 * HARVEST SEGMENTS
 * Shared by the rf, peak and field decks, which set before it: segment_total, segment_power and
 * segment_offset (vectors, one entry a segment: the input power, and 0 for a self-selecting
-* segment or -1 and +1 for a forced neighbour of the last selected count), core (path of the rectifier core), top (path
-* prefix of the tap nets), extra (more vectors to save in every pass) and rload_value. The deck
-* gives the parameters pin_dbm, forced and pre0 to pre14, the precharge of vout, the taps v1 to v7
-* and the pump nodes x1 to x7, as .ic values.
+* segment or -1 and +1 for a forced neighbour of the last selected count), chain (the nodes of
+* vout, taps v1 to v7 and pump nodes x1 to x7, in that order), taps (v3 to v7), gates (the select
+* gates ms3 to ms7), rf, extra (more vectors to save in every pass) and rload_value. The deck
+* gives the parameters pin_dbm, forced and pre0 to pre14, the precharge of the chain nodes, as
+* .ic values.
 *
 * A segment is a first pass (2 us self-selecting, 1 us for a forced neighbour, which starts from the
 * settled selected state), a restart from the extrapolated output with every chain node taken from
@@ -98,9 +99,7 @@ while segment < segment_total
         let node = node + 1
       end
       reset
-      save v(vout) v(pgood) v(source) v(rf_in) v({$top}rf) v({$top}v3) v({$top}v4) v({$top}v5) v({$top}v6) v({$top}v7)
-      + v({$core}.v1) v({$core}.v2) v({$core}.x1) v({$core}.x2) v({$core}.x3) v({$core}.x4) v({$core}.x5)
-      + v({$core}.x6) v({$core}.x7) v({$core}.ms3) v({$core}.ms4) v({$core}.ms5) v({$core}.ms6) v({$core}.ms7) $extra
+      save pgood source rf_in $rf $chain $gates $extra
       let run_length = final
       if pass = 0
         let run_length = 3*ceil(first/3/period - 1e-9)*period
@@ -157,7 +156,7 @@ while segment < segment_total
 
           * RESTART
           let node = 0
-          foreach net vout {$core}.v1 {$core}.v2 {$top}v3 {$top}v4 {$top}v5 {$top}v6 {$top}v7 {$core}.x1 {$core}.x2 {$core}.x3 {$core}.x4 {$core}.x5 {$core}.x6 {$core}.x7
+          foreach net $chain
             set node = "$&node"
             meas tran level avg v($net) from=$w2 to=$run_length
             let levels[$node] = level*vnext/c
@@ -170,8 +169,7 @@ while segment < segment_total
     end
 
     * SEGMENT RESULT
-    write segment_{$index}.raw v(vout) v(pgood) v(source) v(rf_in) v({$top}rf) v({$top}v3) v({$top}v4) v({$top}v5)
-    + v({$top}v6) v({$top}v7) v({$core}.ms3) v({$core}.ms4) v({$core}.ms5) v({$core}.ms6) v({$core}.ms7)
+    write segment_{$index}.raw vout pgood source rf_in $rf $taps $gates
     echo "segment $index $power $count segment_{$index}.raw" >> segments.txt
 
     * SELECTED COUNT
@@ -181,16 +179,23 @@ while segment < segment_total
       let w0 = final - window
       set w0 = "$&w0"
       meas tran vlast avg v(vout) from=$w0 to=$final
-      let selected = 7
-      foreach k 6 5 4 3
-        meas tran gate avg v({$core}.ms{$k}) from=$w0 to=$final
-        if gate < 0.5*vlast
-          let selected = $k
+      let selected = 0
+      let k = 3
+      foreach gate_net $gates
+        meas tran gate avg v($gate_net) from=$w0 to=$final
+        if selected = 0
+          if gate < 0.5*vlast
+            let selected = k
+          end
         end
+        let k = k + 1
+      end
+      if selected = 0
+        let selected = 7
       end
       echo "segment $index: self-selected count $&selected, vout $&vlast V"
       let node = 0
-      foreach net vout {$core}.v1 {$core}.v2 {$top}v3 {$top}v4 {$top}v5 {$top}v6 {$top}v7 {$core}.x1 {$core}.x2 {$core}.x3 {$core}.x4 {$core}.x5 {$core}.x6 {$core}.x7
+      foreach net $chain
         set node = "$&node"
         meas tran level avg v($net) from=$w0 to=$final
         let self_levels[$node] = level

@@ -55,3 +55,16 @@ Rectifier and whole-macro benches
 - **Forced segments too short to settle.** In the rf bench each forced neighbour gets 3.3 us from the settled self-selecting output. At typical the forced outputs still drifted 1.5% (-10 dBm), 2.1% (-12 dBm) and 16% (-20 dBm) over the last windows, so the measurement prints no figure for those runs and the tap-error, output and power-good rows there have no value. The forced segments need a longer run or their own precharge and restart, which the controller's ``d_cosim`` instance does not survive. Open.
 - **The chain does not start at slow_cold at -20 and -16 dBm.** From the seven-stage precharge ``vout`` falls to a few millivolts at slow_cold, so the select reads no load current. Not yet analysed. Open.
 - **Control-block arithmetic in the peak bench.** ``pwr()`` and two-argument ``min()`` are numparam functions and do not exist in the ngspice control language, so every first pass of the peak bench failed. The bench now uses ``10^x`` and an ``if``.
+
+Benches and measurements
+------------------------
+
+- **The precharge was lost at slow_cold.** The rf and peak runs of the first cut logged "source stepping failed" and "Transient op started" at slow_cold. The transient operating point that follows drops every ``.ic``, so ``vout`` started at 3 mV and the chain looked dead. Every pass of an RF deck now logs its precharge and its first point, and the measurement voids a run that starts more than 1% off (tcltest ``precharge-2`` and ``precharge-3``).
+- **Whole-macro runs killed for memory.** With ``save all`` a loaded rf run held about 10 GB, and four of 18 runs were killed by the kernel. The decks now save only the vectors that their measurement reads. The field power-up runs save the MOS terminal nodes that the stress script reads, a list that ``make views`` writes from the netlists: 108 MB against 1,048 MB with ``save allv`` (fast_hot, first-cut core, 5 us).
+- **Stress from the raw file.** Taking stress from a raw file of every node needs the whole run on disk. The field deck now sources a control script, written after its transient from the simulated netlist, that takes each terminal pair's peak inside ngspice and writes one line a pair.
+- **source replaces the circuit.** An ngspice ``source`` of a control-only file makes that file the current circuit, so it cannot set a save list before a run. It is only used after the last transient, where it reads the plot that is still current.
+- **Vector indices in the control language.** ``$&vec[i]`` is refused, and a vector first assigned after a transient lives in that transient's plot and is lost at ``destroy all``. The segment script creates every vector that it keeps before the first transient and indexes with a string variable (``let levels[$node] = ...``).
+- **Path variables in foreach lists.** ``{$core}.v1`` in a ``foreach`` list is read as the variable ``core.v1``. The decks give the segment script whole node lists instead.
+- **meas at time 0 after uic.** ``meas tran ... find ... at=0`` reports "out of interval" after a ``uic`` transient. The first point is read as ``v(vout)[0]``.
+- **One extrapolation was not enough.** On the first-cut core with 10 pF, the restart extrapolated from a 2 us first pass left 2.7% of drift in the self-selecting segment and 4.8% in a forced one (typical, -16 dBm). A pass that has not settled is now restarted once more from its own extrapolation.
+
