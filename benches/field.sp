@@ -67,6 +67,7 @@ if zero_start > 0
   set tstep = "$&tstep"
   echo "run field" > segments.txt
   tran $tstep 5u 0 $tstep uic
+  echo "simulated_us = 5"
   let start_level = v(vout)[0]
   echo "pass whole 0 0 $&start_level" >> segments.txt
   write segment_0.raw v(vout) v(pgood) v(xdut.xcore.ms3) v(xdut.xcore.ms4) v(xdut.xcore.ms5) v(xdut.xcore.ms6) v(xdut.xcore.ms7)

@@ -31,6 +31,7 @@ let vnext = 0
 let settled = 0
 let attempt = 0
 let segment = 0
+let simulated = 0
 echo "run $&rload_value" > segments.txt
 
 while segment < segment_total
@@ -106,6 +107,7 @@ while segment < segment_total
       end
       set run_length = "$&run_length"
       tran $tstep $run_length 0 $tstep
+      let simulated = simulated + run_length
       let start_level = v(vout)[0]
       if pass = 0
         echo "pass first $index $&target $&start_level" >> segments.txt
@@ -209,5 +211,9 @@ while segment < segment_total
     end
   end
   let segment = segment + 1
+end
+if segment_total > 0
+  let simulated_us = 1e6*simulated
+  echo "simulated_us = $&simulated_us"
 end
 .endc

@@ -27,7 +27,7 @@ xlimiter vout vout vref nbias ready 0 limiter
 cpgood pgood 0 100f
 rload vout 0 {rload}
 
-.csparam use_gear={gear} points_per_cycle={points}
+.csparam use_gear={gear} points_per_cycle={points} vstart_value={vstart}
 
 .control
 set num_threads=1
@@ -44,7 +44,12 @@ tran $tstep 5u 0 $tstep
 meas tran vout_first find v(vout) at=0
 meas tran vout_last_us avg v(vout) from=4u to=5u
 echo "vout_first_v = $&vout_first"
-echo "vout_v = $&vout_last_us"
+* a run that lost its precharge to a transient operating point prints no output
+if abs(vout_first - vstart_value) > 0.01*vstart_value
+  echo "vout started at $&vout_first V instead of its $&vstart_value V precharge, so the run is void"
+else
+  echo "vout_v = $&vout_last_us"
+end
 shell tclsh $ROOT/meas/cpu_mark.tcl cpu.txt
 .endc
 .end
