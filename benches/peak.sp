@@ -1,6 +1,8 @@
 * lomtap peak: harvest path into 1 Mohm at three powers, each from its own precharge and restart
 .options num_threads=1 method=trap reltol=1e-3
-.param pin_dbm=-16 rload=1e6 forced=0 rshift=20k
+.param pin_dbm=-16 rload=1e6 forced=0
+* shifter output resistance at vout = 2 V, typical (lshift at DC with 1 uA drawn)
+.param rshift_low=6k rshift_high=16k
 .param emf={sqrt(8*50*1e-3*pwr(10, pin_dbm/10))}
 
 * PRECHARGE
