@@ -128,3 +128,38 @@ Second review
      - serious
      - ``rf_in`` is open in test mode, and no pad error is printed unless the forced tap reaches 1 V.
      - ``testmode``.
+
+Review of the first cut
+-----------------------
+
+A clean clone of the first cut was run as CI runs it (44 minutes on 8 cores, 6 of 20 rows met), and its waveforms and logs were read. Each finding is kept here with the run or test that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - At slow_cold the rf runs at -20 and -16 dBm and the peak run fell back to a transient operating point, which drops every ``.ic``, so ``vout`` started at 3 mV.
+     - serious
+     - Every pass of an RF deck logs its precharge and its first point, and the measurement voids a run that starts more than 1% off. The power-up and study decks check the same.
+     - tcltest ``precharge-1`` to ``precharge-3``. Every ``rf``, ``peak`` and ``field`` run.
+   * - V2
+     - With ``save all`` a loaded rf run held about 10 GB, and four of 18 rf runs were killed by the kernel.
+     - serious
+     - Decks save only what their measurement reads. The field power-up runs save the MOS terminal nodes that the stress script reads, and stress is taken inside the run.
+     - Every run prints ``memory_mb``, its peak resident memory.
+   * - V3
+     - The 41 runs that finished summed 244 CPU-min, so CI would not finish on 2 cores.
+     - serious
+     - Trapezoidal integration at 14 points an RF cycle (integration study), the bench split into ``field``, ``rf`` and ``peak``, 5 pF of storage, a leaner select, and segments of a first pass and a restart.
+     - Every run prints ``cpu_s`` and ``simulated_us``. The README's CPU table.
+   * - V4
+     - Self-selecting segments of 4 us and forced segments of 3.3 us ended with 1.2 to 19% of drift, so 11 of 12 tap-error runs printed nothing.
+     - serious
+     - Each segment restarts from its extrapolated output, and a settling pass that has not settled restarts once more.
+     - ``rf`` and ``peak`` at every corner.
