@@ -4,12 +4,23 @@
 * readings by under 0.2 mV.
 .options abstol=1e-10 chgtol=1e-13
 
+* PRECHARGE
+* The chain starts in its count 3 state at 0.9 V, with the pad at the same level. At 50 MHz the
+* chain lifts 20 pF by only about 0.1 V/us, so a run from 0 V would spend over 10 us below
+* 1 V. The first segment must still pump every forced tap past 1 V.
+.param vstart=0.9 step={vstart/3}
+.ic v(vout)={vstart} v(test_pad)={vstart}
++ v(xdut.xcore.v1)={step} v(xdut.xcore.v2)={2*step} v(xdut.v3)={vstart} v(xdut.v4)={vstart}
++ v(xdut.v5)={vstart} v(xdut.v6)={vstart} v(xdut.v7)={vstart}
++ v(xdut.xcore.x1)={0.5*step} v(xdut.xcore.x2)={1.5*step} v(xdut.xcore.x3)={2.5*step}
++ v(xdut.xcore.x4)={vstart} v(xdut.xcore.x5)={vstart} v(xdut.xcore.x6)={vstart} v(xdut.xcore.x7)={vstart}
+
 * SCHEDULE
-* first: count 3 pumped up from vout = 0, seg: each later count, wait: discharge before the 7 to 3 change.
-* Every time is a multiple of the 20 ns drive period.
-.param first=4u seg=2u wait=1.5u
+* first: count 3 pumped up from the precharge, seg: each later count, wait: discharge before
+* the 7 to 3 change, last: count 3 again. Every time is a multiple of the 20 ns drive period.
+.param first=2.4u seg=0.6u wait=0.6u last=0.6u
 .param s3=100n e3={s3+first} s4={e3} e4={s4+seg} s5={e4} e5={s5+seg} s6={e5} e6={s6+seg}
-+ s7={e6} e7={s7+seg} sd={e7+40n} s8={e7+wait} e8={s8+seg}
++ s7={e6} e7={s7+seg} sd={e7+40n} s8={e7+wait} e8={s8+last}
 
 .tran 2n {e8}
 
@@ -73,6 +84,7 @@ rdrive drive_source test_drive 50
 vfirst first_value 0 {first}
 vseg seg_value 0 {seg}
 vwait wait_value 0 {wait}
+vstart start_value 0 {vstart}
 
 .control
 set num_threads=1
@@ -81,8 +93,19 @@ set xtrtol=7
 save v(vout) v(test_pad) v(xdut.rf) v(xdut.v3) v(xdut.v4) v(xdut.v5) v(xdut.v6) v(xdut.v7)
 + v(xdut.xcore.v1) v(xdut.xcore.v2) v(xdut.xcore.x1) v(xdut.xcore.x2) v(xdut.xcore.x3)
 + v(xdut.xcore.x4) v(xdut.xcore.x5) v(xdut.xcore.x6) v(xdut.xcore.x7)
-+ v(first_value) v(seg_value) v(wait_value)
++ v(test_drive) v(xdut.xinject.inj) v(xdut.xinject.boost) v(xdut.xinject.pump) v(xdut.inject_en)
++ v(first_value) v(seg_value) v(wait_value) v(start_value)
 run
+
+* PRECHARGE CHECK
+* A failed operating point falls back to a transient one that drops every .ic.
+let vstart = v(start_value)[0]
+let vout_start = v(vout)[0]
+echo "vout_start_v = $&vout_start"
+if abs(vout_start - vstart) > 0.01*vstart
+  echo "the run lost its precharge, so it prints no figure"
+  quit
+end
 
 * SCHEDULE
 let first = v(first_value)[0]
@@ -103,6 +126,18 @@ let window = 200n
 let pad_error = 0
 let lowest_tap = 100
 let index = 0
+
+* The count 3 tap must climb over the first segment's last microsecond, or the chain is not
+* pumping and a tap above 1 V proves nothing.
+let t1 = ends[0]
+let t0 = t1 - 1u
+set t0 = "$&t0"
+set t1 = "$&t1"
+meas tran rise_start find v(xdut.v3) at=$t0
+meas tran rise_end find v(xdut.v3) at=$t1
+let count3_rise_mv = 1000*(rise_end - rise_start)
+echo "count3_rise_mv = $&count3_rise_mv"
+
 foreach k 3 4 5 6 7
   let t1 = ends[index]
   let t0 = t1 - window
@@ -123,11 +158,26 @@ foreach k 3 4 5 6 7
 end
 if lowest_tap < 1
   echo "a forced tap reached only $&lowest_tap V, so no pad error is printed"
+else if count3_rise_mv <= 0
+  echo "the count 3 tap did not climb, so no pad error is printed"
 else
   let pad_error_mv = 1000*pad_error
   echo "pad_error_mv = $&pad_error_mv"
 end
 echo "rf_swing_v = $&rf_swing"
+
+* INJECTION SWITCH STRESS
+* rf swings across the switch, so its pairs are held to 90% of the hv rating over the whole run.
+let inj = v(xdut.xinject.inj)
+let boost = v(xdut.xinject.boost)
+let drive = v(test_drive)
+let pump = v(xdut.xinject.pump)
+let enable = v(xdut.inject_en)
+let peak = max(max(vecmax(abs(boost - inj)), vecmax(abs(boost - drive))), max(vecmax(abs(inj - drive)), vecmax(abs(boost))))
+let peak = max(peak, max(vecmax(abs(inj)), vecmax(abs(drive))))
+let peak = max(peak, max(max(vecmax(abs(pump - boost)), vecmax(abs(pump - enable))), max(vecmax(abs(boost - enable)), vecmax(abs(pump)))))
+let inject_stress_pct = 100*peak/3.3
+echo "inject_stress_pct = $&inject_stress_pct"
 
 * 7 TO 3 CHANGE
 let t_change = s8 + 330n

@@ -1,5 +1,5 @@
 // Write-only serial test register of the lomtap harvester, supplied from the tester rail.
-`timescale 1ns / 1ps
+`timescale 1ns / 1ns
 
 module test_ctrl (
     input  logic       test_rstn,

@@ -67,7 +67,6 @@ xinv_tap7 tap7 tap7_n vddt vss sg13g2_inv_1
 
 * level shifters into the vout domain
 xpresent vddt present vout vss tester_present
-xls_inject inject_en inject_en_n present inject_on_hv inject_off_hv vout vss lshift
 xls_discharge discharge discharge_n present discharge_hv discharge_hv_n vout vss lshift
 xls_force3 force3 force3_n present f3 f3_n vout vss lshift
 xls_force4 force4 force4_n present f4 f4_n vout vss lshift
@@ -80,11 +79,13 @@ xls_tap5 tap5 tap5_n present tap5_hv tap5_hv_n vout vss lshift
 xls_tap6 tap6 tap6_n present tap6_hv tap6_hv_n vout vss lshift
 xls_tap7 tap7 tap7_n present tap7_hv tap7_hv_n vout vss lshift
 
+* injection switch
+* The switch works from vddt alone, because vout is 0 V when a test starts, and needs no
+* shifter. Its gate is bootstrapped on test_drive, and drive_n clocks the pump that refills it.
+xinv_drive drive_n test_drive vddt vss sg13g2_inv_1
+xinject test_drive rf inject_en drive_n vss inject
+
 * switches
-* The first injection NMOS is gated straight from the vddt side, so the switch closes
-* while vout is still 0 V. The PMOS and the second NMOS take over the high level once
-* the chain has pumped vout up.
-xinject inject_en inject_on_hv inject_off_hv test_drive rf vss inject
 xdischarge discharge_hv vout vss discharge
 xmux v3 v4 v5 v6 v7 tap3_hv tap4_hv tap5_hv tap6_hv tap7_hv
 + tap3_hv_n tap4_hv_n tap5_hv_n tap6_hv_n tap7_hv_n test_pad vout vss testmux

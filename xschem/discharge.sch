@@ -18,3 +18,11 @@ C {devices/lab_pin.sym} 280 0 0 0 {name=l4 lab=en}
 C {devices/lab_pin.sym} 320 30 0 0 {name=l5 lab=vss}
 C {devices/lab_pin.sym} 320 0 0 0 {name=l6 lab=vss}
 T {W 1u: about 2 kohm at VGS 1.5 V, small against R1} 240 45 0 0 0.2 0.2 {}
+C {devices/capa.sym} 600 0 0 0 {name=CW1 m=1 value=2f}
+C {devices/lab_pin.sym} 600 -30 0 0 {name=l7 lab=drain}
+C {devices/lab_pin.sym} 600 30 0 0 {name=l8 lab=vss}
+T {wire-load estimate} 540 45 0 0 0.2 0.2 {}
+C {devices/capa.sym} 900 0 0 0 {name=CW2 m=1 value=3f}
+C {devices/lab_pin.sym} 900 -30 0 0 {name=l9 lab=en}
+C {devices/lab_pin.sym} 900 30 0 0 {name=l10 lab=vss}
+T {wire-load estimate} 840 45 0 0 0.2 0.2 {}

@@ -72,3 +72,27 @@ C {devices/lab_pin.sym} 1180 260 0 0 {name=l38 lab=out_n}
 C {devices/lab_pin.sym} 1220 290 0 0 {name=l39 lab=vss}
 C {devices/lab_pin.sym} 1220 260 0 0 {name=l40 lab=vss}
 T {output inverter} 1140 305 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 520 0 0 {name=C1 model=cap_cmim w=9e-6 l=9e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 490 0 0 {name=l41 lab=vout}
+C {devices/lab_pin.sym} 0 550 0 0 {name=l42 lab=out_n}
+T {120 fF: out_n rides on vout below the PMOS threshold, so the field level holds on a 2 V/us ramp} -60 565 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 300 520 0 0 {name=C2 model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 300 490 0 0 {name=l43 lab=out}
+C {devices/lab_pin.sym} 300 550 0 0 {name=l44 lab=vss}
+T {54 fF: holds out at 0 V while vout ramps} 240 565 0 0 0.2 0.2 {}
+C {devices/capa.sym} 600 520 0 0 {name=CW1 m=1 value=3f}
+C {devices/lab_pin.sym} 600 490 0 0 {name=l45 lab=out}
+C {devices/lab_pin.sym} 600 550 0 0 {name=l46 lab=vss}
+T {wire-load estimate: route to the switch gates} 540 565 0 0 0.2 0.2 {}
+C {devices/capa.sym} 900 520 0 0 {name=CW2 m=1 value=3f}
+C {devices/lab_pin.sym} 900 490 0 0 {name=l47 lab=out_n}
+C {devices/lab_pin.sym} 900 550 0 0 {name=l48 lab=vss}
+T {wire-load estimate} 840 565 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1200 520 0 0 {name=CW3 m=1 value=1f}
+C {devices/lab_pin.sym} 1200 490 0 0 {name=l49 lab=shifted}
+C {devices/lab_pin.sym} 1200 550 0 0 {name=l50 lab=vss}
+T {wire-load estimate} 1140 565 0 0 0.2 0.2 {}
+C {devices/capa.sym} 0 780 0 0 {name=CW4 m=1 value=1f}
+C {devices/lab_pin.sym} 0 750 0 0 {name=l51 lab=shifted_n}
+C {devices/lab_pin.sym} 0 810 0 0 {name=l52 lab=vss}
+T {wire-load estimate} -60 825 0 0 0.2 0.2 {}

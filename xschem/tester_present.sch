@@ -55,11 +55,23 @@ C {devices/lab_pin.sym} 580 260 0 0 {name=l28 lab=vddt}
 C {devices/lab_pin.sym} 620 290 0 0 {name=l29 lab=sense}
 C {devices/lab_pin.sym} 620 260 0 0 {name=l30 lab=vout}
 T {releases the latch once vddt falls} 540 305 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 900 260 0 0 {name=C1 model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 900 260 0 0 {name=C1 model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 230 0 0 {name=l31 lab=vout}
 C {devices/lab_pin.sym} 900 290 0 0 {name=l32 lab=sense}
-T {100 fF: sense rides on vout at power-up, so present starts low} 840 305 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 260 0 0 {name=C2 model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
+T {216 fF: sense rides on vout at power-up, so present starts low} 840 305 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 260 0 0 {name=C2 model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 230 0 0 {name=l33 lab=present}
 C {devices/lab_pin.sym} 1200 290 0 0 {name=l34 lab=vss}
-T {100 fF: holds present low while vout ramps} 1140 305 0 0 0.2 0.2 {}
+T {216 fF: holds present low against the gate of M3 while vout ramps} 1140 305 0 0 0.2 0.2 {}
+C {devices/capa.sym} 0 520 0 0 {name=CW1 m=1 value=2f}
+C {devices/lab_pin.sym} 0 490 0 0 {name=l35 lab=sense}
+C {devices/lab_pin.sym} 0 550 0 0 {name=l36 lab=vss}
+T {wire-load estimate} -60 565 0 0 0.2 0.2 {}
+C {devices/capa.sym} 300 520 0 0 {name=CW2 m=1 value=10f}
+C {devices/lab_pin.sym} 300 490 0 0 {name=l37 lab=present}
+C {devices/lab_pin.sym} 300 550 0 0 {name=l38 lab=vss}
+T {wire-load estimate: route to the twelve shifters} 240 565 0 0 0.2 0.2 {}
+C {devices/capa.sym} 600 520 0 0 {name=CW3 m=1 value=10f}
+C {devices/lab_pin.sym} 600 490 0 0 {name=l39 lab=vddt}
+C {devices/lab_pin.sym} 600 550 0 0 {name=l40 lab=vss}
+T {wire-load estimate: route from the vddt pad} 540 565 0 0 0.2 0.2 {}

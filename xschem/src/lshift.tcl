@@ -16,3 +16,9 @@ device M7 sg13_hv_nmos {w 0.5u l 0.6u} {D out_n G shifted S stack B vss} {NAND p
 device M8 sg13_hv_nmos {w 0.5u l 0.6u} {D stack G present S vss B vss} {NAND pull-down}
 device M9 sg13_hv_pmos {w 1u l 0.5u} {S vout G out_n D out B vout} {output inverter}
 device M10 sg13_hv_nmos {w 0.5u l 0.6u} {D out G out_n S vss B vss} {output inverter}
+device C1 cap_cmim {w 9e-6 l 9e-6} {c0 vout c1 out_n} {120 fF: out_n rides on vout below the PMOS threshold, so the field level holds on a 2 V/us ramp}
+device C2 cap_cmim {w 6e-6 l 6e-6} {c0 out c1 vss} {54 fF: holds out at 0 V while vout ramps}
+device CW1 capa {value 3f} {p out m vss} {wire-load estimate: route to the switch gates}
+device CW2 capa {value 3f} {p out_n m vss} {wire-load estimate}
+device CW3 capa {value 1f} {p shifted m vss} {wire-load estimate}
+device CW4 capa {value 1f} {p shifted_n m vss} {wire-load estimate}

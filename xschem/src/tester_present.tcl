@@ -11,5 +11,8 @@ device M5 sg13_hv_nmos {w 1u l 0.6u} {D present G sense S vss B vss} {present in
 device M6 sg13_hv_pmos {w 0.3u l 2u} {S vout G drop1 D drop1 B vout} {two diode drops keep M2 near threshold while vddt is up}
 device M7 sg13_hv_pmos {w 0.3u l 2u} {S drop1 G drop2 D drop2 B vout} {second diode drop}
 device M2 sg13_hv_pmos {w 0.3u l 2u} {S drop2 G vddt D sense B vout} {releases the latch once vddt falls}
-device C1 cap_cmim {w 8e-6 l 8e-6} {c0 vout c1 sense} {100 fF: sense rides on vout at power-up, so present starts low}
-device C2 cap_cmim {w 8e-6 l 8e-6} {c0 present c1 vss} {100 fF: holds present low while vout ramps}
+device C1 cap_cmim {w 12e-6 l 12e-6} {c0 vout c1 sense} {216 fF: sense rides on vout at power-up, so present starts low}
+device C2 cap_cmim {w 12e-6 l 12e-6} {c0 present c1 vss} {216 fF: holds present low against the gate of M3 while vout ramps}
+device CW1 capa {value 2f} {p sense m vss} {wire-load estimate}
+device CW2 capa {value 10f} {p present m vss} {wire-load estimate: route to the twelve shifters}
+device CW3 capa {value 10f} {p vddt m vss} {wire-load estimate: route from the vddt pad}
