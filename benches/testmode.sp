@@ -1,5 +1,8 @@
 * lomtap testmode: production screen with rf_in open, counts 3 to 7 forced in turn, then a 7 to 3 change
 .options num_threads=1 method=gear reltol=1e-4
+* Without rshunt the operating point with the precharge fails at slow_cold, and the transient
+* one that follows drops every .ic. 1 Tohm at each node adds 1 pA a volt.
+.options rshunt=1e12
 * abstol and chgtol above the defaults cut the time points by a third and move the pad
 * readings by under 0.2 mV.
 .options abstol=1e-10 chgtol=1e-13
@@ -18,7 +21,7 @@
 * SCHEDULE
 * first: count 3 pumped up from the precharge, seg: each later count, wait: discharge before
 * the 7 to 3 change, last: count 3 again. Every time is a multiple of the 20 ns drive period.
-.param first=2.4u seg=0.6u wait=0.6u last=0.6u
+.param first=2.4u seg=0.8u wait=0.6u last=0.6u
 .param s3=100n e3={s3+first} s4={e3} e4={s4+seg} s5={e4} e5={s5+seg} s6={e5} e6={s6+seg}
 + s7={e6} e7={s7+seg} sd={e7+40n} s8={e7+wait} e8={s8+last}
 
@@ -52,7 +55,9 @@ vsdi sdi_out sdi_in pwl(0 0 {start+10n} 0 {start+11n} {b7*vdd} {start+50n} {b7*v
 .ends tester_frame
 
 * TESTER
-vrail rail 0 pwl(0 0 10n {vdd})
+* The rail is up before the run starts, so the operating point finds every shifter with a
+* defined input. With vddt at 0 V their latches float and the operating point fails.
+vrail rail 0 {vdd}
 rrail rail vddt 50
 vrstn rstn_source 0 pwl(0 0 50n 0 51n {vdd})
 rrstn rstn_source test_rstn 50
@@ -104,6 +109,7 @@ let vout_start = v(vout)[0]
 echo "vout_start_v = $&vout_start"
 if abs(vout_start - vstart) > 0.01*vstart
   echo "the run lost its precharge, so it prints no figure"
+  shell tclsh $ROOT/meas/cpu_mark.tcl cpu.txt
   quit
 end
 
