@@ -153,7 +153,10 @@ foreach k 3 4 5 6 7
   meas tran tap avg v(xdut.v$k) from=$t0 to=$t1
   meas tran rf_high max v(xdut.rf) from=$t0 to=$t1
   meas tran rf_low min v(xdut.rf) from=$t0 to=$t1
-  echo "count $k: tap $&tap V, pad $&pad V, rf $&rf_low to $&rf_high V"
+  let swing = rf_high - rf_low
+  echo "tap_v_$k = $&tap"
+  echo "pad_v_$k = $&pad"
+  echo "rf_swing_v_$k = $&swing"
   let pad_error = max(pad_error, abs(pad - tap))
   let lowest_tap = min(lowest_tap, tap)
   if index = 0
