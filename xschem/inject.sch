@@ -27,7 +27,7 @@ T {second half of the DC block} 540 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 900 0 0 0 {name=CA model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 -30 0 0 {name=l9 lab=drive}
 C {devices/lab_pin.sym} 900 30 0 0 {name=l10 lab=boost}
-T {1 pF against about 0.12 pF on boost: the gate rides 1.1 V above en while the drive is high} 840 45 0 0 0.2 0.2 {}
+T {1 pF against about 0.12 pF on boost: the gate rides about 1.2 V above en while the drive is high} 840 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 0 0 0 {name=MA l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -30 0 0 {name=l11 lab=en}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l12 lab=pump}
