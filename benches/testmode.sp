@@ -167,11 +167,13 @@ foreach k 3 4 5 6 7
 end
 if lowest_tap < 1
   echo "a forced tap reached only $&lowest_tap V, so no pad error is printed"
-else if count3_rise_mv <= 0
-  echo "the count 3 tap did not climb, so no pad error is printed"
 else
-  let pad_error_mv = 1000*pad_error
-  echo "pad_error_mv = $&pad_error_mv"
+  if count3_rise_mv <= 0
+    echo "the count 3 tap did not climb, so no pad error is printed"
+  else
+    let pad_error_mv = 1000*pad_error
+    echo "pad_error_mv = $&pad_error_mv"
+  end
 end
 echo "rf_swing_v = $&rf_swing"
 
