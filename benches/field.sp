@@ -16,6 +16,7 @@
 + v(xdut.xcore.x3)={pre10} v(xdut.xcore.x4)={pre11} v(xdut.xcore.x5)={pre12} v(xdut.xcore.x6)={pre13}
 + v(xdut.xcore.x7)={pre14}
 
+.include sg13g2_stdcell.spice
 .include spice/lomtap.spice
 
 * The power-up runs hold every MOS terminal node, the list that `make views` writes for the
@@ -28,7 +29,7 @@
 vsource source 0 sin(0 {emf} 915meg)
 rsource source rf_in 50
 xdut rf_in vout pgood 0 vddt test_drive test_pad
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 lomtap_analog
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 lomtap_analog
 rload vout 0 {rload}
 cpgood pgood 0 100f
 rpad test_pad 0 1g
@@ -40,8 +41,8 @@ rdrive test_drive 0 1g
 .csparam zero_start={from_zero} rload_value={rload} power_value={source_dbm}
 
 .control
-set low = ( present f3 f4 f5 f6 f7 inject_on_hv discharge_hv tap3_hv tap4_hv tap5_hv tap6_hv tap7_hv )
-set high = ( f3_n f4_n f5_n f6_n f7_n inject_off_hv discharge_hv_n tap3_hv_n tap4_hv_n tap5_hv_n tap6_hv_n tap7_hv_n )
+set low = ( present f3 f4 f5 f6 f7 discharge_hv tap3_hv tap4_hv tap5_hv tap6_hv tap7_hv )
+set high = ( f3_n f4_n f5_n f6_n f7_n discharge_hv_n tap3_hv_n tap4_hv_n tap5_hv_n tap6_hv_n tap7_hv_n )
 let segment_total = 1
 let segment_power = vector(1)*0 + power_value
 let segment_offset = vector(1)*0
@@ -50,10 +51,9 @@ set chain = ( vout xdut.xcore.v1 xdut.xcore.v2 xdut.v3 xdut.v4 xdut.v5 xdut.v6 x
 set taps = ( xdut.v3 xdut.v4 xdut.v5 xdut.v6 xdut.v7 )
 set gates = ( xdut.xcore.ms3 xdut.xcore.ms4 xdut.xcore.ms5 xdut.xcore.ms6 xdut.xcore.ms7 )
 set rf = xdut.rf
-set extra = ( v(xdut.present) v(xdut.f3) v(xdut.f4) v(xdut.f5) v(xdut.f6) v(xdut.f7) v(xdut.inject_on_hv)
-+ v(xdut.discharge_hv) v(xdut.tap3_hv) v(xdut.tap4_hv) v(xdut.tap5_hv) v(xdut.tap6_hv) v(xdut.tap7_hv)
-+ v(xdut.f3_n) v(xdut.f4_n) v(xdut.f5_n) v(xdut.f6_n) v(xdut.f7_n) v(xdut.inject_off_hv) v(xdut.discharge_hv_n)
-+ v(xdut.tap3_hv_n) v(xdut.tap4_hv_n) v(xdut.tap5_hv_n) v(xdut.tap6_hv_n) v(xdut.tap7_hv_n) )
+set extra = ( xdut.present xdut.f3 xdut.f4 xdut.f5 xdut.f6 xdut.f7 xdut.discharge_hv
++ xdut.tap3_hv xdut.tap4_hv xdut.tap5_hv xdut.tap6_hv xdut.tap7_hv xdut.f3_n xdut.f4_n xdut.f5_n xdut.f6_n
++ xdut.f7_n xdut.discharge_hv_n xdut.tap3_hv_n xdut.tap4_hv_n xdut.tap5_hv_n xdut.tap6_hv_n xdut.tap7_hv_n )
 
 * POWER-UP FROM 0 V
 * 5 us carry vout from 0 V through the start-up clamp to the limiter's regulation. The run is

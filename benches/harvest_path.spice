@@ -13,7 +13,7 @@ xlimiter vout vout vref nbias ready 0 limiter
 cpgood pgood 0 100f
 
 * test switches, open
-xinject inject_en inject_on_hv inject_off_hv test_drive rf 0 inject
+xinject test_drive rf inject_en drive_n 0 inject
 xdischarge discharge_hv vout 0 discharge
 xmux v3 v4 v5 v6 v7 tap3_hv tap4_hv tap5_hv tap6_hv tap7_hv
 + tap3_hv_n tap4_hv_n tap5_hv_n tap6_hv_n tap7_hv_n test_pad vout 0 testmux
@@ -21,10 +21,10 @@ rdrive test_drive 0 1g
 rpad test_pad 0 1g
 cpad test_pad 0 10p
 
-* shifter and controller outputs at their field levels
+* shifter and controller outputs at their field levels (inject_en and drive_n come from lv
+* cells on the unpowered tester rail)
 rinject_en inject_en 0 {rshift_low}
-rinject_on inject_on_hv 0 {rshift_low}
-rinject_off inject_off_hv vout {rshift_high}
+rdrive_n drive_n 0 {rshift_low}
 rdischarge discharge_hv 0 {rshift_low}
 rtap3 tap3_hv 0 {rshift_low}
 rtap4 tap4_hv 0 {rshift_low}

@@ -84,7 +84,9 @@ if {[info script] eq $argv0} {
         lassign $argv - deck cell instance out
         if {$out eq {}} { error "usage: stress_lines.tcl save DECK CELL INSTANCE OUT" }
         set text {}
-        foreach path [list $deck {*}[glob [file join $root build netlist *.spice]] {*}[glob [file join $root spice *.spice]]] {
+        if {![info exists env(PDK_ROOT)]} { error "stress_lines: PDK_ROOT is not set" }
+        set stdcells [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
+        foreach path [list $deck {*}[glob [file join $root build netlist *.spice]] {*}[glob [file join $root spice *.spice]] $stdcells] {
             set f [open $path]
             append text [read $f] "\n"
             close $f
