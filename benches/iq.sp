@@ -5,7 +5,7 @@
 * HELD OUTPUT
 vout vsupply 0 pwl(0 0 100u {vhold})
 rsource vsupply vout 1k
-cstorage vout 0 10p
+cstorage vout 0 5p
 
 * MONITOR AND LIMITER
 xref vout vref nbias pbias ready 0 mon_ref

@@ -2,10 +2,10 @@
 .options num_threads=1 method=gear reltol=1e-4
 
 * SUPPLY RAMP
-* The rectifier output is modelled as a 10 kohm source charging the 10 pF storage.
+* The rectifier output is modelled as a 10 kohm source charging the 5 pF storage.
 vramp ramp 0 pwl(0 0 1m 1.3 2m 0)
 rsource ramp vout 10k
-cstorage vout 0 10p
+cstorage vout 0 5p
 
 * MONITOR AND LIMITER
 xref vout vref nbias pbias ready 0 mon_ref

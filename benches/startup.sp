@@ -2,10 +2,10 @@
 .options num_threads=1 method=gear reltol=1e-4
 
 * OUTPUT STEP
-* 1 us edge through 10 kohm into the 10 pF storage
+* 1 us edge through 10 kohm into the 5 pF storage
 vstep step 0 pwl(0 0 10u 0 11u 1.2)
 rsource step vout 10k
-cstorage vout 0 10p
+cstorage vout 0 5p
 
 * MONITOR AND LIMITER
 xref vout vref nbias pbias ready 0 mon_ref

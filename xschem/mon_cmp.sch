@@ -60,24 +60,24 @@ C {devices/lab_pin.sym} 1220 230 0 0 {name=l31 lab=s}
 C {devices/lab_pin.sym} 1180 260 0 0 {name=l32 lab=vref}
 C {devices/lab_pin.sym} 1220 290 0 0 {name=l33 lab=o1}
 C {devices/lab_pin.sym} 1220 260 0 0 {name=l34 lab=s}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 520 0 0 {name=MLD l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 520 0 0 {name=MLD l=4u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 490 0 0 {name=l35 lab=da}
 C {devices/lab_pin.sym} -20 520 0 0 {name=l36 lab=da}
 C {devices/lab_pin.sym} 20 550 0 0 {name=l37 lab=vss}
 C {devices/lab_pin.sym} 20 520 0 0 {name=l38 lab=vss}
-T {mirror diode} -60 565 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 520 0 0 {name=MLO l=1u w=0.75u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {L 4u: area sets the hysteresis spread with mismatch} -60 565 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 520 0 0 {name=MLO l=4u w=3.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 490 0 0 {name=l39 lab=o1}
 C {devices/lab_pin.sym} 280 520 0 0 {name=l40 lab=da}
 C {devices/lab_pin.sym} 320 550 0 0 {name=l41 lab=vss}
 C {devices/lab_pin.sym} 320 520 0 0 {name=l42 lab=vss}
-T {0.375 of the diode while pgood is high} 240 565 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 520 0 0 {name=MLH l=1u w=1.25u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {0.44 of the diode while pgood is high} 240 565 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 520 0 0 {name=MLH l=4u w=7u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 490 0 0 {name=l43 lab=o1}
 C {devices/lab_pin.sym} 580 520 0 0 {name=l44 lab=da}
 C {devices/lab_pin.sym} 620 550 0 0 {name=l45 lab=hs}
 C {devices/lab_pin.sym} 620 520 0 0 {name=l46 lab=vss}
-T {switched 0.625: ratio 1 while pgood is low, about 33 mV at the tap} 540 565 0 0 0.2 0.2 {}
+T {switched 0.875: ratio 1.31 while pgood is low, about 33 mV at the tap} 540 565 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 520 0 0 {name=MHS l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 490 0 0 {name=l47 lab=hs}
 C {devices/lab_pin.sym} 880 520 0 0 {name=l48 lab=nb}
@@ -138,3 +138,51 @@ C {devices/lab_pin.sym} 920 1010 0 0 {name=l87 lab=pgood}
 C {devices/lab_pin.sym} 880 1040 0 0 {name=l88 lab=nb}
 C {devices/lab_pin.sym} 920 1070 0 0 {name=l89 lab=vss}
 C {devices/lab_pin.sym} 920 1040 0 0 {name=l90 lab=vss}
+C {devices/capa.sym} 1200 1040 0 0 {name=CWPGOOD value=2f m=1}
+C {devices/lab_pin.sym} 1200 1010 0 0 {name=l91 lab=pgood}
+C {devices/lab_pin.sym} 1200 1070 0 0 {name=l92 lab=vss}
+T {wire-load estimate} 1140 1085 0 0 0.2 0.2 {}
+C {devices/capa.sym} 0 1300 0 0 {name=CWDT value=1f m=1}
+C {devices/lab_pin.sym} 0 1270 0 0 {name=l93 lab=dt}
+C {devices/lab_pin.sym} 0 1330 0 0 {name=l94 lab=vss}
+T {wire-load estimate} -60 1345 0 0 0.2 0.2 {}
+C {devices/capa.sym} 300 1300 0 0 {name=CWD2 value=1f m=1}
+C {devices/lab_pin.sym} 300 1270 0 0 {name=l95 lab=d2}
+C {devices/lab_pin.sym} 300 1330 0 0 {name=l96 lab=vss}
+T {wire-load estimate} 240 1345 0 0 0.2 0.2 {}
+C {devices/capa.sym} 600 1300 0 0 {name=CWTAP value=1f m=1}
+C {devices/lab_pin.sym} 600 1270 0 0 {name=l97 lab=tap}
+C {devices/lab_pin.sym} 600 1330 0 0 {name=l98 lab=vss}
+T {wire-load estimate} 540 1345 0 0 0.2 0.2 {}
+C {devices/capa.sym} 900 1300 0 0 {name=CWS value=1f m=1}
+C {devices/lab_pin.sym} 900 1270 0 0 {name=l99 lab=s}
+C {devices/lab_pin.sym} 900 1330 0 0 {name=l100 lab=vss}
+T {wire-load estimate} 840 1345 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1200 1300 0 0 {name=CWDA value=1f m=1}
+C {devices/lab_pin.sym} 1200 1270 0 0 {name=l101 lab=da}
+C {devices/lab_pin.sym} 1200 1330 0 0 {name=l102 lab=vss}
+T {wire-load estimate} 1140 1345 0 0 0.2 0.2 {}
+C {devices/capa.sym} 0 1560 0 0 {name=CWO1 value=1f m=1}
+C {devices/lab_pin.sym} 0 1530 0 0 {name=l103 lab=o1}
+C {devices/lab_pin.sym} 0 1590 0 0 {name=l104 lab=vss}
+T {wire-load estimate} -60 1605 0 0 0.2 0.2 {}
+C {devices/capa.sym} 300 1560 0 0 {name=CWO2 value=1f m=1}
+C {devices/lab_pin.sym} 300 1530 0 0 {name=l105 lab=o2}
+C {devices/lab_pin.sym} 300 1590 0 0 {name=l106 lab=vss}
+T {wire-load estimate} 240 1605 0 0 0.2 0.2 {}
+C {devices/capa.sym} 600 1560 0 0 {name=CWHS value=1f m=1}
+C {devices/lab_pin.sym} 600 1530 0 0 {name=l107 lab=hs}
+C {devices/lab_pin.sym} 600 1590 0 0 {name=l108 lab=vss}
+T {wire-load estimate} 540 1605 0 0 0.2 0.2 {}
+C {devices/capa.sym} 900 1560 0 0 {name=CWPGI value=1f m=1}
+C {devices/lab_pin.sym} 900 1530 0 0 {name=l109 lab=pgi}
+C {devices/lab_pin.sym} 900 1590 0 0 {name=l110 lab=vss}
+T {wire-load estimate} 840 1605 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1200 1560 0 0 {name=CWNB value=1f m=1}
+C {devices/lab_pin.sym} 1200 1530 0 0 {name=l111 lab=nb}
+C {devices/lab_pin.sym} 1200 1590 0 0 {name=l112 lab=vss}
+T {wire-load estimate} 1140 1605 0 0 0.2 0.2 {}
+C {devices/capa.sym} 0 1820 0 0 {name=CWGM value=1f m=1}
+C {devices/lab_pin.sym} 0 1790 0 0 {name=l113 lab=gm}
+C {devices/lab_pin.sym} 0 1850 0 0 {name=l114 lab=vss}
+T {wire-load estimate} -60 1865 0 0 0.2 0.2 {}

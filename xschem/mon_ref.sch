@@ -208,3 +208,47 @@ C {sg13g2_pr/cap_cmim.sym} 1200 1560 0 0 {name=CV model=cap_cmim w=37u l=37u m=1
 C {devices/lab_pin.sym} 1200 1530 0 0 {name=l133 lab=vref}
 C {devices/lab_pin.sym} 1200 1590 0 0 {name=l134 lab=vss}
 T {2 pF: holds vref against vout edges and the limiter pair} 1140 1605 0 0 0.2 0.2 {}
+C {devices/capa.sym} 0 1820 0 0 {name=CWVREF value=3f m=1}
+C {devices/lab_pin.sym} 0 1790 0 0 {name=l135 lab=vref}
+C {devices/lab_pin.sym} 0 1850 0 0 {name=l136 lab=vss}
+T {wire-load estimate} -60 1865 0 0 0.2 0.2 {}
+C {devices/capa.sym} 300 1820 0 0 {name=CWNBIAS value=3f m=1}
+C {devices/lab_pin.sym} 300 1790 0 0 {name=l137 lab=nbias}
+C {devices/lab_pin.sym} 300 1850 0 0 {name=l138 lab=vss}
+T {wire-load estimate} 240 1865 0 0 0.2 0.2 {}
+C {devices/capa.sym} 600 1820 0 0 {name=CWPBIAS value=3f m=1}
+C {devices/lab_pin.sym} 600 1790 0 0 {name=l139 lab=pbias}
+C {devices/lab_pin.sym} 600 1850 0 0 {name=l140 lab=vss}
+T {wire-load estimate} 540 1865 0 0 0.2 0.2 {}
+C {devices/capa.sym} 900 1820 0 0 {name=CWREADY value=3f m=1}
+C {devices/lab_pin.sym} 900 1790 0 0 {name=l141 lab=ready}
+C {devices/lab_pin.sym} 900 1850 0 0 {name=l142 lab=vss}
+T {wire-load estimate} 840 1865 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1200 1820 0 0 {name=CWA value=1f m=1}
+C {devices/lab_pin.sym} 1200 1790 0 0 {name=l143 lab=a}
+C {devices/lab_pin.sym} 1200 1850 0 0 {name=l144 lab=vss}
+T {wire-load estimate} 1140 1865 0 0 0.2 0.2 {}
+C {devices/capa.sym} 0 2080 0 0 {name=CWY value=1f m=1}
+C {devices/lab_pin.sym} 0 2050 0 0 {name=l145 lab=y}
+C {devices/lab_pin.sym} 0 2110 0 0 {name=l146 lab=vss}
+T {wire-load estimate} -60 2125 0 0 0.2 0.2 {}
+C {devices/capa.sym} 300 2080 0 0 {name=CWX value=1f m=1}
+C {devices/lab_pin.sym} 300 2050 0 0 {name=l147 lab=x}
+C {devices/lab_pin.sym} 300 2110 0 0 {name=l148 lab=vss}
+T {wire-load estimate} 240 2125 0 0 0.2 0.2 {}
+C {devices/capa.sym} 600 2080 0 0 {name=CWRB value=1f m=1}
+C {devices/lab_pin.sym} 600 2050 0 0 {name=l149 lab=rb}
+C {devices/lab_pin.sym} 600 2110 0 0 {name=l150 lab=vss}
+T {wire-load estimate} 540 2125 0 0 0.2 0.2 {}
+C {devices/capa.sym} 900 2080 0 0 {name=CWLEAK value=1f m=1}
+C {devices/lab_pin.sym} 900 2050 0 0 {name=l151 lab=leak}
+C {devices/lab_pin.sym} 900 2110 0 0 {name=l152 lab=vss}
+T {wire-load estimate} 840 2125 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1200 2080 0 0 {name=CWIDLE value=1f m=1}
+C {devices/lab_pin.sym} 1200 2050 0 0 {name=l153 lab=idle}
+C {devices/lab_pin.sym} 1200 2110 0 0 {name=l154 lab=vss}
+T {wire-load estimate} 1140 2125 0 0 0.2 0.2 {}
+C {devices/capa.sym} 0 2340 0 0 {name=CWNS value=1f m=1}
+C {devices/lab_pin.sym} 0 2310 0 0 {name=l155 lab=ns}
+C {devices/lab_pin.sym} 0 2370 0 0 {name=l156 lab=vss}
+T {wire-load estimate} -60 2385 0 0 0.2 0.2 {}

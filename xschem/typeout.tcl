@@ -16,11 +16,13 @@ array set shape {
     rhigh        {sg13g2_pr/rhigh.sym        {P {0 -30} M {0 30}}}
     rppd         {sg13g2_pr/rppd.sym         {P {0 -30} M {0 30}}}
     rsil         {sg13g2_pr/rsil.sym         {P {0 -30} M {0 30}}}
+    capacitor    {devices/capa.sym           {p {0 -30} m {0 30}}}
 }
 
 proc attributes {model name sizes body} {
     switch -glob -- $model {
         sg13_*  { set text "name=$name l=[dict get $sizes l] w=[dict get $sizes w] ng=[expr {[dict exists $sizes ng] ? [dict get $sizes ng] : 1}] m=1 model=$model spiceprefix=X" }
+        capacitor { set text "name=$name value=[dict get $sizes c] m=1" }
         cap_*   { set text "name=$name model=$model w=[dict get $sizes w] l=[dict get $sizes l] m=1 spiceprefix=X" }
         default { set text "name=$name w=[dict get $sizes w] l=[dict get $sizes l] model=$model body=$body spiceprefix=X b=[expr {[dict exists $sizes b] ? [dict get $sizes b] : 0}] m=1" }
     }

@@ -30,3 +30,70 @@ device SH sg13_hv_nmos {w 18u l 0.6u} {D vout G g S vss B vss} {W 18u L 0.6u: sh
 device RI sg13_hv_pmos {w 0.5u l 2u} {S vout G ready D rb B vout} {ready inverter}
 device RN sg13_hv_nmos {w 0.5u l 2u} {D rb G ready S vss B vss} {ready inverter}
 device OFF sg13_hv_nmos {w 1u l 0.6u} {D g G rb S vss B vss} {holds the shunt off until ready}
+
+# START-UP CLAMP
+device KD1 sg13_lv_pmos {w 0.3u l 60u} {S vout G k1 D k1 B vout} {eight diodes, tap k7 near vout/9; L 60u keeps the chain under 2 nA at 2.9 V fast_hot}
+device KD2 sg13_lv_pmos {w 0.3u l 60u} {S k1 G k2 D k2 B k1} {}
+device KD3 sg13_lv_pmos {w 0.3u l 60u} {S k2 G k3 D k3 B k2} {}
+device KD4 sg13_lv_pmos {w 0.3u l 60u} {S k3 G k4 D k4 B k3} {}
+device KD5 sg13_lv_pmos {w 0.3u l 60u} {S k4 G k5 D k5 B k4} {}
+device KD6 sg13_lv_pmos {w 0.3u l 60u} {S k5 G k6 D k6 B k5} {}
+device KD7 sg13_lv_pmos {w 0.3u l 60u} {S k6 G k7 D k7 B k6} {}
+device KD8 sg13_lv_pmos {w 0.66u l 60u} {S k7 G vss D vss B k7} {W 0.66u: a PTAT term that holds the trip within 2.94 to 2.97 V}
+device CKA cap_cmim {w 5.8u l 5.8u} {c0 vout c1 k7} {k7 follows a fast edge about 4% ahead of the diode ratio}
+device CKD cap_cmim {w 14u l 14u} {c0 k7 c1 vss} {}
+device KN1 sg13_hv_nmos {w 0.5u l 2u} {D kp1 G nbias S vss B vss} {I/2 from the reference}
+device KN1S sg13_hv_nmos {w 1u l 0.6u} {D kp G rb S kp1 B vss} {bias off once ready}
+device KP1 sg13_hv_pmos {w 0.5u l 1u} {S vout G kp D kp B vout} {small gates, so the local reference starts within the edge}
+device KPR sg13_hv_pmos {w 1u l 1u} {S vout G kp D ka B vout} {}
+device KMH sg13_hv_nmos {w 0.5u l 2u} {D ka G ka S vss B vss} {local copy of vref: VGS_hv - VGS_lv at the density of the reference}
+device KML sg13_lv_nmos {w 0.5u l 2u} {D ka G ka S kr B vss} {}
+device KMN sg13_hv_nmos {w 0.5u l 2u} {D kr G nbias S vss B vss} {}
+device KPT sg13_hv_pmos {w 1u l 1u} {S vout G kp D ks B vout} {tail}
+device CTE cap_cmim {w 5u l 5u} {c0 vout c1 ks} {a fast edge adds about 60 nA to the tail}
+device KIN sg13_lv_pmos {w 1.4u l 1u} {S ks G k7 D kda B ks} {W 1.4u against 0.5u: sets the trip 0.1 V above 8 kr}
+device KREF sg13_lv_pmos {w 0.5u l 1u} {S ks G kr D kdb B ks} {}
+device KNA sg13_hv_nmos {w 0.5u l 4u} {D kda G kda S vss B vss} {L 4u: mirrors held against drain-induced barrier lowering}
+device KNB sg13_hv_nmos {w 0.5u l 4u} {D kdb G kdb S vss B vss} {}
+device KNC sg13_hv_nmos {w 0.5u l 4u} {D kg G kda S vss B vss} {}
+device KND sg13_hv_nmos {w 0.5u l 4u} {D kq G kdb S vss B vss} {}
+device KPE sg13_hv_pmos {w 1u l 4u} {S vout G kq D kq B vout} {}
+device KPF sg13_hv_pmos {w 1u l 4u} {S vout G kq D kg B vout} {}
+device CE cap_cmim {w 10u l 10u} {c0 vout c1 kb} {about 150 fF: the edge current drives the clamp gate}
+device KB sg13_hv_nmos {w 1u l 1u} {D kb G kb S vss B vss} {}
+device KR sg13_hv_nmos {w 0.5u l 1u} {D kb G ready S vss B vss} {edge drive off once ready}
+device KTE sg13_hv_nmos {w 1u l 1u} {D ke G kb S vss B vss} {}
+device KSA sg13_hv_nmos {w 1u l 1u} {D kqa G kdb S ke B vss} {steers the edge current into kg above the trip}
+device KSB sg13_hv_nmos {w 1u l 1u} {D kg G kda S ke B vss} {and out of kg below it}
+device KQA sg13_hv_pmos {w 1u l 0.5u} {S vout G kqa D kqa B vout} {}
+device KQF sg13_hv_pmos {w 2u l 0.5u} {S vout G kqa D kg B vout} {}
+device KG sg13_hv_nmos {w 0.3u l 40u} {D kg G kg S vss B vss} {W 0.3u L 40u: 1 : 8000 against the clamp shunt}
+device KSH sg13_hv_nmos {w 36u l 0.6u} {D vout G kg S vss B vss} {W 36u: 10 uA within 0.25 V of the trip}
+device KRG sg13_hv_nmos {w 0.5u l 1u} {D kg G ready S vss B vss} {clamp off once ready}
+
+# WIRE LOADS
+device CWG capacitor {c 2f} {p g m vss} {wire-load estimate}
+device CWL1 capacitor {c 1f} {p l1 m vss} {wire-load estimate}
+device CWL2 capacitor {c 1f} {p l2 m vss} {wire-load estimate}
+device CWL3 capacitor {c 1f} {p l3 m vss} {wire-load estimate}
+device CWL4 capacitor {c 1f} {p l4 m vss} {wire-load estimate}
+device CWL5 capacitor {c 1f} {p l5 m vss} {wire-load estimate}
+device CWTL capacitor {c 1f} {p tl m vss} {wire-load estimate}
+device CWPT capacitor {c 1f} {p pt m vss} {wire-load estimate}
+device CWCS capacitor {c 1f} {p cs m vss} {wire-load estimate}
+device CWD1 capacitor {c 1f} {p d1 m vss} {wire-load estimate}
+device CWD2 capacitor {c 1f} {p d2 m vss} {wire-load estimate}
+device CWP capacitor {c 1f} {p p m vss} {wire-load estimate}
+device CWRB capacitor {c 1f} {p rb m vss} {wire-load estimate}
+device CWKG capacitor {c 2f} {p kg m vss} {wire-load estimate}
+device CWK7 capacitor {c 1f} {p k7 m vss} {wire-load estimate}
+device CWKP capacitor {c 1f} {p kp m vss} {wire-load estimate}
+device CWKA capacitor {c 1f} {p ka m vss} {wire-load estimate}
+device CWKR capacitor {c 1f} {p kr m vss} {wire-load estimate}
+device CWKS capacitor {c 1f} {p ks m vss} {wire-load estimate}
+device CWKDA capacitor {c 1f} {p kda m vss} {wire-load estimate}
+device CWKDB capacitor {c 1f} {p kdb m vss} {wire-load estimate}
+device CWKQ capacitor {c 1f} {p kq m vss} {wire-load estimate}
+device CWKB capacitor {c 1f} {p kb m vss} {wire-load estimate}
+device CWKE capacitor {c 1f} {p ke m vss} {wire-load estimate}
+device CWKQA capacitor {c 1f} {p kqa m vss} {wire-load estimate}

@@ -15,9 +15,9 @@ device CD3 cap_cmim {w 6.3u l 6.3u} {c0 tap c1 vss} {}
 device MTAIL sg13_hv_pmos {w 28u l 4u} {S vout G pbias D s B vout} {14I tail, about 49 nA}
 device MIN sg13_lv_pmos {w 2u l 1u} {S s G tap D da B s} {lv pair: inputs near 0.33 V, every terminal pair under 1.3 V at vout 3.0 V}
 device MREF sg13_lv_pmos {w 2u l 1u} {S s G vref D o1 B s} {}
-device MLD sg13_hv_nmos {w 2u l 1u} {D da G da S vss B vss} {mirror diode}
-device MLO sg13_hv_nmos {w 0.75u l 1u} {D o1 G da S vss B vss} {0.375 of the diode while pgood is high}
-device MLH sg13_hv_nmos {w 1.25u l 1u} {D o1 G da S hs B vss} {switched 0.625: ratio 1 while pgood is low, about 33 mV at the tap}
+device MLD sg13_hv_nmos {w 8u l 4u} {D da G da S vss B vss} {L 4u: area sets the hysteresis spread with mismatch}
+device MLO sg13_hv_nmos {w 3.5u l 4u} {D o1 G da S vss B vss} {0.44 of the diode while pgood is high}
+device MLH sg13_hv_nmos {w 7u l 4u} {D o1 G da S hs B vss} {switched 0.875: ratio 1.31 while pgood is low, about 33 mV at the tap}
 device MHS sg13_hv_nmos {w 1u l 0.6u} {D hs G nb S vss B vss} {hysteresis switch}
 device MG2 sg13_hv_nmos {w 0.8u l 0.6u} {D o2 G o1 S vss B vss} {W/L 1.33 at 49 nA tail: trips near balance, light load on o1}
 device MLD2 sg13_hv_pmos {w 10u l 4u} {S vout G pbias D o2 B vout} {5I load}
@@ -29,3 +29,17 @@ device MG1N sg13_hv_nmos {w 1u l 0.6u} {D nb G pgi S gm B vss} {}
 device MG2N sg13_hv_nmos {w 1u l 0.6u} {D gm G ready S vss B vss} {}
 device MO1P sg13_hv_pmos {w 2u l 0.5u} {S vout G nb D pgood B vout} {pgood driver, 100 fF load}
 device MO1N sg13_hv_nmos {w 1u l 0.6u} {D pgood G nb S vss B vss} {}
+
+# WIRE LOADS
+device CWPGOOD capacitor {c 2f} {p pgood m vss} {wire-load estimate}
+device CWDT capacitor {c 1f} {p dt m vss} {wire-load estimate}
+device CWD2 capacitor {c 1f} {p d2 m vss} {wire-load estimate}
+device CWTAP capacitor {c 1f} {p tap m vss} {wire-load estimate}
+device CWS capacitor {c 1f} {p s m vss} {wire-load estimate}
+device CWDA capacitor {c 1f} {p da m vss} {wire-load estimate}
+device CWO1 capacitor {c 1f} {p o1 m vss} {wire-load estimate}
+device CWO2 capacitor {c 1f} {p o2 m vss} {wire-load estimate}
+device CWHS capacitor {c 1f} {p hs m vss} {wire-load estimate}
+device CWPGI capacitor {c 1f} {p pgi m vss} {wire-load estimate}
+device CWNB capacitor {c 1f} {p nb m vss} {wire-load estimate}
+device CWGM capacitor {c 1f} {p gm m vss} {wire-load estimate}

@@ -40,3 +40,16 @@ device MB2 sg13_hv_nmos {w 0.5u l 2u} {D rb G y S vss B vss} {ready buffer}
 device MB3 sg13_hv_pmos {w 0.5u l 2u} {S vout G rb D ready B vout} {ready buffer}
 device MB4 sg13_hv_nmos {w 0.5u l 2u} {D ready G rb S vss B vss} {ready buffer}
 device CV cap_cmim {w 37u l 37u} {c0 vref c1 vss} {2 pF: holds vref against vout edges and the limiter pair}
+
+# WIRE LOADS
+device CWVREF capacitor {c 3f} {p vref m vss} {wire-load estimate}
+device CWNBIAS capacitor {c 3f} {p nbias m vss} {wire-load estimate}
+device CWPBIAS capacitor {c 3f} {p pbias m vss} {wire-load estimate}
+device CWREADY capacitor {c 3f} {p ready m vss} {wire-load estimate}
+device CWA capacitor {c 1f} {p a m vss} {wire-load estimate}
+device CWY capacitor {c 1f} {p y m vss} {wire-load estimate}
+device CWX capacitor {c 1f} {p x m vss} {wire-load estimate}
+device CWRB capacitor {c 1f} {p rb m vss} {wire-load estimate}
+device CWLEAK capacitor {c 1f} {p leak m vss} {wire-load estimate}
+device CWIDLE capacitor {c 1f} {p idle m vss} {wire-load estimate}
+device CWNS capacitor {c 1f} {p ns m vss} {wire-load estimate}
