@@ -1,5 +1,5 @@
 * lomtap monitor and limiter quiescent current at a 1.2 V output
-.options num_threads=1 method=gear reltol=1e-4
+.options num_threads=1 method=gear reltol=1e-4 trtol=1
 .param vhold=1.2
 
 * HELD OUTPUT
@@ -16,8 +16,8 @@ cpgood pgood 0 100f
 .control
 set num_threads=1
 save vout pgood ready vref i(vout)
-* step held to 50 ns through the pgood flip, as in the monitor bench
-tran 1u 300u 0 50n
+* trtol 1 and the step held to 100 ns through the pgood flip, as in the monitor bench
+tran 1u 300u 0 100n
 let supply = -i(vout)
 meas tran current avg supply from=250u to=300u
 let current_na = current*1e9

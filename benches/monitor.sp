@@ -1,5 +1,5 @@
 * lomtap power-good monitor threshold and hysteresis
-.options num_threads=1 method=gear reltol=1e-4
+.options num_threads=1 method=gear reltol=1e-4 trtol=1
 
 * SUPPLY RAMP
 * The rectifier output is modelled as a 10 kohm source charging the 5 pF storage.
@@ -19,9 +19,10 @@ bhigh high 0 v = v(pgood) - 0.5*max(v(vout), 0.5)
 .control
 set num_threads=1
 save vout pgood high
-* The step is held to 50 ns. With larger steps ngspice stops with 'timestep too
-* small' as the pgood inverters flip with the 100 fF load on a 10 pF output.
-tran 1u 2m 0 50n
+* trtol is 1, not 7, and the step is held to 100 ns. With trtol 7 ngspice stops
+* with 'timestep too small' at the 10 ns edge where pgood charges its 100 fF
+* load, unless the step is held to 50 ns, which costs four times the CPU.
+tran 1u 2m 0 100n
 meas tran trise when v(high)=0 rise=1
 meas tran tfall when v(high)=0 fall=1
 meas tran rise_v find v(vout) at=trise

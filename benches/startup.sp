@@ -1,5 +1,5 @@
 * lomtap reference start-up after the output steps from 0 to 1.2 V
-.options num_threads=1 method=gear reltol=1e-4
+.options num_threads=1 method=gear reltol=1e-4 trtol=1
 
 * OUTPUT STEP
 * 1 us edge through 10 kohm into the 5 pF storage
@@ -16,8 +16,11 @@ cpgood pgood 0 100f
 .control
 set num_threads=1
 save vout vref ready
-* Step held to 200 ns. With 5 us ngspice stops with 'timestep too small' on
-* vout once the reference carries its vref capacitor.
+* trtol is 1, not 7: the step control must follow the 10 ns edge where pgood
+* charges its load as ready rises. With trtol 7 ngspice stopped there with
+* 'timestep too small' at one corner or another, for every maximum step from 50
+* to 200 ns. The step is held to 200 ns; with 5 us the run stops once the
+* reference carries its vref capacitor.
 tran 2u 1.5m 0 200n
 meas tran final find v(vref) at=1.5m
 let outside = abs(v(vref) - final) - 0.01*final

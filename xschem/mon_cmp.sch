@@ -72,12 +72,12 @@ C {devices/lab_pin.sym} 280 520 0 0 {name=l40 lab=da}
 C {devices/lab_pin.sym} 320 550 0 0 {name=l41 lab=vss}
 C {devices/lab_pin.sym} 320 520 0 0 {name=l42 lab=vss}
 T {0.44 of the diode while pgood is high} 240 565 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 520 0 0 {name=MLH l=4u w=7u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 520 0 0 {name=MLH l=4u w=6.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 490 0 0 {name=l43 lab=o1}
 C {devices/lab_pin.sym} 580 520 0 0 {name=l44 lab=da}
 C {devices/lab_pin.sym} 620 550 0 0 {name=l45 lab=hs}
 C {devices/lab_pin.sym} 620 520 0 0 {name=l46 lab=vss}
-T {switched 0.875: ratio 1.31 while pgood is low, about 33 mV at the tap} 540 565 0 0 0.2 0.2 {}
+T {switched 0.81: ratio 1.25 while pgood is low, about 33 mV at the tap} 540 565 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 520 0 0 {name=MHS l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 490 0 0 {name=l47 lab=hs}
 C {devices/lab_pin.sym} 880 520 0 0 {name=l48 lab=nb}

@@ -17,7 +17,7 @@ device MIN sg13_lv_pmos {w 2u l 1u} {S s G tap D da B s} {lv pair: inputs near 0
 device MREF sg13_lv_pmos {w 2u l 1u} {S s G vref D o1 B s} {}
 device MLD sg13_hv_nmos {w 8u l 4u} {D da G da S vss B vss} {L 4u: area sets the hysteresis spread with mismatch}
 device MLO sg13_hv_nmos {w 3.5u l 4u} {D o1 G da S vss B vss} {0.44 of the diode while pgood is high}
-device MLH sg13_hv_nmos {w 7u l 4u} {D o1 G da S hs B vss} {switched 0.875: ratio 1.31 while pgood is low, about 33 mV at the tap}
+device MLH sg13_hv_nmos {w 6.5u l 4u} {D o1 G da S hs B vss} {switched 0.81: ratio 1.25 while pgood is low, about 33 mV at the tap}
 device MHS sg13_hv_nmos {w 1u l 0.6u} {D hs G nb S vss B vss} {hysteresis switch}
 device MG2 sg13_hv_nmos {w 0.8u l 0.6u} {D o2 G o1 S vss B vss} {W/L 1.33 at 49 nA tail: trips near balance, light load on o1}
 device MLD2 sg13_hv_pmos {w 10u l 4u} {S vout G pbias D o2 B vout} {5I load}

@@ -33,7 +33,7 @@ device MS3 sg13_hv_nmos {w 10u l 1u} {D x G nbias S vss B vss} {W 10u: sinks the
 device MS1 sg13_hv_nmos {w 0.5u l 1u} {D pbias G x S vss B vss} {start-up pull-down of pg}
 device MS4 sg13_lv_pmos {w 1u l 0.13u} {S vout G vout D leak B vout} {off lv PMOS, about 20 pA of leakage that is nearly independent of vout}
 device MS5 sg13_hv_pmos {w 0.5u l 0.5u} {S leak G pbias D idle B vout} {cascode, holds XMS4 to about 0.2 V drain-source at any vout}
-device MS6 sg13_hv_nmos {w 0.3u l 5u} {D idle G nbias S vss B vss} {W/L 0.06: takes over from XMS4 once XMN1 carries about 0.15 nA}
+device MS6 sg13_hv_nmos {w 0.3u l 1u} {D idle G nbias S vss B vss} {W/L 0.3: takes over from XMS4 once XMN1 carries about 30 pA, and holds idle low against the 1 nA that XMS4 leaks at fast_hot}
 device MS7 sg13_hv_nmos {w 0.3u l 4u} {D pbias G idle S vss B vss} {DC start-up pull-down of pbias, keeps the loop out of its leakage state}
 device MB1 sg13_hv_pmos {w 0.5u l 2u} {S vout G y D rb B vout} {ready buffer}
 device MB2 sg13_hv_nmos {w 0.5u l 2u} {D rb G y S vss B vss} {ready buffer}
