@@ -18,6 +18,11 @@ vheld held 0 dc 2.9
 xheld_ref held heldref heldnbias heldpbias heldready 0 mon_ref
 xheld held held heldref heldnbias 0 0 limiter
 
+* The held reference starts from a nodeset near its running state. At 0 C its
+* DC start-up branch leaks too little to leave the zero-current state, which a
+* power-up leaves through the kick from vout instead.
+.nodeset v(heldnbias)=0.55 v(heldpbias)=2.15 v(heldref)=0.33
+
 .control
 set num_threads=1
 

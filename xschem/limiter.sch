@@ -200,12 +200,12 @@ T {k7 follows a fast edge about 4% ahead of the diode ratio} 840 1605 0 0 0.2 0.
 C {sg13g2_pr/cap_cmim.sym} 1200 1560 0 0 {name=CKD model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 1530 0 0 {name=l131 lab=k7}
 C {devices/lab_pin.sym} 1200 1590 0 0 {name=l132 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1820 0 0 {name=KN1 l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1820 0 0 {name=KN1 l=2u w=0.75u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 1790 0 0 {name=l133 lab=kp}
 C {devices/lab_pin.sym} -20 1820 0 0 {name=l134 lab=nbias}
 C {devices/lab_pin.sym} 20 1850 0 0 {name=l135 lab=vss}
 C {devices/lab_pin.sym} 20 1820 0 0 {name=l136 lab=vss}
-T {I/2 from the reference; left on after ready, because a clamp without bias leaves ks and kr floating and the transient stalls} -60 1865 0 0 0.2 0.2 {}
+T {0.75 I from the reference; left on after ready, because a clamp without bias leaves ks and kr floating and the transient stalls} -60 1865 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 1820 0 0 {name=KP1 l=1u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 1790 0 0 {name=l137 lab=vout}
 C {devices/lab_pin.sym} 280 1820 0 0 {name=l138 lab=kp}
@@ -228,7 +228,7 @@ C {devices/lab_pin.sym} 1220 1790 0 0 {name=l149 lab=ka}
 C {devices/lab_pin.sym} 1180 1820 0 0 {name=l150 lab=ka}
 C {devices/lab_pin.sym} 1220 1850 0 0 {name=l151 lab=kr}
 C {devices/lab_pin.sym} 1220 1820 0 0 {name=l152 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 2080 0 0 {name=KMN l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 2080 0 0 {name=KMN l=2u w=0.75u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 2050 0 0 {name=l153 lab=kr}
 C {devices/lab_pin.sym} -20 2080 0 0 {name=l154 lab=nbias}
 C {devices/lab_pin.sym} 20 2110 0 0 {name=l155 lab=vss}
