@@ -118,12 +118,12 @@ C {devices/lab_pin.sym} 880 780 0 0 {name=l74 lab=pbias}
 C {devices/lab_pin.sym} 920 810 0 0 {name=l75 lab=y}
 C {devices/lab_pin.sym} 920 780 0 0 {name=l76 lab=vout}
 T {running flag, 2I up} 840 825 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 780 0 0 {name=MN5 l=3u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 780 0 0 {name=MN5 l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 750 0 0 {name=l77 lab=y}
 C {devices/lab_pin.sym} 1180 780 0 0 {name=l78 lab=nbias}
 C {devices/lab_pin.sym} 1220 810 0 0 {name=l79 lab=vss}
 C {devices/lab_pin.sym} 1220 780 0 0 {name=l80 lab=vss}
-T {running flag, 2I/3 down: with I down, mismatch of the flag mirrors delayed ready past a 1.0 V rise} 1140 825 0 0 0.2 0.2 {}
+T {running flag, I down} 1140 825 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 1040 0 0 {name=MN6 l=0.6u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 1010 0 0 {name=l81 lab=y}
 C {devices/lab_pin.sym} -20 1040 0 0 {name=l82 lab=vss}
@@ -168,12 +168,12 @@ C {devices/lab_pin.sym} 580 1300 0 0 {name=l106 lab=pbias}
 C {devices/lab_pin.sym} 620 1330 0 0 {name=l107 lab=idle}
 C {devices/lab_pin.sym} 620 1300 0 0 {name=l108 lab=vout}
 T {cascode, holds XMS4 to about 0.2 V drain-source at any vout} 540 1345 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 1300 0 0 {name=MS6 l=2u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 1300 0 0 {name=MS6 l=1u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 1270 0 0 {name=l109 lab=idle}
 C {devices/lab_pin.sym} 880 1300 0 0 {name=l110 lab=nbias}
 C {devices/lab_pin.sym} 920 1330 0 0 {name=l111 lab=vss}
 C {devices/lab_pin.sym} 920 1300 0 0 {name=l112 lab=vss}
-T {W/L 0.15: takes over from XMS4 once XMN1 carries about 60 pA, and holds idle low against the 1 nA that XMS4 leaks at fast_hot} 840 1345 0 0 0.2 0.2 {}
+T {W/L 0.3: takes over from XMS4 once XMN1 carries about 30 pA, and holds idle low against the 1 nA that XMS4 leaks at fast_hot} 840 1345 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1300 0 0 {name=MS7 l=4u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1270 0 0 {name=l113 lab=pbias}
 C {devices/lab_pin.sym} 1180 1300 0 0 {name=l114 lab=idle}

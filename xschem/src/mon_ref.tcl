@@ -24,7 +24,7 @@ device ML sg13_lv_nmos {w 1u l 2u} {D a G a S vref B vss} {lv diode, vref = VGS_
 device MN3 sg13_hv_nmos {w 1u l 2u} {D vref G nbias S vss B vss} {sinks I from vref, so XMH keeps I}
 device MP5 sg13_hv_pmos {w 2u l 4u} {S vout G pbias D y B vout} {running flag, 2I up}
 device MP6 sg13_hv_pmos {w 2u l 4u} {S vout G pbias D y B vout} {running flag, 2I up}
-device MN5 sg13_hv_nmos {w 1u l 3u} {D y G nbias S vss B vss} {running flag, 2I/3 down: with I down, mismatch of the flag mirrors delayed ready past a 1.0 V rise}
+device MN5 sg13_hv_nmos {w 1u l 2u} {D y G nbias S vss B vss} {running flag, I down}
 device MN6 sg13_hv_nmos {w 4u l 0.6u} {D y G vss S vss B vss} {off leakage holds y low while unpowered}
 device CY cap_cmim {w 36u l 36u} {c0 y c1 vss} {about 2 pF: ready lags vref, which carries XCV}
 device CK cap_cmim {w 5u l 5u} {c0 vout c1 x} {kick from vout, x follows a ramp until the loop runs}
@@ -33,7 +33,7 @@ device MS3 sg13_hv_nmos {w 10u l 1u} {D x G nbias S vss B vss} {W 10u: sinks the
 device MS1 sg13_hv_nmos {w 0.5u l 1u} {D pbias G x S vss B vss} {start-up pull-down of pg}
 device MS4 sg13_lv_pmos {w 1u l 0.13u} {S vout G vout D leak B vout} {off lv PMOS, about 20 pA of leakage that is nearly independent of vout}
 device MS5 sg13_hv_pmos {w 0.5u l 0.5u} {S leak G pbias D idle B vout} {cascode, holds XMS4 to about 0.2 V drain-source at any vout}
-device MS6 sg13_hv_nmos {w 0.3u l 2u} {D idle G nbias S vss B vss} {W/L 0.15: takes over from XMS4 once XMN1 carries about 60 pA, and holds idle low against the 1 nA that XMS4 leaks at fast_hot}
+device MS6 sg13_hv_nmos {w 0.3u l 1u} {D idle G nbias S vss B vss} {W/L 0.3: takes over from XMS4 once XMN1 carries about 30 pA, and holds idle low against the 1 nA that XMS4 leaks at fast_hot}
 device MS7 sg13_hv_nmos {w 0.3u l 4u} {D pbias G idle S vss B vss} {DC start-up pull-down of pbias, keeps the loop out of its leakage state}
 device MB1 sg13_hv_pmos {w 0.5u l 2u} {S vout G y D rb B vout} {ready buffer}
 device MB2 sg13_hv_nmos {w 0.5u l 2u} {D rb G y S vss B vss} {ready buffer}
