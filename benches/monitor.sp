@@ -21,7 +21,7 @@ set num_threads=1
 save vout pgood high
 * trtol is 1, not 7, and the step is held to 100 ns. With trtol 7 ngspice stops
 * with 'timestep too small' at the 10 ns edge where pgood charges its 100 fF
-* load, unless the step is held to 50 ns, which costs four times the CPU.
+* load, unless the step is held to 50 ns, which costs about twice the CPU.
 tran 1u 2m 0 100n
 meas tran trise when v(high)=0 rise=1
 meas tran tfall when v(high)=0 fall=1

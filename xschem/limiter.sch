@@ -192,7 +192,7 @@ C {devices/lab_pin.sym} 620 1530 0 0 {name=l125 lab=k7}
 C {devices/lab_pin.sym} 580 1560 0 0 {name=l126 lab=vss}
 C {devices/lab_pin.sym} 620 1590 0 0 {name=l127 lab=vss}
 C {devices/lab_pin.sym} 620 1560 0 0 {name=l128 lab=k7}
-T {W 0.66u: a PTAT term that holds the trip within 2.94 to 2.97 V} 540 1605 0 0 0.2 0.2 {}
+T {W 0.66u: a PTAT term that holds the trip within about 20 mV over the corners} 540 1605 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 900 1560 0 0 {name=CKA model=cap_cmim w=5.8u l=5.8u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 1530 0 0 {name=l129 lab=vout}
 C {devices/lab_pin.sym} 900 1590 0 0 {name=l130 lab=k7}
@@ -205,7 +205,7 @@ C {devices/lab_pin.sym} 20 1790 0 0 {name=l133 lab=kp}
 C {devices/lab_pin.sym} -20 1820 0 0 {name=l134 lab=nbias}
 C {devices/lab_pin.sym} 20 1850 0 0 {name=l135 lab=vss}
 C {devices/lab_pin.sym} 20 1820 0 0 {name=l136 lab=vss}
-T {0.75 I from the reference; left on after ready, because a clamp without bias leaves ks and kr floating and the transient stalls} -60 1865 0 0 0.2 0.2 {}
+T {0.75 I from the reference, left on after ready; with a switch that cut it at ready the slow_cold loop bench settled at another operating point} -60 1865 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 1820 0 0 {name=KP1 l=1u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 1790 0 0 {name=l137 lab=vout}
 C {devices/lab_pin.sym} 280 1820 0 0 {name=l138 lab=kp}

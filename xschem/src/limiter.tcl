@@ -39,10 +39,10 @@ device KD4 sg13_lv_pmos {w 0.3u l 60u} {S k3 G k4 D k4 B k3} {}
 device KD5 sg13_lv_pmos {w 0.3u l 60u} {S k4 G k5 D k5 B k4} {}
 device KD6 sg13_lv_pmos {w 0.3u l 60u} {S k5 G k6 D k6 B k5} {}
 device KD7 sg13_lv_pmos {w 0.3u l 60u} {S k6 G k7 D k7 B k6} {}
-device KD8 sg13_lv_pmos {w 0.66u l 60u} {S k7 G vss D vss B k7} {W 0.66u: a PTAT term that holds the trip within 2.94 to 2.97 V}
+device KD8 sg13_lv_pmos {w 0.66u l 60u} {S k7 G vss D vss B k7} {W 0.66u: a PTAT term that holds the trip within about 20 mV over the corners}
 device CKA cap_cmim {w 5.8u l 5.8u} {c0 vout c1 k7} {k7 follows a fast edge about 4% ahead of the diode ratio}
 device CKD cap_cmim {w 14u l 14u} {c0 k7 c1 vss} {}
-device KN1 sg13_hv_nmos {w 0.75u l 2u} {D kp G nbias S vss B vss} {0.75 I from the reference; left on after ready, because a clamp without bias leaves ks and kr floating and the transient stalls}
+device KN1 sg13_hv_nmos {w 0.75u l 2u} {D kp G nbias S vss B vss} {0.75 I from the reference, left on after ready; with a switch that cut it at ready the slow_cold loop bench settled at another operating point}
 device KP1 sg13_hv_pmos {w 0.5u l 1u} {S vout G kp D kp B vout} {small gates, so the local reference starts within the edge}
 device KPR sg13_hv_pmos {w 1u l 1u} {S vout G kp D ka B vout} {}
 device KMH sg13_hv_nmos {w 0.5u l 2u} {D ka G ka S vss B vss} {local copy of vref: VGS_hv - VGS_lv at the density of the reference}
