@@ -168,12 +168,12 @@ C {devices/lab_pin.sym} 580 1300 0 0 {name=l106 lab=pbias}
 C {devices/lab_pin.sym} 620 1330 0 0 {name=l107 lab=idle}
 C {devices/lab_pin.sym} 620 1300 0 0 {name=l108 lab=vout}
 T {cascode, holds XMS4 to about 0.2 V drain-source at any vout} 540 1345 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 1300 0 0 {name=MS6 l=5u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 1300 0 0 {name=MS6 l=1u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 1270 0 0 {name=l109 lab=idle}
 C {devices/lab_pin.sym} 880 1300 0 0 {name=l110 lab=nbias}
 C {devices/lab_pin.sym} 920 1330 0 0 {name=l111 lab=vss}
 C {devices/lab_pin.sym} 920 1300 0 0 {name=l112 lab=vss}
-T {W/L 0.06: takes over from XMS4 once XMN1 carries about 0.15 nA} 840 1345 0 0 0.2 0.2 {}
+T {W/L 0.3: takes over from XMS4 once XMN1 carries about 30 pA, and holds idle low against the 1 nA that XMS4 leaks at fast_hot} 840 1345 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1300 0 0 {name=MS7 l=4u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1270 0 0 {name=l113 lab=pbias}
 C {devices/lab_pin.sym} 1180 1300 0 0 {name=l114 lab=idle}
@@ -208,3 +208,47 @@ C {sg13g2_pr/cap_cmim.sym} 1200 1560 0 0 {name=CV model=cap_cmim w=37u l=37u m=1
 C {devices/lab_pin.sym} 1200 1530 0 0 {name=l133 lab=vref}
 C {devices/lab_pin.sym} 1200 1590 0 0 {name=l134 lab=vss}
 T {2 pF: holds vref against vout edges and the limiter pair} 1140 1605 0 0 0.2 0.2 {}
+C {devices/capa.sym} 0 1820 0 0 {name=CWVREF m=1 value=3f}
+C {devices/lab_pin.sym} 0 1790 0 0 {name=l135 lab=vref}
+C {devices/lab_pin.sym} 0 1850 0 0 {name=l136 lab=vss}
+T {wire-load estimate} -60 1865 0 0 0.2 0.2 {}
+C {devices/capa.sym} 300 1820 0 0 {name=CWNBIAS m=1 value=3f}
+C {devices/lab_pin.sym} 300 1790 0 0 {name=l137 lab=nbias}
+C {devices/lab_pin.sym} 300 1850 0 0 {name=l138 lab=vss}
+T {wire-load estimate} 240 1865 0 0 0.2 0.2 {}
+C {devices/capa.sym} 600 1820 0 0 {name=CWPBIAS m=1 value=3f}
+C {devices/lab_pin.sym} 600 1790 0 0 {name=l139 lab=pbias}
+C {devices/lab_pin.sym} 600 1850 0 0 {name=l140 lab=vss}
+T {wire-load estimate} 540 1865 0 0 0.2 0.2 {}
+C {devices/capa.sym} 900 1820 0 0 {name=CWREADY m=1 value=3f}
+C {devices/lab_pin.sym} 900 1790 0 0 {name=l141 lab=ready}
+C {devices/lab_pin.sym} 900 1850 0 0 {name=l142 lab=vss}
+T {wire-load estimate} 840 1865 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1200 1820 0 0 {name=CWA m=1 value=1f}
+C {devices/lab_pin.sym} 1200 1790 0 0 {name=l143 lab=a}
+C {devices/lab_pin.sym} 1200 1850 0 0 {name=l144 lab=vss}
+T {wire-load estimate} 1140 1865 0 0 0.2 0.2 {}
+C {devices/capa.sym} 0 2080 0 0 {name=CWY m=1 value=1f}
+C {devices/lab_pin.sym} 0 2050 0 0 {name=l145 lab=y}
+C {devices/lab_pin.sym} 0 2110 0 0 {name=l146 lab=vss}
+T {wire-load estimate} -60 2125 0 0 0.2 0.2 {}
+C {devices/capa.sym} 300 2080 0 0 {name=CWX m=1 value=1f}
+C {devices/lab_pin.sym} 300 2050 0 0 {name=l147 lab=x}
+C {devices/lab_pin.sym} 300 2110 0 0 {name=l148 lab=vss}
+T {wire-load estimate} 240 2125 0 0 0.2 0.2 {}
+C {devices/capa.sym} 600 2080 0 0 {name=CWRB m=1 value=1f}
+C {devices/lab_pin.sym} 600 2050 0 0 {name=l149 lab=rb}
+C {devices/lab_pin.sym} 600 2110 0 0 {name=l150 lab=vss}
+T {wire-load estimate} 540 2125 0 0 0.2 0.2 {}
+C {devices/capa.sym} 900 2080 0 0 {name=CWLEAK m=1 value=1f}
+C {devices/lab_pin.sym} 900 2050 0 0 {name=l151 lab=leak}
+C {devices/lab_pin.sym} 900 2110 0 0 {name=l152 lab=vss}
+T {wire-load estimate} 840 2125 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1200 2080 0 0 {name=CWIDLE m=1 value=1f}
+C {devices/lab_pin.sym} 1200 2050 0 0 {name=l153 lab=idle}
+C {devices/lab_pin.sym} 1200 2110 0 0 {name=l154 lab=vss}
+T {wire-load estimate} 1140 2125 0 0 0.2 0.2 {}
+C {devices/capa.sym} 0 2340 0 0 {name=CWNS m=1 value=1f}
+C {devices/lab_pin.sym} 0 2310 0 0 {name=l155 lab=ns}
+C {devices/lab_pin.sym} 0 2370 0 0 {name=l156 lab=vss}
+T {wire-load estimate} -60 2385 0 0 0.2 0.2 {}
