@@ -10,7 +10,7 @@ set runs {
     monitor     {monitor {--samples 0}}
     reference   {startup {}}
     limiter     {limiter_loop {}}
-    clamp       {clamp {}}
+    clamp       {clamp_startup {}}
     core        {rf {--at pin_dbm=-20 --at rload=1e6 --samples 0}}
     test_path   {testmode {}}
 }
