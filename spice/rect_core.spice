@@ -1,4 +1,4 @@
-.subckt rect_core rf vout v3 v4 v5 v6 v7 f3 f4 f5 f6 f7 vss
+.subckt rect_core rf vout v3 v4 v5 v6 v7 f3 f4 f5 f6 f7 nbias pbias vsel vss
 
 * FIXED STAGES
 xs1 rf x1 v1 vss rect_stage1
@@ -12,13 +12,13 @@ xs6 rf v5 x5 gb6 x6 v6 vss rect_stage
 xs7 rf v6 x6 v6 x7 v7 vss rect_stage
 
 * SELECT
-* Ms3 to Ms6 bypass the stage above their tap and Ms7 joins v7 to vout. The forces are a
-* thermometer code: count k is forced by raising f_k up to f7, which holds every bypass
-* above tap k on. The comparator sinks are biased from tap v2.
-xsel3 v3 v4 v2 gb3 v2 f3 vss rect_select
-xsel4 v4 v5 v3 gb4 v2 f4 vss rect_select
-xsel5 v5 v6 v4 gb5 v2 f5 vss rect_select
-xsel6 v6 v7 v5 gb6 v2 f6 vss rect_select
-xsel7 v7 vout v7 v7 v2 f7 vss rect_select
+* MSk (gate msk) bypasses stage k+1 and MS7 joins v7 to vout, so the count is the lowest k
+* whose msk is below half of vout. The select's currents mirror the monitor reference (nbias,
+* pbias) and return through vsel. A forced count k raises f_k up to f7.
+xsel3 v3 v4 v2 gb3 ms3 vout pbias f3 fz nbias vsel vss rect_select
+xsel4 v4 v5 v3 gb4 ms4 vout pbias f4 fz nbias vsel vss rect_select
+xsel5 v5 v6 v4 gb5 ms5 vout pbias f5 fz nbias vsel vss rect_select
+xsel6 v6 v7 v5 gb6 ms6 vout pbias f6 fz nbias vsel vss rect_select
+xexit v7 vout ms7 f7 fz vsel vss rect_exit
 
 .ends rect_core

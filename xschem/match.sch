@@ -7,11 +7,11 @@ E {}
 C {devices/iopin.sym} -400 -300 0 0 {name=p1 lab=rf_in}
 C {devices/iopin.sym} -400 -260 0 0 {name=p2 lab=rf}
 C {devices/iopin.sym} -400 -220 0 0 {name=p3 lab=vss}
-C {devices/ind.sym} 0 0 0 0 {name=XL1 value="lomtap_ind l=79.3n" format="@name @pinlist @value"}
+C {devices/ind.sym} 0 0 0 0 {name=XL1 value="lomtap_ind l=82n" format="@name @pinlist @value"}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 lab=rf_in}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l2 lab=rf}
 T {79.3 nH off-core, Q 30: L-section to about 6 kohm at -16 dBm} -80 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 0 0 0 {name=C1 model=cap_cmim w=14.14e-6 l=14.14e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 0 0 0 {name=C1 model=cap_cmim w=10.65e-6 l=10.65e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 -30 0 0 {name=l3 lab=rf}
 C {devices/lab_pin.sym} 300 30 0 0 {name=l4 lab=vss}
 T {300 fF: with the rectifier input, the 0.38 pF that the L-section needs} 220 50 0 0 0.2 0.2 {}

@@ -4,72 +4,103 @@ K {}
 V {}
 S {}
 E {}
-C {devices/iopin.sym} -400 -300 0 0 {name=p1 lab=a}
-C {devices/iopin.sym} -400 -260 0 0 {name=p2 lab=c}
-C {devices/iopin.sym} -400 -220 0 0 {name=p3 lab=vprev}
-C {devices/iopin.sym} -400 -180 0 0 {name=p4 lab=gb}
-C {devices/ipin.sym} -400 -140 0 0 {name=p5 lab=bias}
-C {devices/ipin.sym} -400 -100 0 0 {name=p6 lab=f}
-C {devices/iopin.sym} -400 -60 0 0 {name=p7 lab=vss}
+C {devices/iopin.sym} -400 -500 0 0 {name=p1 lab=a}
+C {devices/iopin.sym} -400 -460 0 0 {name=p2 lab=c}
+C {devices/iopin.sym} -400 -420 0 0 {name=p3 lab=vprev}
+C {devices/iopin.sym} -400 -380 0 0 {name=p4 lab=gb}
+C {devices/iopin.sym} -400 -340 0 0 {name=p5 lab=ms}
+C {devices/iopin.sym} -400 -300 0 0 {name=p6 lab=vout}
+C {devices/ipin.sym} -400 -260 0 0 {name=p7 lab=pbias}
+C {devices/ipin.sym} -400 -220 0 0 {name=p8 lab=f}
+C {devices/ipin.sym} -400 -180 0 0 {name=p9 lab=fz}
+C {devices/ipin.sym} -400 -140 0 0 {name=p10 lab=nbias}
+C {devices/iopin.sym} -400 -100 0 0 {name=p11 lab=vsel}
+C {devices/iopin.sym} -400 -60 0 0 {name=p12 lab=vss}
 T {SELECT SWITCH} -80 -90 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=M1 l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MS l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=a}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=g}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=ms}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=c}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=c}
-T {W 4u: 8 mV drop at 1 uA with the gate at vss; hv, the gate sees vout} -80 50 0 0 0.2 0.2 {}
+T {W 2u: up to five in series carry the load current; small gate for the nA sinks; hv, the gate sees vout} -80 50 0 0 0.2 0.2 {}
 T {COMPARATOR} 220 -90 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 0 0 0 {name=M2 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 0 0 0 {name=MA l=1u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 -30 0 0 {name=l5 lab=a}
-C {devices/lab_pin.sym} 280 0 0 0 {name=l6 lab=n1}
-C {devices/lab_pin.sym} 320 30 0 0 {name=l7 lab=n1}
+C {devices/lab_pin.sym} 280 0 0 0 {name=l6 lab=na}
+C {devices/lab_pin.sym} 320 30 0 0 {name=l7 lab=na}
 C {devices/lab_pin.sym} 320 0 0 0 {name=l8 lab=a}
-T {matched to M4, bulks on own sources, so the pair has no offset at a = c} 220 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 200 0 0 {name=M3 l=30u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 320 170 0 0 {name=l9 lab=n1}
-C {devices/lab_pin.sym} 280 200 0 0 {name=l10 lab=bias}
-C {devices/lab_pin.sym} 320 230 0 0 {name=l11 lab=vss}
+T {diode of tap a} 220 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 200 0 0 {name=MAS l=4u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 320 170 0 0 {name=l9 lab=na}
+C {devices/lab_pin.sym} 280 200 0 0 {name=l10 lab=nbias}
+C {devices/lab_pin.sym} 320 230 0 0 {name=l11 lab=vsel}
 C {devices/lab_pin.sym} 320 200 0 0 {name=l12 lab=vss}
-T {same as M5: a weaker diode side lags and can latch a bypass on} 220 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 0 0 0 {name=M4 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {0.15 of the reference diode: about 0.5 nA at typical} 220 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 0 0 0 {name=MC l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 -30 0 0 {name=l13 lab=c}
-C {devices/lab_pin.sym} 580 0 0 0 {name=l14 lab=n1}
-C {devices/lab_pin.sym} 620 30 0 0 {name=l15 lab=g}
+C {devices/lab_pin.sym} 580 0 0 0 {name=l14 lab=na}
+C {devices/lab_pin.sym} 620 30 0 0 {name=l15 lab=ms}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l16 lab=c}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 200 0 0 {name=M5 l=30u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 620 170 0 0 {name=l17 lab=g}
-C {devices/lab_pin.sym} 580 200 0 0 {name=l18 lab=bias}
-C {devices/lab_pin.sym} 620 230 0 0 {name=l19 lab=vss}
+T {twice MA at twice its current: opens MS when c rises above a} 540 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 200 0 0 {name=MCS l=4u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 170 0 0 {name=l17 lab=ms}
+C {devices/lab_pin.sym} 580 200 0 0 {name=l18 lab=nbias}
+C {devices/lab_pin.sym} 620 230 0 0 {name=l19 lab=vsel}
 C {devices/lab_pin.sym} 620 200 0 0 {name=l20 lab=vss}
-T {L 30u: about 8 nA from bias = v2 at -20 dBm, 15 nA at -16 dBm} 540 250 0 0 0.2 0.2 {}
-T {COUNT OVERRIDE} 820 -90 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 0 0 0 {name=M6 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 920 -30 0 0 {name=l21 lab=g}
-C {devices/lab_pin.sym} 880 0 0 0 {name=l22 lab=f}
-C {devices/lab_pin.sym} 920 30 0 0 {name=l23 lab=vss}
-C {devices/lab_pin.sym} 920 0 0 0 {name=l24 lab=vss}
-T {W 1u: overrides M4 by a factor of 100} 840 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 0 0 0 {name=M7 l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1220 -30 0 0 {name=l25 lab=c}
-C {devices/lab_pin.sym} 1180 0 0 0 {name=l26 lab=f}
-C {devices/lab_pin.sym} 1220 30 0 0 {name=l27 lab=fb}
-C {devices/lab_pin.sym} 1220 0 0 0 {name=l28 lab=c}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 200 0 0 {name=M8 l=0.6u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1220 170 0 0 {name=l29 lab=fb}
-C {devices/lab_pin.sym} 1180 200 0 0 {name=l30 lab=f}
-C {devices/lab_pin.sym} 1220 230 0 0 {name=l31 lab=vss}
-C {devices/lab_pin.sym} 1220 200 0 0 {name=l32 lab=vss}
-T {minimum inverter on c; only a gate to drive} 1120 250 0 0 0.2 0.2 {}
-T {LAST DEVICE} 1420 -90 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 0 0 0 {name=M9 l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1520 -30 0 0 {name=l33 lab=a}
-C {devices/lab_pin.sym} 1480 0 0 0 {name=l34 lab=fb}
+T {about 1 nA at typical: pulls ms 0.1 V an us} 540 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 0 0 0 {name=MH l=8u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 920 -30 0 0 {name=l21 lab=vout}
+C {devices/lab_pin.sym} 880 0 0 0 {name=l22 lab=pbias}
+C {devices/lab_pin.sym} 920 30 0 0 {name=l23 lab=h}
+C {devices/lab_pin.sym} 920 0 0 0 {name=l24 lab=vout}
+T {0.3 nA from the reference: h is the inverse of ms and never draws more} 840 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 200 0 0 {name=MHN l=1u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 920 170 0 0 {name=l25 lab=h}
+C {devices/lab_pin.sym} 880 200 0 0 {name=l26 lab=ms}
+C {devices/lab_pin.sym} 920 230 0 0 {name=l27 lab=vsel}
+C {devices/lab_pin.sym} 920 200 0 0 {name=l28 lab=vss}
+T {h low while MS is off} 840 250 0 0 0.2 0.2 {}
+T {LAST DEVICE} 1120 -90 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 0 0 0 {name=MD l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -30 0 0 {name=l29 lab=a}
+C {devices/lab_pin.sym} 1180 0 0 0 {name=l30 lab=ms}
+C {devices/lab_pin.sym} 1220 30 0 0 {name=l31 lab=gb}
+C {devices/lab_pin.sym} 1220 0 0 0 {name=l32 lab=a}
+T {Md: ties gb to a with MS, so the last device becomes a diode} 1140 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 0 0 0 {name=MK l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1520 -30 0 0 {name=l33 lab=vprev}
+C {devices/lab_pin.sym} 1480 0 0 0 {name=l34 lab=h}
 C {devices/lab_pin.sym} 1520 30 0 0 {name=l35 lab=gb}
-C {devices/lab_pin.sym} 1520 0 0 0 {name=l36 lab=a}
-T {Md: ties gb to a, so the last device becomes a diode} 1420 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1800 0 0 0 {name=M10 l=8u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1820 -30 0 0 {name=l37 lab=vprev}
-C {devices/lab_pin.sym} 1780 0 0 0 {name=l38 lab=vss}
-C {devices/lab_pin.sym} 1820 30 0 0 {name=l39 lab=gb}
-C {devices/lab_pin.sym} 1820 0 0 0 {name=l40 lab=gb}
-T {L 8u: holds gb on vprev (level one), weak against M9} 1720 50 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1520 0 0 0 {name=l36 lab=gb}
+T {returns gb to vprev (level one) while MS is off} 1440 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1800 0 0 0 {name=CG model=cap_cmim w=4.5e-6 l=4.5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1800 -30 0 0 {name=l37 lab=gb}
+C {devices/lab_pin.sym} 1800 30 0 0 {name=l38 lab=vss}
+T {30 fF: keeps the pump swing off the gate of the last device} 1740 50 0 0 0.2 0.2 {}
+T {COUNT OVERRIDE} 2020 -90 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 0 0 0 {name=MF l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2120 -30 0 0 {name=l39 lab=ms}
+C {devices/lab_pin.sym} 2080 0 0 0 {name=l40 lab=f}
+C {devices/lab_pin.sym} 2120 30 0 0 {name=l41 lab=vsel}
+C {devices/lab_pin.sym} 2120 0 0 0 {name=l42 lab=vss}
+T {f high: MS on} 2040 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 0 0 0 {name=MFA l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2420 -30 0 0 {name=l43 lab=c}
+C {devices/lab_pin.sym} 2380 0 0 0 {name=l44 lab=f}
+C {devices/lab_pin.sym} 2420 30 0 0 {name=l45 lab=fm}
+C {devices/lab_pin.sym} 2420 0 0 0 {name=l46 lab=c}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 200 0 0 {name=MFB l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2420 170 0 0 {name=l47 lab=fm}
+C {devices/lab_pin.sym} 2380 200 0 0 {name=l48 lab=fz}
+C {devices/lab_pin.sym} 2420 230 0 0 {name=l49 lab=ms}
+C {devices/lab_pin.sym} 2420 200 0 0 {name=l50 lab=c}
+T {f low with another count forced (fz low): MS off} 2340 250 0 0 0.2 0.2 {}
+T {WIRE LOADS} 2620 -90 0 0 0.3 0.3 {}
+C {devices/capa.sym} 2700 0 0 0 {name=C1 value=2f m=1}
+C {devices/lab_pin.sym} 2700 -30 0 0 {name=l51 lab=ms}
+C {devices/lab_pin.sym} 2700 30 0 0 {name=l52 lab=vss}
+T {wire-load estimate: MS gate net} 2640 50 0 0 0.2 0.2 {}
+C {devices/capa.sym} 3300 0 0 0 {name=C3 value=2f m=1}
+C {devices/lab_pin.sym} 3300 -30 0 0 {name=l55 lab=gb}
+C {devices/lab_pin.sym} 3300 30 0 0 {name=l56 lab=vss}
+T {wire-load estimate: gate line to the stage} 3240 50 0 0 0.2 0.2 {}

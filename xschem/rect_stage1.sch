@@ -8,23 +8,36 @@ C {devices/iopin.sym} -400 -300 0 0 {name=p1 lab=rf}
 C {devices/iopin.sym} -400 -260 0 0 {name=p2 lab=x}
 C {devices/iopin.sym} -400 -220 0 0 {name=p3 lab=v}
 C {devices/iopin.sym} -400 -180 0 0 {name=p4 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=vss}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=v}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=x}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-T {W 6u: carries the load current at -20 dBm, forward compensated from v} -80 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=M2 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {W 12u as every chain device, forward compensated from v} -80 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=M2 l=0.13u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 -30 0 0 {name=l5 lab=x}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l6 lab=vss}
 C {devices/lab_pin.sym} 320 30 0 0 {name=l7 lab=v}
 C {devices/lab_pin.sym} 320 0 0 0 {name=l8 lab=v}
-T {W 6u as every chain device; gate one node back (vss), bulk on drain} 220 50 0 0 0.2 0.2 {}
+T {W 12u: seven stages present about 2 kohm at -16 dBm; gate one node back (vss)} 220 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=C1 model=cap_cmim w=11.55e-6 l=11.55e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 -30 0 0 {name=l9 lab=rf}
 C {devices/lab_pin.sym} 600 30 0 0 {name=l10 lab=x}
-T {200 fF pump: ten times the x-node parasitics} 540 50 0 0 0.2 0.2 {}
+T {200 fF pump: 0.87 kohm at 915 MHz, small against the stage's 14 kohm} 540 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 900 0 0 0 {name=C2 model=cap_cmim w=8.16e-6 l=8.16e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 -30 0 0 {name=l11 lab=v}
 C {devices/lab_pin.sym} 900 30 0 0 {name=l12 lab=vss}
-T {100 fF hold: 10 mV ripple at 1 uA, fast to settle} 840 50 0 0 0.2 0.2 {}
+T {100 fF hold} 840 50 0 0 0.2 0.2 {}
+T {WIRE LOADS} 1120 -90 0 0 0.3 0.3 {}
+C {devices/capa.sym} 1200 0 0 0 {name=C3 value=4f m=1}
+C {devices/lab_pin.sym} 1200 -30 0 0 {name=l13 lab=rf}
+C {devices/lab_pin.sym} 1200 30 0 0 {name=l14 lab=vss}
+T {wire-load estimate: rf strap across the stage pitch} 1140 50 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1500 0 0 0 {name=C4 value=3f m=1}
+C {devices/lab_pin.sym} 1500 -30 0 0 {name=l15 lab=x}
+C {devices/lab_pin.sym} 1500 30 0 0 {name=l16 lab=vss}
+T {wire-load estimate: pump node, device to plate} 1440 50 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1800 0 0 0 {name=C5 value=2f m=1}
+C {devices/lab_pin.sym} 1800 -30 0 0 {name=l17 lab=v}
+C {devices/lab_pin.sym} 1800 30 0 0 {name=l18 lab=vss}
+T {wire-load estimate: tap to next stage} 1740 50 0 0 0.2 0.2 {}

@@ -12,10 +12,4 @@ C {devices/lab_pin.sym} 0 30 0 0 {name=l2 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 300 0 0 0 {name=C2 model=cap_cmim w=40.82e-6 l=40.82e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 -30 0 0 {name=l3 lab=vout}
 C {devices/lab_pin.sym} 300 30 0 0 {name=l4 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=C3 model=cap_cmim w=40.82e-6 l=40.82e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 600 -30 0 0 {name=l5 lab=vout}
-C {devices/lab_pin.sym} 600 30 0 0 {name=l6 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 900 0 0 0 {name=C4 model=cap_cmim w=40.82e-6 l=40.82e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 900 -30 0 0 {name=l7 lab=vout}
-C {devices/lab_pin.sym} 900 30 0 0 {name=l8 lab=vss}
-T {four 2.5 pF plates, 10 pF in all: settles in a few us into 1 Mohm} -80 50 0 0 0.2 0.2 {}
+T {two 2.5 pF plates, 5 pF in all: halves the output time constant of 10 pF, ripple under 1 mV at 3 uA} -80 50 0 0 0.2 0.2 {}

@@ -1,0 +1,41 @@
+v {xschem version=3.4.6 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/iopin.sym} -400 -380 0 0 {name=p1 lab=a}
+C {devices/iopin.sym} -400 -340 0 0 {name=p2 lab=vout}
+C {devices/iopin.sym} -400 -300 0 0 {name=p3 lab=ms}
+C {devices/ipin.sym} -400 -220 0 0 {name=p5 lab=f}
+C {devices/iopin.sym} -400 -180 0 0 {name=p6 lab=fz}
+C {devices/iopin.sym} -400 -100 0 0 {name=p8 lab=vsel}
+C {devices/iopin.sym} -400 -60 0 0 {name=p9 lab=vss}
+T {SELECT SWITCH} -80 -90 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MS l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=a}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=ms}
+C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=vout}
+C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=vout}
+T {as the bypass switches; always on, so count 7 reads from the gates below} -80 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 300 0 0 0 {name=R1 w=0.5e-6 l=0.5e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 300 -30 0 0 {name=l5 lab=ms}
+C {devices/lab_pin.sym} 300 30 0 0 {name=l6 lab=vsel}
+T {ties the gate low and keeps its net for the count readback} 240 50 0 0 0.2 0.2 {}
+T {FORCE ENABLE} 820 -90 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 0 0 0 {name=MZP l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 920 -30 0 0 {name=l15 lab=vout}
+C {devices/lab_pin.sym} 880 0 0 0 {name=l16 lab=f}
+C {devices/lab_pin.sym} 920 30 0 0 {name=l17 lab=fz}
+C {devices/lab_pin.sym} 920 0 0 0 {name=l18 lab=vout}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 200 0 0 {name=MZN l=0.6u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 920 170 0 0 {name=l19 lab=fz}
+C {devices/lab_pin.sym} 880 200 0 0 {name=l20 lab=f}
+C {devices/lab_pin.sym} 920 230 0 0 {name=l21 lab=vsel}
+C {devices/lab_pin.sym} 920 200 0 0 {name=l22 lab=vss}
+T {f7 is high for every forced count, so fz low lets the selects below be held off} 840 250 0 0 0.2 0.2 {}
+T {WIRE LOADS} 1120 -90 0 0 0.3 0.3 {}
+C {devices/capa.sym} 1200 0 0 0 {name=C1 value=3f m=1}
+C {devices/lab_pin.sym} 1200 -30 0 0 {name=l23 lab=fz}
+C {devices/lab_pin.sym} 1200 30 0 0 {name=l24 lab=vss}
+T {wire-load estimate: fz along the select row} 1140 50 0 0 0.2 0.2 {}
