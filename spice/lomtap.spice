@@ -7,7 +7,7 @@
 
 * MATCH AND RECTIFIER
 xmatch rf_in rf vss match
-xcore rf vout v3 v4 v5 v6 v7 f3 f4 f5 f6 f7 nbias pbias vss vss rect_core
+xcore rf vout v3 v4 v5 v6 v7 f3 f4 f5 f6 f7 nbias vss vss rect_core
 xstorage vout vss storage
 
 * MONITOR AND LIMITER

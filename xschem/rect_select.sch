@@ -12,69 +12,67 @@ C {devices/iopin.sym} -400 -340 0 0 {name=p5 lab=ms}
 C {devices/iopin.sym} -400 -300 0 0 {name=p6 lab=vout}
 C {devices/iopin.sym} -400 -540 0 0 {name=p13 lab=na}
 C {devices/ipin.sym} -400 -580 0 0 {name=p14 lab=nc}
-C {devices/ipin.sym} -400 -260 0 0 {name=p7 lab=pbias}
 C {devices/ipin.sym} -400 -220 0 0 {name=p8 lab=f}
 C {devices/ipin.sym} -400 -180 0 0 {name=p9 lab=fz}
 C {devices/ipin.sym} -400 -140 0 0 {name=p10 lab=nbias}
 C {devices/iopin.sym} -400 -100 0 0 {name=p11 lab=vsel}
 C {devices/iopin.sym} -400 -60 0 0 {name=p12 lab=vss}
 T {SELECT SWITCH} -80 -90 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MS l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MS l=0.5u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=a}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=ms}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=c}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=c}
-T {W 2u: up to five in series carry the load current; small gate for the nA sinks; hv, the gate sees vout} -80 50 0 0 0.2 0.2 {}
+T {W 8u: up to five in series carry the load current, under 1% of vout at -20 dBm; hv, the gate sees vout} -80 50 0 0 0.2 0.2 {}
 T {COMPARATOR} 220 -90 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 0 0 0 {name=MA l=6u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 -30 0 0 {name=l5 lab=a}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l6 lab=na}
 C {devices/lab_pin.sym} 320 30 0 0 {name=l7 lab=na}
 C {devices/lab_pin.sym} 320 0 0 0 {name=l8 lab=a}
-T {diode of tap a, also read by the select below; W/L a tenth of MC for an 80 mV offset toward more stages} 220 50 0 0 0.2 0.2 {}
+T {diode of tap a, also read by the select below} 220 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 200 0 0 {name=MAS l=4u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 170 0 0 {name=l9 lab=na}
 C {devices/lab_pin.sym} 280 200 0 0 {name=l10 lab=nbias}
 C {devices/lab_pin.sym} 320 230 0 0 {name=l11 lab=vsel}
 C {devices/lab_pin.sym} 320 200 0 0 {name=l12 lab=vss}
 T {0.15 of the reference diode: about 0.5 nA at typical} 220 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 0 0 0 {name=MC l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 0 0 0 {name=MC l=3u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 -30 0 0 {name=l13 lab=c}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l14 lab=na}
 C {devices/lab_pin.sym} 620 30 0 0 {name=l15 lab=ms}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l16 lab=c}
-T {twice MA at twice its current: opens MS when c rises above a} 540 50 0 0 0.2 0.2 {}
+T {twice the W/L of MA at twice its current: no offset at a = c} 540 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 200 0 0 {name=MCS l=4u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 170 0 0 {name=l17 lab=ms}
 C {devices/lab_pin.sym} 580 200 0 0 {name=l18 lab=nbias}
 C {devices/lab_pin.sym} 620 230 0 0 {name=l19 lab=vsel}
 C {devices/lab_pin.sym} 620 200 0 0 {name=l20 lab=vss}
 T {about 1 nA at typical: pulls ms 0.1 V an us} 540 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 0 0 0 {name=MH l=8u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 0 0 0 {name=MIP l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 -30 0 0 {name=l21 lab=vout}
-C {devices/lab_pin.sym} 880 0 0 0 {name=l22 lab=pbias}
-C {devices/lab_pin.sym} 920 30 0 0 {name=l23 lab=h}
+C {devices/lab_pin.sym} 880 0 0 0 {name=l22 lab=f}
+C {devices/lab_pin.sym} 920 30 0 0 {name=l23 lab=fb}
 C {devices/lab_pin.sym} 920 0 0 0 {name=l24 lab=vout}
-T {0.3 nA from the reference: h is the inverse of ms and never draws more} 840 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 200 0 0 {name=MHN l=1u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 920 170 0 0 {name=l25 lab=h}
-C {devices/lab_pin.sym} 880 200 0 0 {name=l26 lab=ms}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 200 0 0 {name=MIN l=0.6u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 920 170 0 0 {name=l25 lab=fb}
+C {devices/lab_pin.sym} 880 200 0 0 {name=l26 lab=f}
 C {devices/lab_pin.sym} 920 230 0 0 {name=l27 lab=vsel}
 C {devices/lab_pin.sym} 920 200 0 0 {name=l28 lab=vss}
-T {h low while MS is off} 840 250 0 0 0.2 0.2 {}
+T {minimum inverter of f; draws nothing with f at 0 V or vout} 840 250 0 0 0.2 0.2 {}
 T {LAST DEVICE} 1120 -90 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 0 0 0 {name=MD l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -30 0 0 {name=l29 lab=a}
-C {devices/lab_pin.sym} 1180 0 0 0 {name=l30 lab=ms}
+C {devices/lab_pin.sym} 1180 0 0 0 {name=l30 lab=fb}
 C {devices/lab_pin.sym} 1220 30 0 0 {name=l31 lab=gb}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l32 lab=a}
-T {Md: ties gb to a with MS, so the last device becomes a diode} 1140 50 0 0 0.2 0.2 {}
+T {Md: ties gb to a for a forced count, so the last device becomes a diode} 1140 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1500 0 0 0 {name=MK l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -30 0 0 {name=l33 lab=vprev}
-C {devices/lab_pin.sym} 1480 0 0 0 {name=l34 lab=h}
+C {devices/lab_pin.sym} 1480 0 0 0 {name=l34 lab=f}
 C {devices/lab_pin.sym} 1520 30 0 0 {name=l35 lab=gb}
 C {devices/lab_pin.sym} 1520 0 0 0 {name=l36 lab=gb}
-T {returns gb to vprev (level one) while MS is off} 1440 50 0 0 0.2 0.2 {}
+T {holds gb on vprev (level one) in the field} 1440 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1800 0 0 0 {name=CG model=cap_cmim w=4.5e-6 l=4.5e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1800 -30 0 0 {name=l37 lab=gb}
 C {devices/lab_pin.sym} 1800 30 0 0 {name=l38 lab=vss}
