@@ -14,7 +14,7 @@ C {devices/iopin.sym} -400 -60 0 0 {name=p9 lab=vss}
 C {devices/iopin.sym} -400 -420 0 0 {name=p10 lab=na}
 C {devices/ipin.sym} -400 -460 0 0 {name=p11 lab=nbias}
 T {SELECT SWITCH} -80 -90 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MS l=0.5u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MS l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=a}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=ms}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=vout}

@@ -18,12 +18,12 @@ C {devices/ipin.sym} -400 -140 0 0 {name=p10 lab=nbias}
 C {devices/iopin.sym} -400 -100 0 0 {name=p11 lab=vsel}
 C {devices/iopin.sym} -400 -60 0 0 {name=p12 lab=vss}
 T {SELECT SWITCH} -80 -90 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MS l=0.5u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MS l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=a}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=ms}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=c}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=c}
-T {W 8u: up to five in series carry the load current, under 1% of vout at -20 dBm; hv, the gate sees vout} -80 50 0 0 0.2 0.2 {}
+T {W 4u: up to five in series carry the load current, about 2% of vout at -20 dBm; wider leaves too little signal across a bypass; hv, the gate sees vout} -80 50 0 0 0.2 0.2 {}
 T {COMPARATOR} 220 -90 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 0 0 0 {name=MA l=6u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 -30 0 0 {name=l5 lab=a}
@@ -37,18 +37,18 @@ C {devices/lab_pin.sym} 280 200 0 0 {name=l10 lab=nbias}
 C {devices/lab_pin.sym} 320 230 0 0 {name=l11 lab=vsel}
 C {devices/lab_pin.sym} 320 200 0 0 {name=l12 lab=vss}
 T {0.15 of the reference diode: about 0.5 nA at typical} 220 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 0 0 0 {name=MC l=3u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 0 0 0 {name=MC l=1.5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 -30 0 0 {name=l13 lab=c}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l14 lab=na}
 C {devices/lab_pin.sym} 620 30 0 0 {name=l15 lab=ms}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l16 lab=c}
-T {twice the W/L of MA at twice its current: no offset at a = c} 540 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 200 0 0 {name=MCS l=4u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {four times the W/L of MA at four times its current: no offset at a = c} 540 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 200 0 0 {name=MCS l=4u w=1.2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 170 0 0 {name=l17 lab=ms}
 C {devices/lab_pin.sym} 580 200 0 0 {name=l18 lab=nbias}
 C {devices/lab_pin.sym} 620 230 0 0 {name=l19 lab=vsel}
 C {devices/lab_pin.sym} 620 200 0 0 {name=l20 lab=vss}
-T {about 1 nA at typical: pulls ms 0.1 V an us} 540 250 0 0 0.2 0.2 {}
+T {about 2 nA at typical} 540 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 0 0 0 {name=MIP l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 -30 0 0 {name=l21 lab=vout}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l22 lab=f}
