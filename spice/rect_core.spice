@@ -12,14 +12,14 @@ xs6 rf v5 x5 gb6 x6 v6 vss rect_stage
 xs7 rf v6 x6 v6 x7 v7 vss rect_stage
 
 * SELECT
-* MSk (gate msk) bypasses stage k+1 and MS7 joins v7 to vout, so the count is the lowest k
-* whose msk is below half of vout. The comparator sinks mirror the monitor reference (nbias)
+* MSk (gate msk) bypasses stage k+1, so the count is the lowest k of 3 to 6 whose msk is below
+* half of vout, and 7 when there is none. v7 is strapped to vout. The comparator sinks mirror the monitor reference (nbias)
 * and return through vsel. A forced count k raises f_k up to f7, and only then do Md3 to Md6
 * diode-connect the last device of the stages from k upward.
 xsel3 v3 v4 v2 gb3 ms3 vout n3 n4 f3 fz nbias vsel vss rect_select
 xsel4 v4 v5 v3 gb4 ms4 vout n4 n5 f4 fz nbias vsel vss rect_select
 xsel5 v5 v6 v4 gb5 ms5 vout n5 n6 f5 fz nbias vsel vss rect_select
 xsel6 v6 v7 v5 gb6 ms6 vout n6 n7 f6 fz nbias vsel vss rect_select
-xexit v7 vout ms7 f7 fz vsel vss n7 nbias rect_exit
+xexit v7 vout f7 fz vsel vss n7 nbias rect_exit
 
 .ends rect_core

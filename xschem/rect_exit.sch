@@ -6,24 +6,17 @@ S {}
 E {}
 C {devices/iopin.sym} -400 -380 0 0 {name=p1 lab=a}
 C {devices/iopin.sym} -400 -340 0 0 {name=p2 lab=vout}
-C {devices/iopin.sym} -400 -300 0 0 {name=p3 lab=ms}
 C {devices/ipin.sym} -400 -220 0 0 {name=p5 lab=f}
 C {devices/iopin.sym} -400 -180 0 0 {name=p6 lab=fz}
 C {devices/iopin.sym} -400 -100 0 0 {name=p8 lab=vsel}
 C {devices/iopin.sym} -400 -60 0 0 {name=p9 lab=vss}
 C {devices/iopin.sym} -400 -420 0 0 {name=p10 lab=na}
 C {devices/ipin.sym} -400 -460 0 0 {name=p11 lab=nbias}
-T {SELECT SWITCH} -80 -90 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MS l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=a}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=ms}
-C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=vout}
-C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=vout}
-T {as the bypass switches; always on, so count 7 reads from the gates below} -80 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 300 0 0 0 {name=R1 w=0.5e-6 l=0.5e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 300 -30 0 0 {name=l5 lab=ms}
-C {devices/lab_pin.sym} 300 30 0 0 {name=l6 lab=vsel}
-T {ties the gate low and keeps its net for the count readback} 240 50 0 0 0.2 0.2 {}
+T {OUTPUT STRAP} -80 -90 0 0 0.3 0.3 {}
+C {sg13g2_pr/rsil.sym} 0 0 0 0 {name=R1 w=4e-6 l=0.5e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 lab=a}
+C {devices/lab_pin.sym} 0 30 0 0 {name=l2 lab=vout}
+T {about 2 ohm: v7 and vout stay separate ports; no switch in series at count 7} -80 50 0 0 0.2 0.2 {}
 T {FORCE ENABLE} 820 -90 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 0 0 0 {name=MZP l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 -30 0 0 {name=l15 lab=vout}
