@@ -4,72 +4,128 @@ K {}
 V {}
 S {}
 E {}
-C {devices/iopin.sym} -400 -300 0 0 {name=p1 lab=a}
-C {devices/iopin.sym} -400 -260 0 0 {name=p2 lab=c}
-C {devices/iopin.sym} -400 -220 0 0 {name=p3 lab=vprev}
-C {devices/iopin.sym} -400 -180 0 0 {name=p4 lab=gb}
-C {devices/ipin.sym} -400 -140 0 0 {name=p5 lab=bias}
-C {devices/ipin.sym} -400 -100 0 0 {name=p6 lab=f}
-C {devices/iopin.sym} -400 -60 0 0 {name=p7 lab=vss}
+C {devices/iopin.sym} -400 -500 0 0 {name=p1 lab=a}
+C {devices/iopin.sym} -400 -460 0 0 {name=p2 lab=c}
+C {devices/iopin.sym} -400 -420 0 0 {name=p3 lab=vprev}
+C {devices/iopin.sym} -400 -380 0 0 {name=p4 lab=gb}
+C {devices/iopin.sym} -400 -340 0 0 {name=p5 lab=ms}
+C {devices/iopin.sym} -400 -300 0 0 {name=p6 lab=vout}
+C {devices/iopin.sym} -400 -540 0 0 {name=p13 lab=na}
+C {devices/ipin.sym} -400 -580 0 0 {name=p14 lab=nc}
+C {devices/ipin.sym} -400 -220 0 0 {name=p8 lab=f}
+C {devices/ipin.sym} -400 -180 0 0 {name=p9 lab=fz}
+C {devices/ipin.sym} -400 -140 0 0 {name=p10 lab=nbias}
+C {devices/iopin.sym} -400 -100 0 0 {name=p11 lab=vsel}
+C {devices/iopin.sym} -400 -60 0 0 {name=p12 lab=vss}
 T {SELECT SWITCH} -80 -90 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=M1 l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MS l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=a}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=g}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=ms}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=c}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=c}
-T {W 4u: 8 mV drop at 1 uA with the gate at vss; hv, the gate sees vout} -80 50 0 0 0.2 0.2 {}
+T {W 4u: up to five in series carry the load current, about 2% of vout at -20 dBm; wider leaves too little signal across a bypass; hv, the gate sees vout} -80 50 0 0 0.2 0.2 {}
 T {COMPARATOR} 220 -90 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 0 0 0 {name=M2 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 0 0 0 {name=MA l=6u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 -30 0 0 {name=l5 lab=a}
-C {devices/lab_pin.sym} 280 0 0 0 {name=l6 lab=n1}
-C {devices/lab_pin.sym} 320 30 0 0 {name=l7 lab=n1}
+C {devices/lab_pin.sym} 280 0 0 0 {name=l6 lab=na}
+C {devices/lab_pin.sym} 320 30 0 0 {name=l7 lab=na}
 C {devices/lab_pin.sym} 320 0 0 0 {name=l8 lab=a}
-T {matched to M4, bulks on own sources, so the pair has no offset at a = c} 220 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 200 0 0 {name=M3 l=30u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 320 170 0 0 {name=l9 lab=n1}
-C {devices/lab_pin.sym} 280 200 0 0 {name=l10 lab=bias}
-C {devices/lab_pin.sym} 320 230 0 0 {name=l11 lab=vss}
+T {diode of tap a, also read by the select below} 220 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 200 0 0 {name=MAS l=4u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 320 170 0 0 {name=l9 lab=na}
+C {devices/lab_pin.sym} 280 200 0 0 {name=l10 lab=nbias}
+C {devices/lab_pin.sym} 320 230 0 0 {name=l11 lab=vsel}
 C {devices/lab_pin.sym} 320 200 0 0 {name=l12 lab=vss}
-T {same as M5: a weaker diode side lags and can latch a bypass on} 220 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 0 0 0 {name=M4 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {0.15 of the reference diode: about 0.5 nA at typical} 220 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 0 0 0 {name=MC l=1.5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 -30 0 0 {name=l13 lab=c}
-C {devices/lab_pin.sym} 580 0 0 0 {name=l14 lab=n1}
-C {devices/lab_pin.sym} 620 30 0 0 {name=l15 lab=g}
+C {devices/lab_pin.sym} 580 0 0 0 {name=l14 lab=na}
+C {devices/lab_pin.sym} 620 30 0 0 {name=l15 lab=ms}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l16 lab=c}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 200 0 0 {name=M5 l=30u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 620 170 0 0 {name=l17 lab=g}
-C {devices/lab_pin.sym} 580 200 0 0 {name=l18 lab=bias}
-C {devices/lab_pin.sym} 620 230 0 0 {name=l19 lab=vss}
+T {four times the W/L of MA at four times its current: no offset at a = c} 540 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 200 0 0 {name=MCS l=4u w=1.2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 170 0 0 {name=l17 lab=ms}
+C {devices/lab_pin.sym} 580 200 0 0 {name=l18 lab=nbias}
+C {devices/lab_pin.sym} 620 230 0 0 {name=l19 lab=vsel}
 C {devices/lab_pin.sym} 620 200 0 0 {name=l20 lab=vss}
-T {L 30u: about 8 nA from bias = v2 at -20 dBm, 15 nA at -16 dBm} 540 250 0 0 0.2 0.2 {}
-T {COUNT OVERRIDE} 820 -90 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 0 0 0 {name=M6 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 920 -30 0 0 {name=l21 lab=g}
+T {about 2 nA at typical} 540 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 0 0 0 {name=MIP l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 920 -30 0 0 {name=l21 lab=vout}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l22 lab=f}
-C {devices/lab_pin.sym} 920 30 0 0 {name=l23 lab=vss}
-C {devices/lab_pin.sym} 920 0 0 0 {name=l24 lab=vss}
-T {W 1u: overrides M4 by a factor of 100} 840 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 0 0 0 {name=M7 l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1220 -30 0 0 {name=l25 lab=c}
-C {devices/lab_pin.sym} 1180 0 0 0 {name=l26 lab=f}
-C {devices/lab_pin.sym} 1220 30 0 0 {name=l27 lab=fb}
-C {devices/lab_pin.sym} 1220 0 0 0 {name=l28 lab=c}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 200 0 0 {name=M8 l=0.6u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1220 170 0 0 {name=l29 lab=fb}
-C {devices/lab_pin.sym} 1180 200 0 0 {name=l30 lab=f}
-C {devices/lab_pin.sym} 1220 230 0 0 {name=l31 lab=vss}
-C {devices/lab_pin.sym} 1220 200 0 0 {name=l32 lab=vss}
-T {minimum inverter on c; only a gate to drive} 1120 250 0 0 0.2 0.2 {}
-T {LAST DEVICE} 1420 -90 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 0 0 0 {name=M9 l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1520 -30 0 0 {name=l33 lab=a}
-C {devices/lab_pin.sym} 1480 0 0 0 {name=l34 lab=fb}
+C {devices/lab_pin.sym} 920 30 0 0 {name=l23 lab=fb}
+C {devices/lab_pin.sym} 920 0 0 0 {name=l24 lab=vout}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 200 0 0 {name=MIN l=0.6u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 920 170 0 0 {name=l25 lab=fb}
+C {devices/lab_pin.sym} 880 200 0 0 {name=l26 lab=f}
+C {devices/lab_pin.sym} 920 230 0 0 {name=l27 lab=vsel}
+C {devices/lab_pin.sym} 920 200 0 0 {name=l28 lab=vss}
+T {minimum inverter of f; draws nothing with f at 0 V or vout} 840 250 0 0 0.2 0.2 {}
+T {LAST DEVICE} 1120 -90 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 0 0 0 {name=MD l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -30 0 0 {name=l29 lab=a}
+C {devices/lab_pin.sym} 1180 0 0 0 {name=l30 lab=fb}
+C {devices/lab_pin.sym} 1220 30 0 0 {name=l31 lab=gb}
+C {devices/lab_pin.sym} 1220 0 0 0 {name=l32 lab=a}
+T {Md: ties gb to a for a forced count, so the last device becomes a diode} 1140 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 0 0 0 {name=MK l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1520 -30 0 0 {name=l33 lab=vprev}
+C {devices/lab_pin.sym} 1480 0 0 0 {name=l34 lab=f}
 C {devices/lab_pin.sym} 1520 30 0 0 {name=l35 lab=gb}
-C {devices/lab_pin.sym} 1520 0 0 0 {name=l36 lab=a}
-T {Md: ties gb to a, so the last device becomes a diode} 1420 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1800 0 0 0 {name=M10 l=8u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1820 -30 0 0 {name=l37 lab=vprev}
-C {devices/lab_pin.sym} 1780 0 0 0 {name=l38 lab=vss}
-C {devices/lab_pin.sym} 1820 30 0 0 {name=l39 lab=gb}
-C {devices/lab_pin.sym} 1820 0 0 0 {name=l40 lab=gb}
-T {L 8u: holds gb on vprev (level one), weak against M9} 1720 50 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1520 0 0 0 {name=l36 lab=gb}
+T {holds gb on vprev (level one) in the field} 1440 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1800 0 0 0 {name=CG model=cap_cmim w=4.5e-6 l=4.5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1800 -30 0 0 {name=l37 lab=gb}
+C {devices/lab_pin.sym} 1800 30 0 0 {name=l38 lab=vss}
+T {30 fF: keeps the pump swing off the gate of the last device} 1740 50 0 0 0.2 0.2 {}
+T {COUNT OVERRIDE} 2020 -90 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 0 0 0 {name=MF l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2120 -30 0 0 {name=l39 lab=ms}
+C {devices/lab_pin.sym} 2080 0 0 0 {name=l40 lab=f}
+C {devices/lab_pin.sym} 2120 30 0 0 {name=l41 lab=vsel}
+C {devices/lab_pin.sym} 2120 0 0 0 {name=l42 lab=vss}
+T {f high: MS on} 2040 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 0 0 0 {name=MFA l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2420 -30 0 0 {name=l43 lab=c}
+C {devices/lab_pin.sym} 2380 0 0 0 {name=l44 lab=f}
+C {devices/lab_pin.sym} 2420 30 0 0 {name=l45 lab=fm}
+C {devices/lab_pin.sym} 2420 0 0 0 {name=l46 lab=c}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 200 0 0 {name=MFB l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2420 170 0 0 {name=l47 lab=fm}
+C {devices/lab_pin.sym} 2380 200 0 0 {name=l48 lab=fz}
+C {devices/lab_pin.sym} 2420 230 0 0 {name=l49 lab=ms}
+C {devices/lab_pin.sym} 2420 200 0 0 {name=l50 lab=c}
+T {f low with another count forced (fz low): MS off} 2340 250 0 0 0.2 0.2 {}
+T {FAST TURN-ON} 3520 -90 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3600 0 0 0 {name=MR l=6u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 3620 -30 0 0 {name=l57 lab=a}
+C {devices/lab_pin.sym} 3580 0 0 0 {name=l58 lab=nc}
+C {devices/lab_pin.sym} 3620 30 0 0 {name=l59 lab=r}
+C {devices/lab_pin.sym} 3620 0 0 0 {name=l60 lab=a}
+T {matched to the diode of tap c: r rises fast once a stands above c} 3540 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3600 200 0 0 {name=MRS l=4u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 3620 170 0 0 {name=l61 lab=r}
+C {devices/lab_pin.sym} 3580 200 0 0 {name=l62 lab=nbias}
+C {devices/lab_pin.sym} 3620 230 0 0 {name=l63 lab=vsel}
+C {devices/lab_pin.sym} 3620 200 0 0 {name=l64 lab=vss}
+T {as MAS} 3540 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3900 0 0 0 {name=MP l=1u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 3920 -30 0 0 {name=l65 lab=ms}
+C {devices/lab_pin.sym} 3880 0 0 0 {name=l66 lab=r}
+C {devices/lab_pin.sym} 3920 30 0 0 {name=l67 lab=pe}
+C {devices/lab_pin.sym} 3920 0 0 0 {name=l68 lab=vss}
+T {pulls ms down in well under 1 us; MCS alone needs about 10 us} 3840 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3900 200 0 0 {name=MPE l=1u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 3920 170 0 0 {name=l69 lab=pe}
+C {devices/lab_pin.sym} 3880 200 0 0 {name=l70 lab=fz}
+C {devices/lab_pin.sym} 3920 230 0 0 {name=l71 lab=vsel}
+C {devices/lab_pin.sym} 3920 200 0 0 {name=l72 lab=vss}
+T {off for a forced count, so MP cannot fight the count override} 3840 250 0 0 0.2 0.2 {}
+T {WIRE LOADS} 2620 -90 0 0 0.3 0.3 {}
+C {devices/capa.sym} 2700 0 0 0 {name=C1 value=2f m=1}
+C {devices/lab_pin.sym} 2700 -30 0 0 {name=l51 lab=ms}
+C {devices/lab_pin.sym} 2700 30 0 0 {name=l52 lab=vss}
+T {wire-load estimate: MS gate net} 2640 50 0 0 0.2 0.2 {}
+C {devices/capa.sym} 3300 0 0 0 {name=C3 value=2f m=1}
+C {devices/lab_pin.sym} 3300 -30 0 0 {name=l55 lab=gb}
+C {devices/lab_pin.sym} 3300 30 0 0 {name=l56 lab=vss}
+T {wire-load estimate: gate line to the stage} 3240 50 0 0 0.2 0.2 {}
