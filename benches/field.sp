@@ -1,5 +1,8 @@
 * lomtap field: whole macro in field mode, tester rail at 0 V, controller left out with its outputs at 0 V
 .options num_threads=1 method=trap reltol=1e-3
+* 1 Tohm from every node to ground draws well under 1 nA in all, and with the nodeset below it
+* lets the operating point converge on the precharge at every corner.
+.options rshunt=1e12
 .param pin_dbm=-12 rload=1e6 vddt_open=0 forced=0
 .param source_dbm={pin_dbm}
 .param emf={sqrt(8*50*1e-3*pwr(10, source_dbm/10))}
@@ -15,6 +18,10 @@
 + v(xdut.v5)={pre5} v(xdut.v6)={pre6} v(xdut.v7)={pre7} v(xdut.xcore.x1)={pre8} v(xdut.xcore.x2)={pre9}
 + v(xdut.xcore.x3)={pre10} v(xdut.xcore.x4)={pre11} v(xdut.xcore.x5)={pre12} v(xdut.xcore.x6)={pre13}
 + v(xdut.xcore.x7)={pre14}
+
+* The reference starts from a nodeset near its running state (pbias sits about 0.75 V under
+* vout), because the operating point with the precharge fails from its zero-current state.
+.nodeset v(xdut.nbias)={from_zero ? 0 : 0.55} v(xdut.pbias)={from_zero ? 0 : pre0 - 0.75} v(xdut.vref)={from_zero ? 0 : 0.33}
 
 .include sg13g2_stdcell.spice
 .include spice/lomtap.spice
@@ -56,8 +63,9 @@ set extra = ( xdut.present xdut.f3 xdut.f4 xdut.f5 xdut.f6 xdut.f7 xdut.discharg
 + xdut.f7_n xdut.discharge_hv_n xdut.tap3_hv_n xdut.tap4_hv_n xdut.tap5_hv_n xdut.tap6_hv_n xdut.tap7_hv_n )
 
 * POWER-UP FROM 0 V
-* 5 us carry vout from 0 V through the start-up clamp to the limiter's regulation. The run is
-* one pass from 0 V, so it has no segments of the harvest kind.
+* The run goes on until vout has levelled off at the limiter, so the clamp's overshoot and the
+* regulated state both count: 7 us, and 7 us more when the last microsecond still moved by
+* more than 0.5%.
 if zero_start > 0
   let segment_total = 0
   set num_threads=1
@@ -66,8 +74,16 @@ if zero_start > 0
   let tstep = period/14
   set tstep = "$&tstep"
   echo "run field" > segments.txt
-  tran $tstep 5u 0 $tstep uic
-  echo "simulated_us = 5"
+  stop when time=7u
+  tran $tstep 14u 0 $tstep uic
+  meas tran before avg v(vout) from=5u to=6u
+  meas tran last avg v(vout) from=6u to=7u
+  let simulated_us = 7
+  if abs(last - before) > 0.005*last
+    resume
+    let simulated_us = 14
+  end
+  echo "simulated_us = $&simulated_us"
   let start_level = v(vout)[0]
   echo "pass whole 0 0 $&start_level" >> segments.txt
   write segment_0.raw v(vout) v(pgood) v(xdut.xcore.ms3) v(xdut.xcore.ms4) v(xdut.xcore.ms5) v(xdut.xcore.ms6) v(xdut.xcore.ms7)

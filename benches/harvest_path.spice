@@ -5,7 +5,9 @@
 * to 0 V and rshift_high pulling to vout. Count {forced} (0 when self-selecting) raises the
 * force lines f_k to f7 for k >= {forced}.
 xmatch rf_in rf 0 match
-xcore rf vout v3 v4 v5 v6 v7 f3 f4 f5 f6 f7 0 rect_core
+xcore rf vout v3 v4 v5 v6 v7 f3 f4 f5 f6 f7 nbias vsel 0 rect_core
+* the select cells return through vsel, which the macro ties to vss: here through an ammeter
+vselect vsel 0 0
 xstorage vout 0 storage
 xref vout vref nbias pbias ready 0 mon_ref
 xcmp vout vref pbias ready pgood 0 mon_cmp

@@ -1,5 +1,8 @@
 * lomtap peak: harvest path into 1 Mohm at three powers, each from its own precharge and restart
 .options num_threads=1 method=trap reltol=1e-3
+* 1 Tohm from every node to ground draws well under 1 nA in all, and with the nodeset below it
+* lets the operating point converge on the precharge at every corner.
+.options rshunt=1e12
 .param pin_dbm=-16 rload=1e6 forced=0
 * shifter output resistance at vout = 2 V, typical (lshift at DC with 1 uA drawn)
 .param rshift_low=6k rshift_high=16k
@@ -12,6 +15,10 @@
 .ic v(vout)={pre0} v(xcore.v1)={pre1} v(xcore.v2)={pre2} v(v3)={pre3} v(v4)={pre4} v(v5)={pre5}
 + v(v6)={pre6} v(v7)={pre7} v(xcore.x1)={pre8} v(xcore.x2)={pre9} v(xcore.x3)={pre10}
 + v(xcore.x4)={pre11} v(xcore.x5)={pre12} v(xcore.x6)={pre13} v(xcore.x7)={pre14}
+
+* The reference starts from a nodeset near its running state (pbias sits about 0.75 V under
+* vout), because the operating point with the precharge fails from its zero-current state.
+.nodeset v(nbias)=0.55 v(pbias)={pre0 - 0.75} v(vref)=0.33
 
 .include spice/rect_core.spice
 .include benches/harvest_path.spice
@@ -36,7 +43,7 @@ set chain = ( vout xcore.v1 xcore.v2 v3 v4 v5 v6 v7 xcore.x1 xcore.x2 xcore.x3 x
 set taps = ( v3 v4 v5 v6 v7 )
 set gates = ( xcore.ms3 xcore.ms4 xcore.ms5 xcore.ms6 xcore.ms7 )
 set rf = rf
-set extra = ""
+set extra = ( vselect#branch )
 .endc
 .include benches/segments.ctl
 .control

@@ -32,7 +32,9 @@ let settled = 0
 let attempt = 0
 let segment = 0
 let simulated = 0
-echo "run $&rload_value" > segments.txt
+if segment_total > 0
+  echo "run $&rload_value" > segments.txt
+end
 
 while segment < segment_total
   let power = segment_power[segment]
@@ -115,6 +117,13 @@ while segment < segment_total
         echo "pass final $index $&target $&start_level" >> segments.txt
       end
 
+      * A transient operating point drops every .ic, and the run is then void: stop here, and
+      * the measurement reports it from the pass line.
+      if abs(start_level - target) > 0.01*target + 1e-3
+        echo "segment $index pass $&pass started at $&start_level V against its precharge of $&target V: run void"
+        quit 1
+      end
+
       * SETTLING AND EXTRAPOLATION
       let third = run_length/3
       let w1 = third
@@ -171,7 +180,7 @@ while segment < segment_total
     end
 
     * SEGMENT RESULT
-    write segment_{$index}.raw vout pgood source rf_in $rf $taps $gates
+    write segment_{$index}.raw vout pgood source rf_in $rf $taps $gates $extra
     echo "segment $index $power $count segment_{$index}.raw" >> segments.txt
 
     * SELECTED COUNT

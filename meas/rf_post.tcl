@@ -27,6 +27,7 @@ puts "pgood = [expr {$pgood > 0.5 * $selected ? 1 : 0}]"
 set taps [lmap k {3 4 5 6 7} { harvest::mean $t [waveform::column $self v(v$k)] $w0 $w1 }]
 set count [post::count_of $self xcore.]
 puts "count = $count"
+puts [format "select_na = %.3f" [expr {1e9 * abs([harvest::mean $t [waveform::column $self i(vselect)] $w0 $w1])}]]
 
 # FORCED NEIGHBOURS
 set forced {}
