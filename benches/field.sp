@@ -56,7 +56,7 @@ let segment_offset = vector(1)*0
 set chain = ( vout xdut.xcore.v1 xdut.xcore.v2 xdut.v3 xdut.v4 xdut.v5 xdut.v6 xdut.v7 xdut.xcore.x1 xdut.xcore.x2
 + xdut.xcore.x3 xdut.xcore.x4 xdut.xcore.x5 xdut.xcore.x6 xdut.xcore.x7 )
 set taps = ( xdut.v3 xdut.v4 xdut.v5 xdut.v6 xdut.v7 )
-set gates = ( xdut.xcore.ms3 xdut.xcore.ms4 xdut.xcore.ms5 xdut.xcore.ms6 xdut.xcore.ms7 )
+set gates = ( xdut.xcore.ms3 xdut.xcore.ms4 xdut.xcore.ms5 xdut.xcore.ms6 )
 set rf = xdut.rf
 set extra = ( xdut.present xdut.f3 xdut.f4 xdut.f5 xdut.f6 xdut.f7 xdut.discharge_hv
 + xdut.tap3_hv xdut.tap4_hv xdut.tap5_hv xdut.tap6_hv xdut.tap7_hv xdut.f3_n xdut.f4_n xdut.f5_n xdut.f6_n
@@ -86,7 +86,7 @@ if zero_start > 0
   echo "simulated_us = $&simulated_us"
   let start_level = v(vout)[0]
   echo "pass whole 0 0 $&start_level" >> segments.txt
-  write segment_0.raw v(vout) v(pgood) v(xdut.xcore.ms3) v(xdut.xcore.ms4) v(xdut.xcore.ms5) v(xdut.xcore.ms6) v(xdut.xcore.ms7)
+  write segment_0.raw v(vout) v(pgood) v(xdut.xcore.ms3) v(xdut.xcore.ms4) v(xdut.xcore.ms5) v(xdut.xcore.ms6)
   echo "segment 0 $&power_value 0 segment_0.raw" >> segments.txt
 end
 .endc

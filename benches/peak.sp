@@ -41,7 +41,7 @@ let segment_power[2] = -12
 let segment_offset = vector(3)*0
 set chain = ( vout xcore.v1 xcore.v2 v3 v4 v5 v6 v7 xcore.x1 xcore.x2 xcore.x3 xcore.x4 xcore.x5 xcore.x6 xcore.x7 )
 set taps = ( v3 v4 v5 v6 v7 )
-set gates = ( xcore.ms3 xcore.ms4 xcore.ms5 xcore.ms6 xcore.ms7 )
+set gates = ( xcore.ms3 xcore.ms4 xcore.ms5 xcore.ms6 )
 set rf = rf
 set extra = ( vselect#branch )
 .endc

@@ -3,7 +3,7 @@
 * segment_offset (vectors, one entry a segment: the input power, and 0 for a self-selecting
 * segment or -1 and +1 for a forced neighbour of the last selected count), chain (the nodes of
 * vout, taps v1 to v7 and pump nodes x1 to x7, in that order), taps (v3 to v7), gates (the select
-* gates ms3 to ms7), rf, extra (more vectors to save in every pass) and rload_value. The deck
+* gates ms3 to ms6), rf, extra (more vectors to save in every pass) and rload_value. The deck
 * gives the parameters pin_dbm, forced and pre0 to pre14, the precharge of the chain nodes, as
 * .ic values.
 *

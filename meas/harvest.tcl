@@ -127,13 +127,14 @@ proc harvest::tap_error_pct {selected others} {
 }
 
 # SELECTED COUNT
-# gates is a dict of count -> mean voltage of the select switch gate Ms3 to Ms7,
+# gates is a dict of count -> mean voltage of the bypass switch gates Ms3 to Ms6,
 # whose nets survive extraction. Msk conducts with its gate low, and with count k
 # selected the bypass Msk carries the load past the stages above tap k, so the count
-# is the lowest k from 3 to 6 whose gate sits below half of vout, else 7.
+# is the lowest k from 3 to 6 whose gate sits below half of vout, else 7 (v7 is
+# strapped to vout, so Ms7 has no gate of its own).
 proc harvest::count_from_gates {gates vout} {
     if {![string is double -strict $vout] || $vout <= 0} { error "count_from_gates: vout '$vout' is not a positive voltage" }
-    foreach k {3 4 5 6 7} {
+    foreach k {3 4 5 6} {
         if {![dict exists $gates $k]} { error "count_from_gates: no gate voltage for switch $k" }
         if {![string is double -strict [dict get $gates $k]]} { error "count_from_gates: '[dict get $gates $k]' is not a number" }
     }

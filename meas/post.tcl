@@ -72,7 +72,7 @@ proc post::segments {path} {
     return $found
 }
 
-# Mean gate voltages of Ms3 to Ms7 and vout over the last window of a segment,
+# Mean gate voltages of Ms3 to Ms6 and vout over the last window of a segment,
 # and the count that they decode to.
 proc post::count_of {waves prefix} {
     variable period
@@ -82,7 +82,7 @@ proc post::count_of {waves prefix} {
     set w0 [expr {$w1 - $width}]
     set vout [harvest::mean $t [waveform::column $waves v(vout)] $w0 $w1]
     set gates [dict create]
-    foreach k {3 4 5 6 7} {
+    foreach k {3 4 5 6} {
         dict set gates $k [harvest::mean $t [waveform::column $waves v(${prefix}ms$k)] $w0 $w1]
     }
     return [harvest::count_from_gates $gates $vout]
