@@ -51,8 +51,9 @@ rdrive test_drive 0 1g
 set low = ( present f3 f4 f5 f6 f7 discharge_hv tap3_hv tap4_hv tap5_hv tap6_hv tap7_hv )
 set high = ( f3_n f4_n f5_n f6_n f7_n discharge_hv_n tap3_hv_n tap4_hv_n tap5_hv_n tap6_hv_n tap7_hv_n )
 let segment_total = 1
-let segment_power = vector(1)*0 + power_value
-let segment_offset = vector(1)*0
+* two entries, since a one-entry vector is a scalar that cannot be indexed
+let segment_power = vector(2)*0 + power_value
+let segment_offset = vector(2)*0
 set chain = ( vout xdut.xcore.v1 xdut.xcore.v2 xdut.v3 xdut.v4 xdut.v5 xdut.v6 xdut.v7 xdut.xcore.x1 xdut.xcore.x2
 + xdut.xcore.x3 xdut.xcore.x4 xdut.xcore.x5 xdut.xcore.x6 xdut.xcore.x7 )
 set taps = ( xdut.v3 xdut.v4 xdut.v5 xdut.v6 xdut.v7 )

@@ -32,6 +32,7 @@ let settled = 0
 let attempt = 0
 let segment = 0
 let simulated = 0
+let segment_end = 0
 if segment_total > 0
   echo "run $&rload_value" > segments.txt
 end
@@ -88,10 +89,76 @@ while segment < segment_total
     end
     let target = levels[0]
 
-    * PASSES
-    * pass 0 is the first pass, 1 and 2 are settling passes.
+    * UNLOADED
+    * The limiter holds the output, and a restart upsets its loop by more than the precharge
+    * error that it mends (tens of mV at -10 dBm), so the unloaded run goes on from its first
+    * pass without a reset, three windows at a time, until its last three windows have settled
+    * or nine have run.
     let pass = 0
     let settled = 0
+    if rload_value > 1e9
+      let node = 0
+      while node < 15
+        let level = levels[node]
+        set node = "$&node"
+        set level = "$&level"
+        alterparam pre$node = $level
+        let node = node + 1
+      end
+      reset
+      save pgood source rf_in $rf $chain $gates $extra
+      let run_length = 3*ceil(first/3/period - 1e-9)*period
+      let stop_one = run_length + final
+      let stop_two = run_length + 2*final
+      let run_end = run_length + 3*final
+      set stop_one = "$&stop_one"
+      set stop_two = "$&stop_two"
+      set run_end = "$&run_end"
+      stop when time=$stop_one
+      stop when time=$stop_two
+      tran $tstep $run_end 0 $tstep
+      let start_level = v(vout)[0]
+      echo "pass whole $index $&target $&start_level" >> segments.txt
+      if abs(start_level - target) > 0.01*target + 1e-3
+        echo "segment $index started at $&start_level V against its precharge of $&target V: run void"
+        quit 1
+      end
+      let pass = 1
+      while pass < 4
+        let now = time[length(time) - 1]
+        let w0 = now - 3*window
+        let w1 = now - 2*window
+        let w2 = now - window
+        set w0 = "$&w0"
+        set w1 = "$&w1"
+        set w2 = "$&w2"
+        set now = "$&now"
+        meas tran a avg v(vout) from=$w0 to=$w1
+        meas tran b avg v(vout) from=$w1 to=$w2
+        meas tran c avg v(vout) from=$w2 to=$now
+        let settled = 0
+        if abs(c - b) < 0.0005*c
+          if abs(b - a) < 0.0005*c
+            let settled = 1
+          end
+        end
+        echo "segment $index window set $&pass: windows $&a $&b $&c V, settled $&settled"
+        if settled > 0
+          let pass = 4
+        end
+        if pass < 3
+          resume
+        end
+        let pass = pass + 1
+      end
+      let simulated = simulated + time[length(time) - 1]
+      let segment_end = time[length(time) - 1]
+      delete all
+      let pass = 3
+    end
+
+    * PASSES
+    * pass 0 is the first pass, 1 and 2 are settling passes.
     while pass < 3
       let node = 0
       while node < 15
@@ -104,6 +171,7 @@ while segment < segment_total
       reset
       save pgood source rf_in $rf $chain $gates $extra
       let run_length = final
+      let segment_end = final
       if pass = 0
         let run_length = 3*ceil(first/3/period - 1e-9)*period
       end
@@ -187,13 +255,14 @@ while segment < segment_total
     * The rule of the measurement: the lowest k from 3 to 6 whose select gate sits below half
     * of vout, else 7. Forced neighbours start from this segment's last window.
     if offset = 0
-      let w0 = final - window
+      let w0 = segment_end - window
       set w0 = "$&w0"
-      meas tran vlast avg v(vout) from=$w0 to=$final
+      set segment_end = "$&segment_end"
+      meas tran vlast avg v(vout) from=$w0 to=$segment_end
       let selected = 0
       let k = 3
       foreach gate_net $gates
-        meas tran gate avg v($gate_net) from=$w0 to=$final
+        meas tran gate avg v($gate_net) from=$w0 to=$segment_end
         if selected = 0
           if gate < 0.5*vlast
             let selected = k
@@ -208,7 +277,7 @@ while segment < segment_total
       let node = 0
       foreach net $chain
         set node = "$&node"
-        meas tran level avg v($net) from=$w0 to=$final
+        meas tran level avg v($net) from=$w0 to=$segment_end
         let self_levels[$node] = level
         let node = node + 1
       end

@@ -163,3 +163,133 @@ A clean clone of the first cut was run as CI runs it (44 minutes on 8 cores, 6 o
      - serious
      - Each segment restarts from its extrapolated output, and a settling pass that has not settled restarts once more.
      - ``rf`` and ``peak`` at every corner.
+   * - V5
+     - The select comparators drew up to about 400 nA in all, with their bias taken from tap ``v2``, and ``vout`` read 0.80 V at -20 dBm into 1 Mohm (6.4% PCE).
+     - serious
+     - The comparator sinks mirror the monitor reference (``nbias``) at about 2 nA a branch, and the five select cells return through their own net ``vsel``, which the macro ties to ``vss``.
+     - ``rf`` prints ``select_na``, the current of the ammeter on ``vsel`` in the harvest path, at every power and corner.
+   * - V6
+     - Md3 to Md6 acted only on a forced count.
+     - serious
+     - See the design failures and ``signoff/pending`` for the attempts to let Md follow the field select.
+     - ``rf`` self-selecting segments, which read the count from the Ms gate nets.
+   * - V7
+     - The rectifier input was 3.9 kohm at -16 dBm against the 6 kohm that the match was drawn for.
+     - serious
+     - The chain is sized toward 2 kohm at -16 dBm, and the match is to be re-centred at the typical cap corner once the input has settled.
+     - ``peak`` prints ``rf_rin_kohm`` and ``rf_c_pf`` at every corner.
+   * - V8
+     - The injected swing at ``rf`` was 0.59 V peak to peak at typical, the forced taps reached 0.24 to 0.74 V and the pad did not follow the tap.
+     - serious
+     - A bootstrapped hv NMOS injection switch behind an 8 pF DC block gives 1.08 to 1.10 V peak to peak at every corner, and the multiplexer PMOS is 20 um wide. The core still does not pump to 1 V from the 50 MHz test drive (V17).
+     - ``testmode`` prints the swing, each tap and each pad reading at every corner.
+   * - V9
+     - The injection NMOS read 99.3% of its rating at -10 dBm, unloaded, typical, with its gate at the ``vout`` level.
+     - serious
+     - The bootstrapped switch keeps its gate within the rating while ``rf`` swings below ground. The start-up clamp holds the fast_hot output below 3.3 V during power-up.
+     - ``field`` at -10 dBm fast_hot, loaded and unloaded, from 0 V, and ``testmode``.
+   * - V10
+     - limiter_loop's operating point needed the transient fallback and its margin vector was missing at slow_cold and fast_hot, and startup stopped with "timestep too small" at both.
+     - serious
+     - A 4I limiter tail with a 1 : 500 shunt mirror, a reference start-up that holds its idle node low at fast_hot, a held-output loop bench, and ``trtol`` 1 in the slow-ramp benches.
+     - ``limiter_loop`` and ``startup`` at every corner.
+   * - V11
+     - One of ten mismatch samples read 211 mV of hysteresis and one 70.8 mV.
+     - moderate
+     - The ready flag sinks two thirds of the reference current, so mismatch cannot hold ready past the rise. One sample still reads 215.7 mV, because the hysteresis is partly a timed delay.
+     - ``monitor`` prints the hysteresis of every sample, and the project's row ``pgood_hysteresis_mismatch`` holds it to 70 to 130 mV (unmet, in ``signoff/pending``).
+   * - V12
+     - No schematic carried estimated wire loads.
+     - moderate
+     - Every leaf carries wire loads as capacitors to ``vss``, the pump nodes and ``rf`` first. The LVS schematic of the drawn core leaves them out.
+     - Every bench that runs the leaves.
+   * - V13
+     - The peak deck had no injection switch, multiplexer or discharge switch, so neither their ``rf`` capacitance nor their leakage was counted.
+     - serious
+     - The harvest path of ``rf`` and ``peak`` holds those switches with their tester pins in the field state, and ``field`` holds every block of the macro except the unpowered controller.
+     - ``rf``, ``peak`` and ``field``.
+   * - V14
+     - ``make`` started eight whole-macro runs on a fresh clone and held 21 of 24 GB.
+     - serious
+     - The main job runs ``field`` once, at -16 dBm into 1 Mohm at typical, with one parameter a ``--at`` and ``--samples 0``.
+     - ``make`` on a clean clone.
+   * - V15
+     - Gear at 20 points an RF cycle read the output about 5% low.
+     - serious
+     - RF decks set their own method: trapezoidal at 14 points an RF cycle, chosen by the integration study against trapezoidal at 40 points and gear at 80. The global gear option is gone.
+     - The integration study (``make study``).
+   * - V16
+     - Nothing judged the field power-up or the shifters' field levels.
+     - serious
+     - ``field`` holds the whole macro in field mode at -12 dBm at every corner and at -10 dBm fast_hot from 0 V, loaded and unloaded, with stress over the whole run. A start-up clamp keeps ``vout`` under 3.3 V without ready or the amplifier. ``field`` prints the largest gap of any shifter or ``tester_present`` output from its field level. Forced neighbours in ``rf`` are set by ``alterparam`` and ``reset`` on the stand-ins, and each forced segment reads its count back from the Ms gate nets.
+     - ``field``, the project's rows ``field_levels``, ``field_levels_powerup``, ``startup_clamp_peak`` and ``startup_clamp_current``, tcltest ``readback-1`` and ``readback-2``.
+   * - V17
+     - Found while mending V8: from the 50 MHz test drive the core pumps far less than at 915 MHz, because the pump capacitors are sized for 915 MHz, so the forced taps stay under 1 V even with 1.1 V peak to peak at ``rf``.
+     - serious
+     - Open. ``testmode`` prints no pad error while a forced tap is under 1 V.
+     - ``testmode`` at every corner (``test_pad`` in ``signoff/pending``).
+
+Review of the plan's changes
+----------------------------
+
+The changes that the plan made after the first cut were reviewed in turn. Each is kept here with the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The CPU table did not cover the settling that the rows need (about 51 settled RF segments).
+     - serious
+     - Segments of a short first pass and a restart from the extrapolated output, trapezoidal integration at 14 points a cycle, 5 pF of storage and a select of about 20 MOS. Windows are never shortened and no row is dropped.
+     - The README's CPU table from one clean-clone run.
+   * - C2
+     - The PCE and rf capacitance budgets assumed a 2 kohm input, while the first cut presented 3.9 kohm at -16 dBm.
+     - serious
+     - The chain is sized toward 2 kohm, and the budget is redone at the input it presents.
+     - ``peak`` at every corner, printing ``rf_rin_kohm`` and ``rf_c_pf``.
+   * - C3
+     - The rf deck read the selected count from ``@m`` currents, which vanish in the extracted netlist.
+     - serious
+     - The count is read from the Ms gate nets, labelled in the core's top cell. Stress takes its device list from the simulated netlist.
+     - ``rf`` on the extracted core (tcltest ``count-1`` to ``count-6``, ``stress-4``).
+   * - C4
+     - A model fitted from self-selecting runs cannot see the upper counts.
+     - serious
+     - Each count is to be fitted from forced-count core runs with every stage driven.
+     - The model bench (pending).
+   * - C5
+     - A 90% stress margin collides with the clamp, since devices across ``vout`` carry all of it.
+     - moderate
+     - The 90% margin applies to devices that ``rf`` swings across. The limiter clamps at 2.851 to 2.911 V with 8 uA at the three corners.
+     - ``limiter_loop`` clamp figures, and ``rf`` unloaded at -10 dBm fast_hot.
+   * - D1
+     - A power-up at -10 dBm from 0 V can pass 3.3 V before the reference raises ready.
+     - serious
+     - The two field stress runs start from 0 V and take stress over the whole run, and a start-up clamp that needs neither ready nor the amplifier holds ``vout`` (3.079 to 3.237 V peak in ``clamp_startup``).
+     - ``field`` at -10 dBm fast_hot, loaded and unloaded, and ``clamp_startup`` at every corner.
+   * - D2
+     - A shifter stuck high in the field passes every row.
+     - serious
+     - ``field`` prints the largest gap of any shifter or ``tester_present`` output from its field level, held under 50 mV by the project's own rows.
+     - ``field`` at every corner (``field_levels``, ``field_levels_powerup``).
+   * - D3
+     - A count forced by ``alter`` is lost at the segment's restart.
+     - serious
+     - The stand-in resistances are parameters set by ``alterparam`` before each ``reset``, and each forced segment reads its count back and is void unless it is the count forced.
+     - ``rf``, tcltest ``readback-2``.
+   * - D4
+     - The CPU table closed at 200 CPU-min from a rate measured at typical only.
+     - moderate
+     - The rate is measured at all three corners, and the CPU lines are set from the slowest.
+     - The README's CPU table from one clean-clone run.
+   * - D5
+     - The lock's reasons still described forcing over the tester rail.
+     - moderate
+     - The reasons name the bench's stand-ins for the shifter outputs.
+     - ``signoff validate`` of the lock.
