@@ -67,7 +67,11 @@ while segment < segment_total
     * PRECHARGE
     * A self-selecting segment starts from a seven-stage ramp to the estimated output, a forced
     * one from the last selected state.
-    let estimate = 0.95*10^((power + 20)/14)
+    * Estimate from the typical peak runs: 0.64 V at -20 dBm, 2.0 V at -16 and 2.6 V at -12.
+    let estimate = 2.0*10^((power + 16)/8.1)
+    if power > -16
+      let estimate = 2.0 + 0.15*(power + 16)
+    end
     if estimate > 2.75
       let estimate = 2.75
     end
