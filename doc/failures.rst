@@ -44,10 +44,10 @@ Rectifier and whole-macro benches
 - **Md in the field made the count walk down.** With Md3 to Md6 following the field select, the diode-connected last device lost voltage and the select stepped down a count at a time (forced count 3 at -20 dBm fell from 0.95 to 0.76 V). Md now acts only when a count is forced, which departs from the architecture and is open.
 - **Unmatched comparator halves latched bypasses on.** A weaker diode side lagged. The halves are now matched.
 - **Select hunts at -20 dBm.** Each level-one stage has two stable states, and once shorted it cannot recover while the load needs more than it gives there. At -20 dBm the self-selecting core lands on count 3 at 0.874 V while counts 4 to 6 give about 0.97 V (core only, typical, about 10% tap error). Open (design review L1).
-- **Comparator bias follows tap v2.** The sinks draw 5 to 40 nA each and up to about 400 nA in all, which costs PCE (peak about 11.6% at typical for the core alone, against about 20% with ideal switches) and is far over the 20 nA allowed for other blocks on ``vout``. Open.
-- **Match not centred.** The rectifier input was 3.9 kohm at -16 dBm, not the 6 kohm that the 79.3 nH and 300 fF match was drawn for. Open.
+- **Comparator bias follows tap v2.** The sinks drew 5 to 40 nA each and up to about 400 nA in all, which cost PCE (peak about 11.6% at typical for the core alone, against about 20% with ideal switches). The sinks now mirror the monitor reference at about 2 nA a branch and return through their own net ``vsel``. The rf bench read 13 nA for the five cells at the operating point of its -20 dBm run (typical).
+- **Match not centred.** The rectifier input was 3.9 kohm at -16 dBm, not the 6 kohm that the 79.3 nH and 300 fF match was drawn for. With the leaner select it reads 4.69 kohm and 0.40 pF (peak bench, typical), still above the 2 kohm aimed at. Open.
 
-- **Whole-macro runs cost about 4 CPU-minutes a simulated microsecond.** The architecture budgeted 1.5. The test path alone adds about 200 kit devices (shifters, stdcell buffers and inverters) that are evaluated at every RF time step even though they are idle in the field. At 30 points an RF cycle a loaded rf run took about 40 CPU-minutes. The benches now use 20 points a cycle, which the architecture allows, and the rf bench has no first pass. The rf bench stays over its budget of 6 CPU-minutes a run, so CI needs well over 30 minutes on 8 cores and would not finish on 2.
+- **Whole-macro runs cost about 4 CPU-minutes a simulated microsecond.** The architecture budgeted 1.5. The test path alone adds about 200 kit devices (shifters, stdcell buffers and inverters) that are evaluated at every RF time step even though they are idle in the field. At 30 points an RF cycle a loaded rf run took about 40 CPU-minutes. The benches now use 20 points a cycle, which the architecture allows, and the rf bench has no first pass. The rf bench stayed over its budget of 6 CPU-minutes a run. The integration study, the bench split and the segment restarts that followed are in the integration study and under Benches and measurements below.
 - **XSPICE lowers trtol to 1.** With the controller in the deck, ngspice set ``trtol`` to 1 for the whole circuit and took twice as many time points. Every deck with the macro sets ``xtrtol=7``.
 - **The operating point with a 0.8 V precharge failed at reltol 1e-4.** Gmin and source stepping both failed, and the transient operating point that follows ignores ``.ic``, so the power-up started from 0 V. At ``reltol=1e-3`` the operating point converges with the precharge held.
 - **One-hot forces against a thermometer core.** The core holds every bypass above tap k on when count k is forced, so it needs f_k up to f7 raised. The controller now decodes the forced count as a thermometer code.
@@ -68,3 +68,6 @@ Benches and measurements
 - **meas at time 0 after uic.** ``meas tran ... find ... at=0`` reports "out of interval" after a ``uic`` transient. The first point is read as ``v(vout)[0]``.
 - **One extrapolation was not enough.** On the first-cut core with 10 pF, the restart extrapolated from a 2 us first pass left 2.7% of drift in the self-selecting segment and 4.8% in a forced one (typical, -16 dBm). A pass that has not settled is now restarted once more from its own extrapolation.
 
+- **The restart upset the limiter loop.** An unloaded run at -10 dBm settled in its first pass at 2.851 V, and its restart at that level fell to 2.798 V within a microsecond and then overshot to 2.848 V, so no settling pass met the rule (typical). The limiter's own nodes are not part of the precharge, and its operating point at the held output is not its running state under RF ripple. The unloaded run now goes on without a reset, three windows at a time, and settled at 2.851 V.
+- **The bypass gate of stage 7 vanished.** Once ``v7`` was strapped to ``vout`` the core had no ``ms7`` net, and every rf write failed on the missing vector. The count is read from Ms3 to Ms6, and count 7 is the case where none of them is low.
+- **A one-entry vector is a scalar.** ``vector(1)`` in the field deck could not be indexed by the segment script, so the -12 dBm run started from 0 V. The deck gives two entries.
