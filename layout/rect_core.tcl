@@ -41,16 +41,18 @@ set devices {
 }
 
 # FLOORPLAN
-# Every cell sits in its own column of one pitch, so the taps repeat exactly. The select
-# comparator loads MA and MR sit side by side in one row, and the mirror sinks are
-# placed MAS, MCS, MRS so that the pair's centroid falls on MCS.
+# Every cell sits in its own column of one pitch, so the taps repeat exactly. A row holds
+# groups: the hv devices of a group share one well or one substrate tie, and the stage
+# devices each keep their own guard ring. The comparator loads MR and MA share their well
+# side by side, and the mirror sinks are placed MAS, MCS, MRS so that the centroid of the
+# pair falls on MCS.
 set pitch 37.0
 set columns {xs1 0 xs2 1 xs3 2 xs4 3 xs5 4 xs6 5 xs7 6 xsel3 2 xsel4 3 xsel5 4 xsel6 5 xexit 6}
 set rows {
-    A  {rect_stage1 {M1 M2} rect_stage {M1 M2}}
-    B1 {rect_select {MR MA MC MS} rect_exit {MA}}
-    B2 {rect_select {MD MK MFA MFB MIP MIN} rect_exit {MZP MZN R1}}
-    B3 {rect_select {MAS MCS MRS MF MP MPE} rect_exit {MAS}}
+    A  {rect_stage1 {{M1} {M2}} rect_stage {{M1} {M2}}}
+    B1 {rect_select {{MR MA} {MC MS}} rect_exit {{MA}}}
+    B2 {rect_select {{MFA MFB} {MIP} {MK} {MD}} rect_exit {{MZP} {R1}}}
+    B3 {rect_select {{MAS MCS MRS} {MF MP MPE MIN}} rect_exit {{MAS MZN}}}
 }
 set caps {rect_stage1 {C1 C2} rect_stage {C1 C2} rect_select {CG}}
 set labelled {ms3 ms4 ms5 ms6}
@@ -136,9 +138,10 @@ proc place {inst type w l x y} {
         # The rsil guard ring breaks EXTB.c in the extra rules, so the neighbouring rings tie the substrate.
         magic::gencell sg13g2::$type $inst w $w l $l bar 0 guard 0
     } else {
-        # With one gate contact the ring comes close to the open gate end, and its tap
+        # With one gate contact a ring comes close to the open gate end, and its tap
         # implant then cuts pSD below pSD.i; contacts at both ends keep it clear.
-        magic::gencell sg13g2::$type $inst w $w l $l nf 1 guard 1 topc 1 botc 1
+        set guard [string match sg13_lv* $type]
+        magic::gencell sg13g2::$type $inst w $w l $l nf 1 guard $guard topc 1 botc 1
     }
     select cell $inst
     move to ${x}um ${y}um
@@ -146,6 +149,10 @@ proc place {inst type w l x y} {
 }
 
 load rect_core
+
+# The PCell puts the gate contact of a 0.3/0.5 um hv PMOS 0.177 um from the drain contact
+# metal, below M1.b; moving the contact 20 nm further out of the channel clears it.
+dict set sg13g2::ruleset gate_to_polycont 0.24
 
 # DEVICE TABLE
 set table {}
@@ -156,6 +163,8 @@ foreach {cell name type w l terminals} $devices {
 # PLACE ROWS
 # Rows are drawn at y = 0 first and moved down once the channel heights are known.
 set pins {}
+set pads {}
+set ties {}
 set row_height {}
 set row_devices {}
 foreach {row content} $rows {
@@ -164,19 +173,34 @@ foreach {row content} $rows {
         set cell [lindex [dict get $instances $inst] 0]
         if {![dict exists $content $cell]} { continue }
         set x [expr {$column * $pitch + 1.5}]
-        set previous {}
-        foreach name [dict get $content $cell] {
-            lassign [dict get $table $cell $name] type w l
-            set kind [string range $type 0 8]
-            if {$previous ne ""} {
-                set x [expr {$x + (($previous eq "sg13_hv_n" && $kind eq "sg13_hv_n") ? 1.2 : 1.8)}]
+        foreach group [dict get $content $cell] {
+            set first $x
+            foreach name $group {
+                lassign [dict get $table $cell $name] type w l
+                place ${inst}_$name $type $w $l $x 0
+                lassign [bounds ${inst}_$name] x1 y1 x2 y2
+                set x [expr {$x2 + 1.2}]
+                set height [expr {max($height, $y2 - $y1)}]
+                dict lappend row_devices $row [list $inst $name]
             }
-            set previous $kind
-            place ${inst}_$name $type $w $l $x 0
-            lassign [bounds ${inst}_$name] x1 y1 x2 y2
-            set x $x2
-            set height [expr {max($height, $y2 - $y1)}]
-            dict lappend row_devices $row [list $inst $name]
+            if {![string match sg13_hv* $type]} {
+                set x [expr {$x2 + 1.8}]
+                continue
+            }
+
+            # Shared tie at the right end of the group, and the well around a PMOS group.
+            # The via sits on metal beside the tap, since a via painted on the tap replaces its contact.
+            set tie [list [expr {$x2 + 1.0}] 0.65 [expr {$x2 + 1.34}] 1.35]
+            lappend pads [list $row metal1 [expr {$x2 + 1.34}] 0.85 [expr {$x2 + 1.74}] 1.15]
+            lappend ties [list $row $inst $name [expr {$x2 + 1.59}] 1.0]
+            if {$type eq "sg13_hv_pmos"} {
+                lappend pads [list $row hvnsc {*}$tie]
+                lappend pads [list $row nwell $first 0 [expr {$x2 + 1.96}] 2.0]
+                set x [expr {$x2 + 1.96 + 1.8}]
+            } else {
+                lappend pads [list $row hvpsc {*}$tie]
+                set x [expr {$x2 + 1.74 + 1.2}]
+            }
         }
     }
     dict set row_height $row $height
@@ -201,14 +225,13 @@ foreach {inst column} $columns {
 
 # PINS
 # Each pin is {net channel x y how pad}. Gates and upper resistor ends go up to the channel
-# above their row. Drains and sources leave sideways on M3 past the guard ring, because the
-# lower gate contact sits between them, and then go down on M2 with the ring ties and lower
-# resistor ends to the channel below.
+# above their row. Drains and sources leave sideways on M2 past the device, because the
+# lower gate contact sits between them, and go down with the ties and the lower resistor
+# ends to the channel below. The stage rings tie upwards, clear of those exits.
 proc pin {net channel x y how {pad 0}} {
     lappend ::pins [list $net $channel [snap $x] [snap $y] $how [snap $pad]]
 }
 
-set pads {}
 set row_index 0
 foreach {row content} $rows {
     set upper [expr {2 * $row_index}]
@@ -236,17 +259,26 @@ foreach {row content} $rows {
 
         # The lower gate via pad is below the M2.d area on its own; lengthen it downwards.
         set bottom [expr {2 * $cy - $gy}]
-        lappend pads [list $row metal2 [expr {$gx - 0.1}] [expr {$bottom - 0.5}] [expr {$gx + 0.1}] $bottom]
+        lappend pads [list $row metal2 [expr {$gx - 0.1}] [expr {$bottom - 0.8}] [expr {$gx + 0.1}] $bottom]
 
-        # A 0.3 um contact pad is below the M1.d area; widen its outer part, clear of the gate contacts.
+        # A 0.3 um contact pad is below the M1.d area; lengthen it outwards.
         if {$w < 0.5} {
-            lappend pads [list $row metal1 [expr {$dx - 0.15}] [expr {$cy - 0.3}] [expr {$dx + 0.02}] [expr {$cy + 0.3}]]
-            lappend pads [list $row metal1 [expr {$sx - 0.02}] [expr {$cy - 0.3}] [expr {$sx + 0.15}] [expr {$cy + 0.3}]]
+            lappend pads [list $row metal1 [expr {$dx - 0.35}] [expr {$cy - 0.095}] [expr {$dx + 0.15}] [expr {$cy + 0.095}]]
+            lappend pads [list $row metal1 [expr {$sx - 0.15}] [expr {$cy - 0.095}] [expr {$sx + 0.35}] [expr {$cy + 0.095}]]
         }
 
-        # Ring tie on the right side of the ring.
-        set margin [expr {$type eq "sg13_hv_pmos" ? 0.69 : 0.38}]
-        pin $bulk $lower [expr {$x2 - $margin - 0.08}] $cy tie
+        if {[string match sg13_lv* $type]} {
+            set ring [expr {$x2 - 0.38}]
+            lappend pads [list $row metal1 $ring [expr {$cy + 2.85}] [expr {$ring + 0.3}] [expr {$cy + 3.15}]]
+            pin $bulk $upper [expr {$ring + 0.15}] [expr {$cy + 3.0}] tie
+        }
+    }
+    foreach tie $ties {
+        lassign $tie tie_row inst name x y
+        if {$tie_row ne $row} { continue }
+        set cell [lindex [dict get $instances $inst] 0]
+        set bulk [global_net $inst [lindex [dict get $table $cell $name] 3 3]]
+        pin $bulk $lower $x $y tie
     }
     incr row_index
 }
@@ -426,9 +458,7 @@ foreach p $pins {
         square metal1 $x $y $wire
         square via1 $x $y $wire
     } elseif {$how eq "side"} {
-        square via2 $pad $y 0.2
-        rect metal3 [expr {min($pad, $x) - 0.15}] [expr {$y - 0.15}] [expr {max($pad, $x) + 0.15}] [expr {$y + 0.15}]
-        square via2 $x $y 0.2
+        rect metal2 $pad [expr {$y - 0.145}] [expr {$x + ($x > $pad ? 0.1 : -0.1)}] [expr {$y + 0.145}]
     }
     vertical metal2 $x $y $yt $stub
     square via2 $x $yt $wire
