@@ -2,7 +2,7 @@ TCLSH ?= tclsh
 SIGNOFF ?= signoff
 CONFIG = signoff/lomtap.toml
 
-.PHONY: all views netlists rtl demo test unit signoff powerstep crossings study clean
+.PHONY: all views netlists rtl layout demo test unit signoff powerstep crossings study clean
 
 all: views demo
 
@@ -14,6 +14,12 @@ netlists:
 
 rtl:
 	$(TCLSH) rtl/build.tcl
+
+layout: netlists
+	rm -f build/layout/rect_core.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/rect_core.tcl < /dev/null > build/layout.log 2>&1 || (tail -20 build/layout.log; false)
+	@test -s build/layout/rect_core.gds || (tail -20 build/layout.log; echo "layout: Magic wrote no GDS"; false)
+	$(TCLSH) layout/lvs_schematic.tcl
 
 demo: views
 	$(TCLSH) benches/demo.tcl
