@@ -24,7 +24,7 @@ layout: netlists
 demo: views
 	$(TCLSH) benches/demo.tcl
 
-test: views unit signoff
+test: views layout unit signoff
 
 unit:
 	$(TCLSH) tests/all.tcl
