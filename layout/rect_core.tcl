@@ -135,7 +135,7 @@ proc place {inst type w l x y} {
     if {$type eq "cap_cmim"} {
         magic::gencell sg13g2::$type $inst w $w l $l
     } elseif {$type eq "rsil"} {
-        # The rsil guard ring breaks EXTB.c in the extra rules, so the neighbouring rings tie the substrate.
+        # The rsil guard ring breaks EXTB.c in the extra rules; the ties of the neighbouring groups serve it.
         magic::gencell sg13g2::$type $inst w $w l $l bar 0 guard 0
     } else {
         # With one gate contact a ring comes close to the open gate end, and its tap
@@ -426,7 +426,7 @@ foreach device $cap_row {
     select clear
 }
 
-# Pin positions were taken at y = 0; take them again.
+# Pin positions were taken at y = 0; shift them with their rows.
 set moved {}
 foreach p $pins {
     lassign $p net channel x y how pad
