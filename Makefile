@@ -29,7 +29,8 @@ test: views layout unit signoff
 unit:
 	$(TCLSH) tests/all.tcl
 
-signoff: views
+signoff: views layout
+	$(SIGNOFF) run signoff/rect_core.toml
 	$(SIGNOFF) run $(CONFIG)
 
 powerstep: views
