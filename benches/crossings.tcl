@@ -16,6 +16,12 @@ set runs {
 }
 set corners {slow_cold fast_hot_low slow_bcs fast_wcs}
 
+# blocks named on the command line, else all
+if {$argc} {
+    set runs [dict filter $runs script {block run} { expr {$block in $argv} }]
+    if {[dict size $runs] != $argc} { error "crossings: unknown block among '$argv'" }
+}
+
 set failures 0
 foreach corner $corners {
     foreach {block run} $runs {
