@@ -18,6 +18,10 @@
 + v(xdut.xanalog.xcore.x1)={0.5*step} v(xdut.xanalog.xcore.x2)={1.5*step} v(xdut.xanalog.xcore.x3)={2.5*step}
 + v(xdut.xanalog.xcore.x4)={vstart} v(xdut.xanalog.xcore.x5)={vstart} v(xdut.xanalog.xcore.x6)={vstart} v(xdut.xanalog.xcore.x7)={vstart}
 
+* The reference starts from a nodeset near its running state, because the operating point with
+* the precharge fails from its zero-current state.
+.nodeset v(xdut.xanalog.nbias)=0.55 v(xdut.xanalog.pbias)={vstart - 0.75} v(xdut.xanalog.vref)=0.33
+
 * SCHEDULE
 * first: count 3 pumped up from the precharge, seg: each later count, wait: discharge before
 * the 7 to 3 change, last: count 3 again. Every time is a multiple of the 20 ns drive period.
