@@ -1,5 +1,7 @@
 * lomtap powerup: whole macro charges vout at -16 dBm from 0.8 V through the power-good threshold
 .options num_threads=1 method=trap reltol=1e-3
+* 1 Tohm from every node to ground, as in the rf deck, for the operating point with the precharge
+.options rshunt=1e12
 .param pin_dbm=-16 rload=1e6
 .param emf={sqrt(8*50*1e-3*pwr(10, pin_dbm/10))}
 
@@ -12,6 +14,10 @@
 + v(xdut.xanalog.v5)={5*step} v(xdut.xanalog.v6)={6*step} v(xdut.xanalog.v7)={7*step}
 + v(xdut.xanalog.xcore.x1)={0.5*step} v(xdut.xanalog.xcore.x2)={1.5*step} v(xdut.xanalog.xcore.x3)={2.5*step} v(xdut.xanalog.xcore.x4)={3.5*step}
 + v(xdut.xanalog.xcore.x5)={4.5*step} v(xdut.xanalog.xcore.x6)={5.5*step} v(xdut.xanalog.xcore.x7)={6.5*step}
+
+* The reference starts from a nodeset near its running state, because the operating point with
+* the precharge fails from its zero-current state.
+.nodeset v(xdut.xanalog.nbias)=0.55 v(xdut.xanalog.pbias)={vstart - 0.75} v(xdut.xanalog.vref)=0.33
 
 .include spice/lomtap.spice
 .model lomtap_test_ctrl d_cosim(simulation="ivlng" sim_args=["$ROOT/build/rtl/test_ctrl.vvp"])
@@ -44,7 +50,7 @@ tran $tstep 4u 0 $tstep
 * first rise of pgood, taken where it crosses half of vout
 let pgood_over_half = v(pgood) - v(vout)/2
 meas tran t_rise when pgood_over_half=0 rise=1
-meas tran pgood_rise_v find v(vout) at=t_rise
+meas tran vout_at_rise find v(vout) at=t_rise
 meas tran vout_start find v(vout) at=0
 meas tran vout_end find v(vout) at=4u
 echo "vout_start_v = $&vout_start"
@@ -55,7 +61,7 @@ echo "vout_end_v = $&vout_end"
 if abs(vout_start - 0.8) > 0.008
   echo "vout started at $&vout_start V instead of the 0.8 V precharge, so the run is void"
 else
-  echo "pgood_rise_v = $&pgood_rise_v"
+  echo "pgood_rise_v = $&vout_at_rise"
 end
 shell tclsh $ROOT/meas/cpu_mark.tcl cpu.txt
 .endc
