@@ -71,3 +71,4 @@ Benches and measurements
 - **The restart upset the limiter loop.** An unloaded run at -10 dBm settled in its first pass at 2.851 V, and its restart at that level fell to 2.798 V within a microsecond and then overshot to 2.848 V, so no settling pass met the rule (typical). The limiter's own nodes are not part of the precharge, and its operating point at the held output is not its running state under RF ripple. The unloaded run now goes on without a reset, three windows at a time, and settled at 2.851 V.
 - **The bypass gate of stage 7 vanished.** Once ``v7`` was strapped to ``vout`` the core had no ``ms7`` net, and every rf write failed on the missing vector. The count is read from Ms3 to Ms6, and count 7 is the case where none of them is low.
 - **A one-entry vector is a scalar.** ``vector(1)`` in the field deck could not be indexed by the segment script, so the -12 dBm run started from 0 V. The deck gives two entries.
+- **A void power-up run still printed its figure.** The powerup deck named its ``meas`` after the figure, and ``meas`` prints its own result, so a run that lost its precharge (0.5 mV at the first point, once the core took its bias from the reference) still printed ``pgood_rise_v``. The measurement now has another name, and the figure is echoed only from a held precharge. The testmode and powerup decks start the reference from a nodeset, as the rf decks do.
