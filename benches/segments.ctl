@@ -226,6 +226,11 @@ while segment < segment_total
       if vnext > 3.2
         let vnext = 3.2
       end
+      * A falling pass with r near 1 can extrapolate below zero: the restart goes at most
+      * halfway down.
+      if vnext < 0.5*c
+        let vnext = 0.5*c
+      end
       echo "segment $index pass $&pass: windows $&a $&b $&c V, settled $&settled, extrapolated $&vnext V"
 
       if pass > 0
