@@ -171,8 +171,8 @@ A clean clone of the first cut was run as CI runs it (44 minutes on 8 cores, 6 o
    * - V6
      - Md3 to Md6 acted only on a forced count.
      - serious
-     - See the design failures and ``signoff/pending`` for the attempts to let Md follow the field select.
-     - ``rf`` self-selecting segments, which read the count from the Ms gate nets.
+     - Three field rules were tried (the plain rule, an offset engaged with Md, a step up judged from stage k+2), and each left a lower count stable, because Md_k lifts pump node x_k, the compensation gate of stage k+1. Md acts only on a forced count, a departure listed in ``signoff/pending`` with the three attempts.
+     - Scratch runs of the core at -20 dBm, typical, recorded in the design failures. ``rf`` self-selecting segments read the count from the Ms gate nets.
    * - V7
      - The rectifier input was 3.9 kohm at -16 dBm against the 6 kohm that the match was drawn for.
      - serious

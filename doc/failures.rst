@@ -41,10 +41,13 @@ Rectifier and whole-macro benches
 
 - **Floating parked stages leaked.** Compensated stages left floating above the selected tap leaked heavily, so forced count 3 at -20 dBm gave 0.69 V against 1.05 V with ideal switches. Parking is now done by the bypass switches.
 - **Tap-to-vout switches let the upper stages collapse.** A switch from each tap to ``vout`` clamps from one side only, and the upper stages collapsed (0.82 V at -20 dBm). The select now bypasses the next stage, as in the adjustable-stage paper (section 3.1).
-- **Md in the field made the count walk down.** With Md3 to Md6 following the field select, the diode-connected last device lost voltage and the select stepped down a count at a time (forced count 3 at -20 dBm fell from 0.95 to 0.76 V). Md now acts only when a count is forced, which departs from the architecture and is open.
+- **Md in the field made the count walk down.** With Md3 to Md6 following the field select, the diode-connected last device lost voltage and the select stepped down a count at a time (forced count 3 at -20 dBm fell from 0.95 to 0.76 V).
+- **Md cripples the next stage's compensation.** With Md_k on, pump node x_k sits at v_k, and x_k is the forward-compensation gate of the first device of stage k+1. With stage 3 diode-connected and count 4 forced, stage 4 gave -0.30 V against +0.13 V without Md, so the select can step down but never up and every lower count is stable. Three field rules were tried in scratch runs of the core with its match, reference and 5 pF at -20 dBm, typical: the plain rule (Md_k on while ms_k is low and ms_(k-1) is not) stuck at count 3 and 0.69 V; a comparator offset of 25 to 50 mV toward more stages, engaged with Md, held ms3 part-on at count 3 and 0.66 V, where about 0.4 V would be needed; a step up judged from stage k+2, which Md_k leaves alone, reached count 4 at 0.920 V from the seven-stage ramp but stayed at count 3 and 0.702 V from a count-3 start. Md acts only on a forced count, which departs from the architecture and stands in ``signoff/pending``.
+- **Md lowers the forced outputs.** Forced count 3 at -20 dBm gives 0.70 V with Md against 0.87 V without, and forced count 6 at -12 dBm 2.13 V against 2.33 V (scratch runs, typical). The forced neighbours of the tap-error runs therefore read low by about as much, and the tap error that ``rf`` prints is judged against them.
 - **Unmatched comparator halves latched bypasses on.** A weaker diode side lagged. The halves are now matched.
 - **Select hunts at -20 dBm.** Each level-one stage has two stable states, and once shorted it cannot recover while the load needs more than it gives there. At -20 dBm the self-selecting core lands on count 3 at 0.874 V while counts 4 to 6 give about 0.97 V (core only, typical, about 10% tap error). Open (design review L1).
 - **Comparator bias follows tap v2.** The sinks drew 5 to 40 nA each and up to about 400 nA in all, which cost PCE (peak about 11.6% at typical for the core alone, against about 20% with ideal switches). The sinks now mirror the monitor reference at about 2 nA a branch and return through their own net ``vsel``. The rf bench read 13 nA for the five cells at the operating point of its -20 dBm run (typical).
+- **The injection switch detuned the match.** The open switch puts about 56 fF on ``rf`` (106 uA at 0.33 V and 915 MHz), and the match had been centred without it. At -20 dBm, typical, the harvest path then settled on count 3 near 0.6 V. The match capacitor was cut from 10.65 to 8.74 um a side, and the self-selecting segment settles on count 4 at 0.978 V (rf bench, typical).
 - **Match not centred.** The rectifier input was 3.9 kohm at -16 dBm, not the 6 kohm that the 79.3 nH and 300 fF match was drawn for. With the leaner select it reads 4.69 kohm and 0.40 pF (peak bench, typical), still above the 2 kohm aimed at. Open.
 
 - **Whole-macro runs cost about 4 CPU-minutes a simulated microsecond.** The architecture budgeted 1.5. The test path alone adds about 200 kit devices (shifters, stdcell buffers and inverters) that are evaluated at every RF time step even though they are idle in the field. At 30 points an RF cycle a loaded rf run took about 40 CPU-minutes. The benches now use 20 points a cycle, which the architecture allows, and the rf bench has no first pass. The rf bench stayed over its budget of 6 CPU-minutes a run. The integration study, the bench split and the segment restarts that followed are in the integration study and under Benches and measurements below.
@@ -68,6 +71,7 @@ Benches and measurements
 - **meas at time 0 after uic.** ``meas tran ... find ... at=0`` reports "out of interval" after a ``uic`` transient. The first point is read as ``v(vout)[0]``.
 - **One extrapolation was not enough.** On the first-cut core with 10 pF, the restart extrapolated from a 2 us first pass left 2.7% of drift in the self-selecting segment and 4.8% in a forced one (typical, -16 dBm). A pass that has not settled is now restarted once more from its own extrapolation.
 
+- **A falling first pass extrapolated below zero.** At slow_cold, -20 dBm, the windows 0.907, 0.827 and 0.751 V gave r = 0.955, and the restart was set to -0.99 V, which voided the run. A restart now goes at most halfway below the last window.
 - **The restart upset the limiter loop.** An unloaded run at -10 dBm settled in its first pass at 2.851 V, and its restart at that level fell to 2.798 V within a microsecond and then overshot to 2.848 V, so no settling pass met the rule (typical). The limiter's own nodes are not part of the precharge, and its operating point at the held output is not its running state under RF ripple. The unloaded run now goes on without a reset, three windows at a time, and settled at 2.851 V.
 - **The bypass gate of stage 7 vanished.** Once ``v7`` was strapped to ``vout`` the core had no ``ms7`` net, and every rf write failed on the missing vector. The count is read from Ms3 to Ms6, and count 7 is the case where none of them is low.
 - **A one-entry vector is a scalar.** ``vector(1)`` in the field deck could not be indexed by the segment script, so the -12 dBm run started from 0 V. The deck gives two entries.
