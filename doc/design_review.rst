@@ -216,8 +216,8 @@ A clean clone of the first cut was run as CI runs it (44 minutes on 8 cores, 6 o
    * - V15
      - Gear at 20 points an RF cycle read the output about 5% low.
      - serious
-     - RF decks set their own method: trapezoidal at 14 points an RF cycle, chosen by the integration study against trapezoidal at 40 points and gear at 80. The global gear option is gone.
-     - The integration study (``make study``).
+     - RF decks set their own method: trapezoidal at 14 points an RF cycle, chosen by the integration study against trapezoidal at 40 points and gear at 80 on the first-cut core. The global gear option is gone. On the present core the same study reads 14 points 1.5% high at -16 dBm and 11% high at -20 dBm, which is open.
+     - The integration study (``make study``), run on both cores; ``signoff/pending``.
    * - V16
      - Nothing judged the field power-up or the shifters' field levels.
      - serious
