@@ -94,6 +94,12 @@ The second run used the core with the reference-biased select and 5 pF of storag
      - 0.7668
      - 207
    * - trapezoidal
+     - 28
+     - 2.1457
+     - 300
+     - 0.7423
+     - 301
+   * - trapezoidal
      - 40
      - 2.1399
      - 435
@@ -112,7 +118,7 @@ The second run used the core with the reference-biased select and 5 pF of storag
      - 0.7264
      - 773
 
-The two references agree within 0.06% at -16 dBm and 0.24% at -20 dBm. Against trapezoidal at 40 points, 14 points now read the output 1.5% high at -16 dBm and 11.3% high at -20 dBm, and 20 points 0.73% and 5.3% high. The error falls steadily with the step, so it is the method and not a change of selection alone. No step short of 40 points keeps PCE within 1% of the reference at -20 dBm on this core.
+The two references agree within 0.06% at -16 dBm and 0.24% at -20 dBm. Against trapezoidal at 40 points, 14 points now read the output 1.5% high at -16 dBm and 11.3% high at -20 dBm, 20 points 0.73% and 5.3% high, and 28 points 0.27% and 1.9% high (28 points ran apart from the study script, with ``--at points=28``). The error falls steadily with the step, so it is the method and not a change of selection alone. No step short of 40 points keeps PCE within 1% of the reference at -20 dBm on this core.
 
 The RF decks keep 14 points, because 40 points would cost about 2.5 times the CPU of every RF run, and the whole sign-off run is already over its CPU budget at 14. Every rf, peak and field figure of the present core therefore reads high, by about 1.5% in output at -16 dBm and up to about 11% at -20 dBm. This stands in ``signoff/pending`` as open.
 
