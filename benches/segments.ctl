@@ -10,7 +10,7 @@
 * A segment is a first pass (2 us self-selecting, 1 us for a forced neighbour, which starts from the
 * settled selected state), a restart from the extrapolated output with every chain node taken from
 * the end of the first pass, and three settling windows of at least 1 us. A final pass that has not
-* settled is restarted once more from its own extrapolation. Every pass logs its precharge and its
+* settled is restarted from its own extrapolation, at most twice. Every pass logs its precharge and its
 * first point to segments.txt, and each segment writes segment_INDEX.raw and a line
 * segment INDEX POWER FORCED RAW.
 .control
@@ -158,12 +158,12 @@ while segment < segment_total
       let simulated = simulated + time[length(time) - 1]
       let segment_end = time[length(time) - 1]
       delete all
-      let pass = 3
+      let pass = 4
     end
 
     * PASSES
-    * pass 0 is the first pass, 1 and 2 are settling passes.
-    while pass < 3
+    * pass 0 is the first pass, 1 to 3 are settling passes.
+    while pass < 4
       let node = 0
       while node < 15
         let level = levels[node]
@@ -235,12 +235,12 @@ while segment < segment_total
 
       if pass > 0
         if settled > 0
-          let pass = 3
+          let pass = 4
         end
       end
-      if pass < 3
+      if pass < 4
         let pass = pass + 1
-        if pass < 3
+        if pass < 4
 
           * RESTART
           let node = 0
