@@ -76,3 +76,15 @@ Benches and measurements
 - **The bypass gate of stage 7 vanished.** Once ``v7`` was strapped to ``vout`` the core had no ``ms7`` net, and every rf write failed on the missing vector. The count is read from Ms3 to Ms6, and count 7 is the case where none of them is low.
 - **A one-entry vector is a scalar.** ``vector(1)`` in the field deck could not be indexed by the segment script, so the -12 dBm run started from 0 V. The deck gives two entries.
 - **A void power-up run still printed its figure.** The powerup deck named its ``meas`` after the figure, and ``meas`` prints its own result, so a run that lost its precharge (0.5 mV at the first point, once the core took its bias from the reference) still printed ``pgood_rise_v``. The measurement now has another name, and the figure is echoed only from a held precharge. The testmode and powerup decks start the reference from a nodeset, as the rf decks do.
+
+Drawn core
+----------
+
+- **pSD.i and pSD.j on guarded MOS with one gate contact.** The PCell puts the guard ring next to the open gate end, and the ring tap's implant cuts pSD to 0.22 um. Every MOS is drawn with gate contacts at both ends.
+- **M1.b at 0.177 um on the 0.3/0.5 um hv PMOS.** The PCell's gate contact sits too close to the drain contact metal. The script moves the gate contact 20 nm further out of the channel.
+- **M1.d and M2.d on 0.3 um hv devices.** Their contact pads are below the minimum area. The hv devices share wells and ties instead of having their own rings, which leaves room to lengthen the Metal1 pads, and drains and sources leave on Metal2 beside the device.
+- **EXTB.c on the rsil guard ring (extra rules).** The rsil is drawn without a ring, and the ties of the neighbouring NMOS groups serve it.
+- **Cnt.c and Cnt.g2 on the hv taps.** A via painted on a Magic tap replaces the tap's contact, and a 0.6 um tap got only 0.05 um of contact enclosure. The via now sits on metal beside a 0.34 by 0.7 um tap.
+- **LU.a on the first comparator well.** MD made the well too long for one tie at its end, so it moved to a well of its own.
+- **Well, tap and via margins.** NW.e1, pSD.k, V1.c, V2.c1 and TM1.a were each mended by a size or position change.
+- **The select collapses on the extracted core.** With the extracted wiring (19 to 21 fF on the Ms gate nets and about 70 fF on v4 to v6, against 2 to 4 fF estimated in the schematic), the peak run at -16 dBm, typical, fell from 1.93 to 1.27 V at count 4 and did not settle. The schematic's wire-load estimates are raised to the extracted figures.

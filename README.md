@@ -1,9 +1,9 @@
 # lomtap
 
-lomtap is a 915 MHz RF-to-DC harvester hard macro on IHP SG13G2, the supply of a batteryless sensor chip. It takes -24 to -10 dBm from a 50 ohm antenna feed over 0 to 70 C and delivers a harvested output `vout` with a power-good flag. Its rectifier has three fixed and four variable full-wave PMOS Dickson stages and selects its own number of stages (Ms3 to Ms7, with Md3 to Md6 diode-connecting the last active device), so PCE stays near its peak over a wide input span.
+lomtap is a 915 MHz RF-to-DC harvester hard macro on IHP SG13G2, the supply of a batteryless sensor chip. It takes -24 to -10 dBm from a 50 ohm antenna feed over 0 to 70 C and delivers a harvested output `vout` with a power-good flag. Its rectifier has three fixed and four variable full-wave PMOS Dickson stages and selects its own number of stages with the bypass switches Ms3 to Ms6 (Md3 to Md6, which diode-connect the last active device, act only on a count forced in test), so PCE stays near its peak over a wide input span.
 
 ```
- rf_in --[L, Q 30, off-core]--+-- rf --> rect_core: 3 fixed + 4 variable stages, v1..v7 --> Ms3..Ms7 --> vout --+-- storage 10 pF
+ rf_in --[L, Q 30, off-core]--+-- rf --> rect_core: 3 fixed + 4 variable stages, v1..v7 --> Ms3..Ms6 --> vout --+-- storage 5 pF 
                          match |                    Md3..Md6, count overrides                                 +-- limiter (hv shunt)
                          C_m  ===  test_drive --[inject]--+                                                   +-- mon_ref + mon_cmp --> pgood
                                                                                                                +-- discharge (test only)
@@ -53,8 +53,9 @@ The project needs the machine's `signoff` command, which is its sign-off. Only a
 | `xschem/` | leaf cells, the netlist script, and `typeout.tcl`, which types out the monitor, limiter and test-path leaves from their device lists in `xschem/src/` |
 | `spice/` | `rect_core`, the top `lomtap`, the off-core inductor model |
 | `rtl/` | test controller, its Icarus bench and build script |
+| `layout/` | Magic script of the drawn `rect_core`, its LVS schematic script, the own rule script (LU.a, LU.b, wide-metal spacing) and the plot script |
 | `benches/` | ngspice decks and command benches |
 | `meas/` | PCE, settling, tap error, stress and CPU measurements (Tcl) |
-| `tests/` | tcltest cases of the measurements |
-| `signoff/` | configuration, locked limits copy, `pending` |
-| `doc/` | design review table, design failures, recorded runs |
+| `tests/` | tcltest cases of the measurements and of the own rule script, bad layout cases, planted faults |
+| `signoff/` | configurations of the macro and of the drawn core, locked limits copy, `pending` |
+| `doc/` | design review tables, design failures, integration study, crossings, layout plot |
