@@ -89,3 +89,49 @@ These four blocks ran on the design of commit c8df8eb (``tclsh benches/crossings
 The monitor misses its hysteresis at slow_bcs (59.4 mV against 70 mV): the bcs resistors move the rise down to 0.966 V while the fall stays at 0.907 V. The case stands in ``signoff/pending`` beside the hysteresis spread with mismatch.
 
 The whole limiter draws 155 to 218 nA at 2.75 V, which the peak PCE at -12 dBm and above pays for.
+
+Core and test path
+------------------
+
+The core's rf run at -20 dBm into 1 Mohm and the testmode run ran on the design of commit d12954a (``tclsh benches/crossings.tcl core test_path``), before the select was reworked for the extracted wiring. All eight runs fail.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow_cold
+     - fast_hot_low
+     - slow_bcs
+     - fast_wcs
+   * - rf at -20 dBm, self-selecting drift left (%)
+     - 39.8
+     - 2.1
+     - 13.4
+     - 1.9
+   * - testmode rf swing (V peak to peak)
+     - 1.120
+     - 1.093
+     - 1.120
+     - 1.103
+   * - forced tap, count 3 (V)
+     - 0.793
+     - 0.650
+     - 0.804
+     - 0.591
+   * - forced tap, count 7 (V)
+     - 0.919
+     - 0.957
+     - 0.898
+     - 1.002
+   * - injection switch stress (%)
+     - 68.5
+     - 68.4
+     - 68.4
+     - 79.0
+   * - testmode stress (%)
+     - 56.8
+     - 54.4
+     - 55.8
+     - 56.0
+
+No rf run settled, so none printed an output or a tap error. No testmode run printed a pad error, because every count but count 7 at fast_wcs leaves its tap under 1 V, the same failure as at the three main corners (``test_pad`` in ``signoff/pending``).
