@@ -30,7 +30,7 @@ C {devices/lab_pin.sym} 920 230 0 0 {name=l21 lab=vsel}
 C {devices/lab_pin.sym} 920 200 0 0 {name=l22 lab=vss}
 T {f7 is high for every forced count, so fz low lets the selects below be held off} 840 250 0 0 0.2 0.2 {}
 T {WIRE LOADS} 1120 -90 0 0 0.3 0.3 {}
-C {devices/capa.sym} 1200 0 0 0 {name=C1 value=3f m=1}
+C {devices/capa.sym} 1200 0 0 0 {name=C1 value=12f m=1}
 C {devices/lab_pin.sym} 1200 -30 0 0 {name=l23 lab=fz}
 C {devices/lab_pin.sym} 1200 30 0 0 {name=l24 lab=vss}
 T {wire-load estimate: fz along the select row} 1140 50 0 0 0.2 0.2 {}
@@ -46,3 +46,16 @@ C {devices/lab_pin.sym} 1520 170 0 0 {name=l31 lab=na}
 C {devices/lab_pin.sym} 1480 200 0 0 {name=l32 lab=nbias}
 C {devices/lab_pin.sym} 1520 230 0 0 {name=l33 lab=vsel}
 C {devices/lab_pin.sym} 1520 200 0 0 {name=l34 lab=vss}
+C {devices/capa.sym} 1200 400 0 0 {name=C2 value=7f m=1}
+C {devices/lab_pin.sym} 1200 370 0 0 {name=l100 lab=na}
+C {devices/lab_pin.sym} 1200 430 0 0 {name=l101 lab=vss}
+T {wire-load estimate: diode node to the cell below} 1140 450 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1500 400 0 0 {name=C3 value=8f m=1}
+C {devices/lab_pin.sym} 1500 370 0 0 {name=l102 lab=vout}
+C {devices/lab_pin.sym} 1500 430 0 0 {name=l103 lab=vss}
+T {wire-load estimate: vout strap share} 1440 450 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1500 800 0 0 {name=C4 value=12f m=1}
+C {devices/lab_pin.sym} 1500 770 0 0 {name=l106 lab=nbias}
+C {devices/lab_pin.sym} 1500 830 0 0 {name=l107 lab=vss}
+T {wire-load estimate: bias line share} 1440 850 0 0 0.2 0.2 {}
+T {sized from the extracted core, coupling counted to vss} 1120 1150 0 0 0.2 0.2 {}

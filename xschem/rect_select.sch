@@ -121,11 +121,52 @@ C {devices/lab_pin.sym} 3920 230 0 0 {name=l71 lab=vsel}
 C {devices/lab_pin.sym} 3920 200 0 0 {name=l72 lab=vss}
 T {off for a forced count, so MP cannot fight the count override} 3840 250 0 0 0.2 0.2 {}
 T {WIRE LOADS} 2620 -90 0 0 0.3 0.3 {}
-C {devices/capa.sym} 2700 0 0 0 {name=C1 value=2f m=1}
+C {devices/capa.sym} 2700 0 0 0 {name=C1 value=20f m=1}
 C {devices/lab_pin.sym} 2700 -30 0 0 {name=l51 lab=ms}
 C {devices/lab_pin.sym} 2700 30 0 0 {name=l52 lab=vss}
 T {wire-load estimate: MS gate net} 2640 50 0 0 0.2 0.2 {}
-C {devices/capa.sym} 3300 0 0 0 {name=C3 value=2f m=1}
+C {devices/capa.sym} 3300 0 0 0 {name=C3 value=15f m=1}
 C {devices/lab_pin.sym} 3300 -30 0 0 {name=l55 lab=gb}
 C {devices/lab_pin.sym} 3300 30 0 0 {name=l56 lab=vss}
 T {wire-load estimate: gate line to the stage} 3240 50 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2700 400 0 0 {name=C4 value=24f m=1}
+C {devices/lab_pin.sym} 2700 370 0 0 {name=l100 lab=a}
+C {devices/lab_pin.sym} 2700 430 0 0 {name=l101 lab=vss}
+T {wire-load estimate: tap a along the select row} 2640 450 0 0 0.2 0.2 {}
+C {devices/capa.sym} 3000 400 0 0 {name=C5 value=22f m=1}
+C {devices/lab_pin.sym} 3000 370 0 0 {name=l102 lab=c}
+C {devices/lab_pin.sym} 3000 430 0 0 {name=l103 lab=vss}
+T {wire-load estimate: tap c along the select row} 2940 450 0 0 0.2 0.2 {}
+C {devices/capa.sym} 3300 400 0 0 {name=C6 value=14f m=1}
+C {devices/lab_pin.sym} 3300 370 0 0 {name=l104 lab=na}
+C {devices/lab_pin.sym} 3300 430 0 0 {name=l105 lab=vss}
+T {wire-load estimate: diode node to the next cell} 3240 450 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2700 800 0 0 {name=C7 value=18f m=1}
+C {devices/lab_pin.sym} 2700 770 0 0 {name=l106 lab=nc}
+C {devices/lab_pin.sym} 2700 830 0 0 {name=l107 lab=vss}
+T {wire-load estimate: diode node from the next cell} 2640 850 0 0 0.2 0.2 {}
+C {devices/capa.sym} 3000 800 0 0 {name=C8 value=12f m=1}
+C {devices/lab_pin.sym} 3000 770 0 0 {name=l108 lab=r}
+C {devices/lab_pin.sym} 3000 830 0 0 {name=l109 lab=vss}
+T {wire-load estimate: fast turn-on node} 2940 850 0 0 0.2 0.2 {}
+C {devices/capa.sym} 3300 800 0 0 {name=C9 value=10f m=1}
+C {devices/lab_pin.sym} 3300 770 0 0 {name=l110 lab=fb}
+C {devices/lab_pin.sym} 3300 830 0 0 {name=l111 lab=vss}
+T {wire-load estimate: inverted force line} 3240 850 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2700 1200 0 0 {name=C10 value=8f m=1}
+C {devices/lab_pin.sym} 2700 1170 0 0 {name=l112 lab=vout}
+C {devices/lab_pin.sym} 2700 1230 0 0 {name=l113 lab=vss}
+T {wire-load estimate: vout strap share} 2640 1250 0 0 0.2 0.2 {}
+C {devices/capa.sym} 3000 1200 0 0 {name=C11 value=28f m=1}
+C {devices/lab_pin.sym} 3000 1170 0 0 {name=l114 lab=fz}
+C {devices/lab_pin.sym} 3000 1230 0 0 {name=l115 lab=vss}
+T {wire-load estimate: fz along the select row} 2940 1250 0 0 0.2 0.2 {}
+C {devices/capa.sym} 3300 1200 0 0 {name=C12 value=15f m=1}
+C {devices/lab_pin.sym} 3300 1170 0 0 {name=l116 lab=f}
+C {devices/lab_pin.sym} 3300 1230 0 0 {name=l117 lab=vss}
+T {wire-load estimate: force line from the pin} 3240 1250 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2700 1600 0 0 {name=C13 value=12f m=1}
+C {devices/lab_pin.sym} 2700 1570 0 0 {name=l118 lab=nbias}
+C {devices/lab_pin.sym} 2700 1630 0 0 {name=l119 lab=vss}
+T {wire-load estimate: bias line share} 2640 1650 0 0 0.2 0.2 {}
+T {sized from the extracted core, coupling counted to vss} 2620 1950 0 0 0.2 0.2 {}

@@ -32,15 +32,16 @@ C {devices/lab_pin.sym} 900 -30 0 0 {name=l11 lab=v}
 C {devices/lab_pin.sym} 900 30 0 0 {name=l12 lab=vss}
 T {100 fF hold} 860 50 0 0 0.2 0.2 {}
 T {WIRE LOADS} 1120 -90 0 0 0.3 0.3 {}
-C {devices/capa.sym} 1200 0 0 0 {name=C3 value=4f m=1}
+C {devices/capa.sym} 1200 0 0 0 {name=C3 value=3.5f m=1}
 C {devices/lab_pin.sym} 1200 -30 0 0 {name=l13 lab=rf}
 C {devices/lab_pin.sym} 1200 30 0 0 {name=l14 lab=vss}
 T {wire-load estimate: rf strap across the stage pitch} 1140 50 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1500 0 0 0 {name=C4 value=3f m=1}
+C {devices/capa.sym} 1500 0 0 0 {name=C4 value=20f m=1}
 C {devices/lab_pin.sym} 1500 -30 0 0 {name=l15 lab=x}
 C {devices/lab_pin.sym} 1500 30 0 0 {name=l16 lab=vss}
-T {wire-load estimate: pump node, devices to plate} 1440 50 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1800 0 0 0 {name=C5 value=2f m=1}
+T {wire-load estimate: pump node, devices to plate; with the schematic junctions it gives the 247 fF at rf of the extracted core} 1440 50 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1800 0 0 0 {name=C5 value=22f m=1}
 C {devices/lab_pin.sym} 1800 -30 0 0 {name=l17 lab=v}
 C {devices/lab_pin.sym} 1800 30 0 0 {name=l18 lab=vss}
-T {wire-load estimate: tap to next stage and select} 1740 50 0 0 0.2 0.2 {}
+T {wire-load estimate: tap strap to the next stage; the select row adds its share} 1740 50 0 0 0.2 0.2 {}
+T {sized from the extracted core, coupling counted to vss} 1120 110 0 0 0.2 0.2 {}
