@@ -29,32 +29,25 @@ set devices {
     rect_select MF  sg13_hv_nmos 1     0.6   {ms f vsel vss}
     rect_select MFA sg13_hv_pmos 0.5   0.5   {fm f c c}
     rect_select MFB sg13_hv_pmos 0.5   0.5   {ms fz fm c}
-    rect_select MR  sg13_hv_pmos 0.3   6     {r nc a a}
-    rect_select MRS sg13_hv_nmos 0.3   4     {r nbias vsel vss}
-    rect_select MP  sg13_hv_nmos 0.3   1     {ms r pe vss}
-    rect_select MPE sg13_hv_nmos 0.3   1     {pe fz vsel vss}
+    rect_select CB  cap_cmim     4.4   11    {a na}
     rect_exit   R1  rsil         4     0.5   {a vout vss}
     rect_exit   MZP sg13_hv_pmos 0.3   0.5   {fz f vout vout}
     rect_exit   MZN sg13_hv_nmos 0.3   0.6   {fz f vsel vss}
-    rect_exit   MA  sg13_hv_pmos 0.3   6     {na na a a}
-    rect_exit   MAS sg13_hv_nmos 0.3   4     {na nbias vsel vss}
 }
 
 # FLOORPLAN
 # Every cell sits in its own column of one pitch, so the taps repeat exactly. A row holds
 # groups: the hv devices of a group share one well or one substrate tie, and the stage
-# devices each keep their own guard ring. The comparator loads MR and MA share their well
-# side by side, and the mirror sinks are placed MAS, MCS, MRS so that the centroid of the
-# pair falls on MCS.
+# devices each keep their own guard ring.
 set pitch 37.0
 set columns {xs1 0 xs2 1 xs3 2 xs4 3 xs5 4 xs6 5 xs7 6 xsel3 2 xsel4 3 xsel5 4 xsel6 5 xexit 6}
 set rows {
     A  {rect_stage1 {{M1} {M2}} rect_stage {{M1} {M2}}}
-    B1 {rect_select {{MR MA} {MC MS}} rect_exit {{MA}}}
+    B1 {rect_select {{MA} {MC MS}}}
     B2 {rect_select {{MFA MFB} {MIP} {MK} {MD}} rect_exit {{MZP} {R1}}}
-    B3 {rect_select {{MAS MCS MRS} {MF MP MPE MIN}} rect_exit {{MAS MZN}}}
+    B3 {rect_select {{MAS MCS} {MF MIN}} rect_exit {{MZN}}}
 }
-set caps {rect_stage1 {C1 C2} rect_stage {C1 C2} rect_select {CG}}
+set caps {rect_stage1 {C1 C2} rect_stage {C1 C2} rect_select {CG CB}}
 set labelled {ms3 ms4 ms5 ms6}
 
 # GEOMETRY
@@ -213,7 +206,7 @@ foreach {inst column} $columns {
     set cell [lindex [dict get $instances $inst] 0]
     if {![dict exists $caps $cell]} { continue }
     set x [expr {$column * $pitch + 1.0}]
-    if {[string match xsel* $inst]} { set x [expr {$column * $pitch + 25.6}] }
+    if {[string match xsel* $inst]} { set x [expr {$column * $pitch + 24.8}] }
     foreach name [dict get $caps $cell] {
         lassign [dict get $table $cell $name] type w l
         place ${inst}_$name $type $w $l $x 0

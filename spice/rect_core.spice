@@ -16,10 +16,10 @@ xs7 rf v6 x6 v6 x7 v7 vss rect_stage
 * half of vout, and 7 when there is none. v7 is strapped to vout. The comparator sinks mirror the monitor reference (nbias)
 * and return through vsel. A forced count k raises f_k up to f7, and only then do Md3 to Md6
 * diode-connect the last device of the stages from k upward.
-xsel3 v3 v4 v2 gb3 ms3 vout n3 n4 f3 fz nbias vsel vss rect_select
-xsel4 v4 v5 v3 gb4 ms4 vout n4 n5 f4 fz nbias vsel vss rect_select
-xsel5 v5 v6 v4 gb5 ms5 vout n5 n6 f5 fz nbias vsel vss rect_select
-xsel6 v6 v7 v5 gb6 ms6 vout n6 n7 f6 fz nbias vsel vss rect_select
-xexit v7 vout f7 fz vsel vss n7 nbias rect_exit
+xsel3 v3 v4 v2 gb3 ms3 vout f3 fz nbias vsel vss rect_select
+xsel4 v4 v5 v3 gb4 ms4 vout f4 fz nbias vsel vss rect_select
+xsel5 v5 v6 v4 gb5 ms5 vout f5 fz nbias vsel vss rect_select
+xsel6 v6 v7 v5 gb6 ms6 vout f6 fz nbias vsel vss rect_select
+xexit v7 vout f7 fz vsel vss rect_exit
 
 .ends rect_core

@@ -10,8 +10,6 @@ C {devices/ipin.sym} -400 -220 0 0 {name=p5 lab=f}
 C {devices/iopin.sym} -400 -180 0 0 {name=p6 lab=fz}
 C {devices/iopin.sym} -400 -100 0 0 {name=p8 lab=vsel}
 C {devices/iopin.sym} -400 -60 0 0 {name=p9 lab=vss}
-C {devices/iopin.sym} -400 -420 0 0 {name=p10 lab=na}
-C {devices/ipin.sym} -400 -460 0 0 {name=p11 lab=nbias}
 T {OUTPUT STRAP} -80 -90 0 0 0.3 0.3 {}
 C {sg13g2_pr/rsil.sym} 0 0 0 0 {name=R1 w=4e-6 l=0.5e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 lab=a}
@@ -34,28 +32,8 @@ C {devices/capa.sym} 1200 0 0 0 {name=C1 value=12f m=1}
 C {devices/lab_pin.sym} 1200 -30 0 0 {name=l23 lab=fz}
 C {devices/lab_pin.sym} 1200 30 0 0 {name=l24 lab=vss}
 T {wire-load estimate: fz along the select row} 1140 50 0 0 0.2 0.2 {}
-T {DIODE OF TAP V7} 1420 -90 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 0 0 0 {name=MA l=6u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1520 -30 0 0 {name=l27 lab=a}
-C {devices/lab_pin.sym} 1480 0 0 0 {name=l28 lab=na}
-C {devices/lab_pin.sym} 1520 30 0 0 {name=l29 lab=na}
-C {devices/lab_pin.sym} 1520 0 0 0 {name=l30 lab=a}
-T {as in every select, read by the select below} 1440 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 200 0 0 {name=MAS l=4u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1520 170 0 0 {name=l31 lab=na}
-C {devices/lab_pin.sym} 1480 200 0 0 {name=l32 lab=nbias}
-C {devices/lab_pin.sym} 1520 230 0 0 {name=l33 lab=vsel}
-C {devices/lab_pin.sym} 1520 200 0 0 {name=l34 lab=vss}
-C {devices/capa.sym} 1200 400 0 0 {name=C2 value=7f m=1}
-C {devices/lab_pin.sym} 1200 370 0 0 {name=l100 lab=na}
-C {devices/lab_pin.sym} 1200 430 0 0 {name=l101 lab=vss}
-T {wire-load estimate: diode node to the cell below} 1140 450 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1500 400 0 0 {name=C3 value=8f m=1}
+C {devices/capa.sym} 1500 400 0 0 {name=C2 value=8f m=1}
 C {devices/lab_pin.sym} 1500 370 0 0 {name=l102 lab=vout}
 C {devices/lab_pin.sym} 1500 430 0 0 {name=l103 lab=vss}
 T {wire-load estimate: vout strap share} 1440 450 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1500 800 0 0 {name=C4 value=12f m=1}
-C {devices/lab_pin.sym} 1500 770 0 0 {name=l106 lab=nbias}
-C {devices/lab_pin.sym} 1500 830 0 0 {name=l107 lab=vss}
-T {wire-load estimate: bias line share} 1440 850 0 0 0.2 0.2 {}
 T {sized from the extracted core, coupling counted to vss} 1120 1150 0 0 0.2 0.2 {}

@@ -10,8 +10,6 @@ C {devices/iopin.sym} -400 -420 0 0 {name=p3 lab=vprev}
 C {devices/iopin.sym} -400 -380 0 0 {name=p4 lab=gb}
 C {devices/iopin.sym} -400 -340 0 0 {name=p5 lab=ms}
 C {devices/iopin.sym} -400 -300 0 0 {name=p6 lab=vout}
-C {devices/iopin.sym} -400 -540 0 0 {name=p13 lab=na}
-C {devices/ipin.sym} -400 -580 0 0 {name=p14 lab=nc}
 C {devices/ipin.sym} -400 -220 0 0 {name=p8 lab=f}
 C {devices/ipin.sym} -400 -180 0 0 {name=p9 lab=fz}
 C {devices/ipin.sym} -400 -140 0 0 {name=p10 lab=nbias}
@@ -30,7 +28,7 @@ C {devices/lab_pin.sym} 320 -30 0 0 {name=l5 lab=a}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l6 lab=na}
 C {devices/lab_pin.sym} 320 30 0 0 {name=l7 lab=na}
 C {devices/lab_pin.sym} 320 0 0 0 {name=l8 lab=a}
-T {diode of tap a, also read by the select below} 220 50 0 0 0.2 0.2 {}
+T {diode of tap a} 220 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 200 0 0 {name=MAS l=4u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 170 0 0 {name=l9 lab=na}
 C {devices/lab_pin.sym} 280 200 0 0 {name=l10 lab=nbias}
@@ -49,6 +47,10 @@ C {devices/lab_pin.sym} 580 200 0 0 {name=l18 lab=nbias}
 C {devices/lab_pin.sym} 620 230 0 0 {name=l19 lab=vsel}
 C {devices/lab_pin.sym} 620 200 0 0 {name=l20 lab=vss}
 T {about 2 nA at typical} 540 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 300 400 0 0 {name=CB model=cap_cmim w=4.4e-6 l=11e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 300 370 0 0 {name=l200 lab=a}
+C {devices/lab_pin.sym} 300 430 0 0 {name=l201 lab=na}
+T {75 fF: na follows a falling tap at once, where MAS alone slews about 15 mV/us} 220 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 0 0 0 {name=MIP l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 -30 0 0 {name=l21 lab=vout}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l22 lab=f}
@@ -95,31 +97,6 @@ C {devices/lab_pin.sym} 2380 200 0 0 {name=l48 lab=fz}
 C {devices/lab_pin.sym} 2420 230 0 0 {name=l49 lab=ms}
 C {devices/lab_pin.sym} 2420 200 0 0 {name=l50 lab=c}
 T {f low with another count forced (fz low): MS off} 2340 250 0 0 0.2 0.2 {}
-T {FAST TURN-ON} 3520 -90 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3600 0 0 0 {name=MR l=6u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 3620 -30 0 0 {name=l57 lab=a}
-C {devices/lab_pin.sym} 3580 0 0 0 {name=l58 lab=nc}
-C {devices/lab_pin.sym} 3620 30 0 0 {name=l59 lab=r}
-C {devices/lab_pin.sym} 3620 0 0 0 {name=l60 lab=a}
-T {matched to the diode of tap c: r rises fast once a stands above c} 3540 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3600 200 0 0 {name=MRS l=4u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 3620 170 0 0 {name=l61 lab=r}
-C {devices/lab_pin.sym} 3580 200 0 0 {name=l62 lab=nbias}
-C {devices/lab_pin.sym} 3620 230 0 0 {name=l63 lab=vsel}
-C {devices/lab_pin.sym} 3620 200 0 0 {name=l64 lab=vss}
-T {as MAS} 3540 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3900 0 0 0 {name=MP l=1u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 3920 -30 0 0 {name=l65 lab=ms}
-C {devices/lab_pin.sym} 3880 0 0 0 {name=l66 lab=r}
-C {devices/lab_pin.sym} 3920 30 0 0 {name=l67 lab=pe}
-C {devices/lab_pin.sym} 3920 0 0 0 {name=l68 lab=vss}
-T {pulls ms down in well under 1 us; MCS alone needs about 10 us} 3840 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3900 200 0 0 {name=MPE l=1u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 3920 170 0 0 {name=l69 lab=pe}
-C {devices/lab_pin.sym} 3880 200 0 0 {name=l70 lab=fz}
-C {devices/lab_pin.sym} 3920 230 0 0 {name=l71 lab=vsel}
-C {devices/lab_pin.sym} 3920 200 0 0 {name=l72 lab=vss}
-T {off for a forced count, so MP cannot fight the count override} 3840 250 0 0 0.2 0.2 {}
 T {WIRE LOADS} 2620 -90 0 0 0.3 0.3 {}
 C {devices/capa.sym} 2700 0 0 0 {name=C1 value=20f m=1}
 C {devices/lab_pin.sym} 2700 -30 0 0 {name=l51 lab=ms}
@@ -141,14 +118,6 @@ C {devices/capa.sym} 3300 400 0 0 {name=C6 value=14f m=1}
 C {devices/lab_pin.sym} 3300 370 0 0 {name=l104 lab=na}
 C {devices/lab_pin.sym} 3300 430 0 0 {name=l105 lab=vss}
 T {wire-load estimate: diode node to the next cell} 3240 450 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2700 800 0 0 {name=C7 value=18f m=1}
-C {devices/lab_pin.sym} 2700 770 0 0 {name=l106 lab=nc}
-C {devices/lab_pin.sym} 2700 830 0 0 {name=l107 lab=vss}
-T {wire-load estimate: diode node from the next cell} 2640 850 0 0 0.2 0.2 {}
-C {devices/capa.sym} 3000 800 0 0 {name=C8 value=12f m=1}
-C {devices/lab_pin.sym} 3000 770 0 0 {name=l108 lab=r}
-C {devices/lab_pin.sym} 3000 830 0 0 {name=l109 lab=vss}
-T {wire-load estimate: fast turn-on node} 2940 850 0 0 0.2 0.2 {}
 C {devices/capa.sym} 3300 800 0 0 {name=C9 value=10f m=1}
 C {devices/lab_pin.sym} 3300 770 0 0 {name=l110 lab=fb}
 C {devices/lab_pin.sym} 3300 830 0 0 {name=l111 lab=vss}
