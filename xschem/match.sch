@@ -11,8 +11,8 @@ C {devices/ind.sym} 0 0 0 0 {name=XL1 value="lomtap_ind l=82n" format="@name @pi
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 lab=rf_in}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l2 lab=rf}
 T {79.3 nH off-core, Q 30: L-section to about 6 kohm at -16 dBm} -80 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 0 0 0 {name=C1 model=cap_cmim w=8.74e-6 l=8.74e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 0 0 0 {name=C1 model=cap_cmim w=4.05e-6 l=4.05e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 -30 0 0 {name=l3 lab=rf}
 C {devices/lab_pin.sym} 300 30 0 0 {name=l4 lab=vss}
-T {side cut from 10.65 um by the 56 fF that the open injection switch puts on rf} 220 50 0 0 0.2 0.2 {}
+T {25 fF: the core with its extracted wiring and the open injection switch already hold about 300 fF at rf} 220 50 0 0 0.2 0.2 {}
 C {devices/code.sym} -400 200 0 0 {name=INDUCTOR only_toplevel=false value=".include spice/inductor.spice"}
