@@ -45,14 +45,15 @@ let period = 1/915e6
 let tstep = period/14
 set tstep = "$&tstep"
 save v(vout) v(pgood)
-tran $tstep 4u 0 $tstep
+* The chain dips for about 2.5 us after the precharge while the select settles, so the run is 8 us.
+tran $tstep 8u 0 $tstep
 
 * first rise of pgood, taken where it crosses half of vout
 let pgood_over_half = v(pgood) - v(vout)/2
 meas tran t_rise when pgood_over_half=0 rise=1
 meas tran vout_at_rise find v(vout) at=t_rise
 meas tran vout_start find v(vout) at=0
-meas tran vout_end find v(vout) at=4u
+meas tran vout_end find v(vout) at=8u
 echo "vout_start_v = $&vout_start"
 echo "vout_end_v = $&vout_end"
 
