@@ -44,6 +44,10 @@ Rectifier and whole-macro benches
 - **Md in the field made the count walk down.** With Md3 to Md6 following the field select, the diode-connected last device lost voltage and the select stepped down a count at a time (forced count 3 at -20 dBm fell from 0.95 to 0.76 V).
 - **Md cripples the next stage's compensation.** With Md_k on, pump node x_k sits at v_k, and x_k is the forward-compensation gate of the first device of stage k+1. With stage 3 diode-connected and count 4 forced, stage 4 gave -0.30 V against +0.13 V without Md, so the select can step down but never up and every lower count is stable. Three field rules were tried in scratch runs of the core with its match, reference and 5 pF at -20 dBm, typical: the plain rule (Md_k on while ms_k is low and ms_(k-1) is not) stuck at count 3 and 0.69 V; a comparator offset of 25 to 50 mV toward more stages, engaged with Md, held ms3 part-on at count 3 and 0.66 V, where about 0.4 V would be needed; a step up judged from stage k+2, which Md_k leaves alone, reached count 4 at 0.920 V from the seven-stage ramp but stayed at count 3 and 0.702 V from a count-3 start. Md acts only on a forced count, which departs from the architecture and stands in ``signoff/pending``.
 - **Md lowers the forced outputs.** Forced count 3 at -20 dBm gives 0.70 V with Md against 0.87 V without, and forced count 6 at -12 dBm 2.13 V against 2.33 V (scratch runs, typical). The forced neighbours of the tap-error runs therefore read low by about as much, and the tap error that ``rf`` prints is judged against them.
+- **Fast turn-on latched the bypass.** The fast turn-on branch (MR, MRS, MP and MPE) fired whenever tap a stood above tap c, which is also the state of a settled bypass, so a bypassed stage that pumped back was never released and the count could only fall. The branch was removed.
+- **Diode nodes lagged falling taps.** At 0.5 nA into about 30 fF the comparator's diode node slewed about 15 mV/us, so after a tap fell the comparator favoured the bypass for tens of microseconds. A 75 fF bootstrap capacitor from the tap to the diode node lets a stage that pumps back through Ms release its switch.
+- **A held count 7 left the top stage collapsed.** A start-up hold on the bypass while ``vout`` lagged kept count 7, but with level-one compensation a stage whose output lies below its input is a weak source, so ``vout`` stayed at 0.65 to 0.79 V at -20 dBm with v6 at 1.2 to 1.3 V. Only a bypass that is later released lifts it, so the hold was dropped. A fast turn-on referred to a ``vout`` diode rarely fired, because that node (about 115 fF at 0.5 nA) lagged and was kicked up by rising taps.
+- **Low output at fast_hot is the chain.** At -10 dBm unloaded, fast_hot, the output is 2.30 V with or without the bypass switches (scratch run), so the cause is stage leakage at 70 C. Open.
 - **Unmatched comparator halves latched bypasses on.** A weaker diode side lagged. The halves are now matched.
 - **Select hunts at -20 dBm.** Each level-one stage has two stable states, and once shorted it cannot recover while the load needs more than it gives there. At -20 dBm the self-selecting core lands on count 3 at 0.874 V while counts 4 to 6 give about 0.97 V (core only, typical, about 10% tap error). Open (design review L1).
 - **Comparator bias follows tap v2.** The sinks drew 5 to 40 nA each and up to about 400 nA in all, which cost PCE (peak about 11.6% at typical for the core alone, against about 20% with ideal switches). The sinks now mirror the monitor reference at about 2 nA a branch and return through their own net ``vsel``. The rf bench read 13 nA for the five cells at the operating point of its -20 dBm run (typical).
@@ -87,4 +91,4 @@ Drawn core
 - **Cnt.c and Cnt.g2 on the hv taps.** A via painted on a Magic tap replaces the tap's contact, and a 0.6 um tap got only 0.05 um of contact enclosure. The via now sits on metal beside a 0.34 by 0.7 um tap.
 - **LU.a on the first comparator well.** MD made the well too long for one tie at its end, so it moved to a well of its own.
 - **Well, tap and via margins.** NW.e1, pSD.k, V1.c, V2.c1 and TM1.a were each mended by a size or position change.
-- **The select collapses on the extracted core.** With the extracted wiring (19 to 21 fF on the Ms gate nets and about 70 fF on v4 to v6, against 2 to 4 fF estimated in the schematic), the peak run at -16 dBm, typical, fell from 1.93 to 1.27 V at count 4 and did not settle. The schematic's wire-load estimates are raised to the extracted figures.
+- **The extracted wiring detuned the match.** With the extracted core, the peak run at -16 dBm, typical, fell from 1.93 to 1.27 V at count 4 and did not settle. The drawn core holds 247 fF at ``rf`` (zero bias) against 160 fF in the schematic, because the pump-node wiring adds about 26 fF a stage through the pump capacitors, and the chain then collapsed at forced counts 5 to 7 too (forced 7 fell from 1.43 to 0.65 V in 6 us). The schematic's wire loads are raised to the extracted figures (20 fF on the pump nodes, so that the schematic holds 251 fF at ``rf``, 22 fF a stage on the taps, 20 fF on the Ms gates), and the match capacitor is cut from 116 to 25 fF. A scratch run with the new match settled at count 7 and 2.18 V at -16 dBm, typical.
