@@ -176,7 +176,7 @@ A clean clone of the first cut was run as CI runs it (44 minutes on 8 cores, 6 o
    * - V7
      - The rectifier input was 3.9 kohm at -16 dBm against the 6 kohm that the match was drawn for.
      - serious
-     - The chain is sized toward 2 kohm at -16 dBm, and the match is to be re-centred at the typical cap corner once the input has settled.
+     - The match is re-centred for the core's extracted wiring and the open injection switch (capacitor cut from 116 to 25 fF). The chain is not yet re-sized toward 2 kohm, and the input stands near 3 to 5 kohm (``signoff/pending``).
      - ``peak`` prints ``rf_rin_kohm`` and ``rf_c_pf`` at every corner.
    * - V8
      - The injected swing at ``rf`` was 0.59 V peak to peak at typical, the forced taps reached 0.24 to 0.74 V and the pad did not follow the tap.
@@ -201,7 +201,7 @@ A clean clone of the first cut was run as CI runs it (44 minutes on 8 cores, 6 o
    * - V12
      - No schematic carried estimated wire loads.
      - moderate
-     - Every leaf carries wire loads as capacitors to ``vss``, the pump nodes and ``rf`` first. The LVS schematic of the drawn core leaves them out.
+     - Every leaf carries wire loads as capacitors to ``vss``, the pump nodes and ``rf`` first. The core's estimates are raised to the extracted wiring of the drawn core. The LVS schematic of the drawn core leaves them out.
      - Every bench that runs the leaves.
    * - V13
      - The peak deck had no injection switch, multiplexer or discharge switch, so neither their ``rf`` capacitance nor their leakage was counted.
