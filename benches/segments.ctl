@@ -33,6 +33,10 @@ let attempt = 0
 let segment = 0
 let simulated = 0
 let segment_end = 0
+let last_c = 0
+let retried = 0
+let held = 1
+let again = 0
 if segment_total > 0
   echo "run $&rload_value" > segments.txt
 end
@@ -100,6 +104,7 @@ while segment < segment_total
     * or nine have run.
     let pass = 0
     let settled = 0
+    let retried = 0
     if rload_value > 1e9
       let node = 0
       while node < 15
@@ -183,19 +188,48 @@ while segment < segment_total
       tran $tstep $run_length 0 $tstep
       let simulated = simulated + run_length
       let start_level = v(vout)[0]
-      if pass = 0
-        echo "pass first $index $&target $&start_level" >> segments.txt
-      else
-        echo "pass final $index $&target $&start_level" >> segments.txt
-      end
-
-      * A transient operating point drops every .ic, and the run is then void: stop here, and
-      * the measurement reports it from the pass line.
+      let held = 1
       if abs(start_level - target) > 0.01*target + 1e-3
-        echo "segment $index pass $&pass started at $&start_level V against its precharge of $&target V: run void"
-        quit 1
+        let held = 0
       end
 
+      * A transient operating point drops every .ic. A settling pass that lost its precharge runs
+      * once more from the last window without extrapolation, whose operating point differs. Any
+      * other lost precharge voids the run, and the measurement reports it from the pass line.
+      let again = 0
+      if held = 0
+        if pass > 0
+          if retried = 0
+            let again = 1
+          end
+        end
+      end
+      if again = 0
+        if pass = 0
+          echo "pass first $index $&target $&start_level" >> segments.txt
+        else
+          echo "pass final $index $&target $&start_level" >> segments.txt
+        end
+        if held = 0
+          echo "segment $index pass $&pass started at $&start_level V against its precharge of $&target V: run void"
+          quit 1
+        end
+      end
+      if again > 0
+        echo "segment $index pass $&pass started at $&start_level V against its precharge of $&target V: run again from the last window"
+        let retried = 1
+        let node = 0
+        while node < 15
+          let level = levels[node]*last_c/target
+          set node = "$&node"
+          let levels[$node] = level
+          let node = node + 1
+        end
+        let target = last_c
+        destroy all
+      end
+
+      if again = 0
       * SETTLING AND EXTRAPOLATION
       let third = run_length/3
       let w1 = third
@@ -251,8 +285,10 @@ while segment < segment_total
             let node = node + 1
           end
           let target = vnext
+          let last_c = c
           destroy all
         end
+      end
       end
     end
 
