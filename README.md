@@ -13,25 +13,23 @@ lomtap is a 915 MHz RF-to-DC harvester hard macro on IHP SG13G2, the supply of a
 
 ## Results
 
-All figures come from the schematic, because no layout is drawn yet. They were read from a clean-clone run of `make test` on this design (49 minutes on 8 cores, with a few rf runs stopped partway) and from `signoff sim` runs of single benches. The complete table is written by `signoff run signoff/lomtap.toml` to `build/signoff/lomtap/spec/table.md`. Rows that are not met stand in `signoff/pending` with their reasons.
+The rectifier core is drawn (`layout/rect_core.tcl`): 16,815 um2, DRC clean in the kit's KLayout decks and LVS matched (`signoff run signoff/rect_core.toml`, SIGNOFF PASS). Every bench that holds `rect_core` now simulates its extracted netlist. The figures below were read from single `signoff sim` runs of this design, one bench at one corner, and say whether the core was the schematic or the extracted layout. The complete table is written by `signoff run signoff/lomtap.toml` to `build/signoff/lomtap/spec/table.md`. Rows that are not met, or not yet run on the present select, stand in `signoff/pending` with their reasons.
 
-| Row | Limit | Result | Corners run |
+| Row | Limit | Result | Run |
 |---|---|---|---|
-| Power-good rising threshold (monitor) | 0.9 to 1.1 V | 0.981 to 1.005 V, met | all three |
-| Power-good hysteresis | 70 to 130 mV | 92.4 to 125.9 mV, met | all three |
-| Rising threshold, 10 mismatch samples | 0.9 to 1.1 V | 0.929 to 1.068 V, met | typical |
-| Monitor and limiter current at 1.2 V | at most 200 nA | 116.8 nA, met | typical |
-| Reference settling after a 0 to 1.2 V step | at most 1000 us | 139 us at typical, no figure at slow_cold and fast_hot | all three |
-| Limiter phase margin, 1 to 30 uA, 0 to 1 uF | at least 45 deg | 64.1 deg at slow_cold, no figure at typical, negative reading at fast_hot | all three |
-| Power-good rise while the whole macro charges at -16 dBm (powerup) | 0.9 to 1.1 V | 1.044 V, met | typical |
-| Output at -10 dBm with no load (rf) | at most 3.0 V | 2.954 V at typical; no figure at slow_cold and fast_hot, not settled | all three |
-| Output at -20 dBm into 1 Mohm (rf) | at least 0.8 V | 0.80 V at typical and 0.89 V at fast_hot in the self-selecting segment, a few mV at slow_cold; no figure printed | all three |
-| Selected count at -20 / -16 / -12 / -10 dBm, typical (rf) | | 4 / 6 / 7 / 7 | typical |
-| Tap error, -20 to -10 dBm | at most 5% | no figure: forced segments not settled | all three |
-| Pad against tap (testmode) | at most 10 mV | no figure: forced taps reach only 0.2 to 0.7 V | all three |
-| Controller bench failures | 0 | 0 of 277 checks | typical |
+| Peak PCE into 1 Mohm (peak) | at least 12% | 15.04% at -16 dBm | typical, extracted |
+| | | 19.19% at -14 dBm, 13.15% at -16 dBm | slow_cold, fast_hot, schematic |
+| Input at -16 dBm (peak) | near 2 kohm | 5.08 kohm, 0.34 pF | typical, extracted |
+| Output at -20 dBm into 1 Mohm (rf) | at least 0.8 V | 0.938 V at count 4 | typical, schematic |
+| Tap error at -20 dBm (rf) | at most 5% | count 4 at 0.938 V, count 3 0.695 V, count 5 0.894 V | typical, schematic |
+| Harvest at -12 dBm (field) | pgood 1 | pgood 1, 2.64 V, count 7, field levels within 5.3 mV | typical, extracted |
+| Power-good rise in the whole-macro power-up | 0.9 to 1.1 V | 1.0845 V | typical, schematic |
+| Stress at -10 dBm from 0 V (field) | at most 100% | 81.8% unloaded, 81.4% loaded | fast_hot, schematic, before the select rework |
+| Output at -10 dBm, no load (rf) | at most 3.0 V | 2.851 V, 2.228 V | typical, fast_hot, schematic, before the select rework |
+| Pad against tap (testmode) | at most 10 mV | no figure: the forced taps reach 0.72 to 0.97 V | typical, schematic |
+| Monitor, reference and limiter rows | | met at every corner and crossing but the hysteresis spread | crossings and single runs |
 
-CPU time of one run, from the same runs (`cpu_s`, CPU seconds of the ngspice process): monitor 26 to 30 s, iq 4 s, startup 8 s, testmode 253 to 466 s, powerup 411 s, rf about 1,500 s loaded (estimated from the self-selecting segments) and 468 s unloaded, controller about 1 s. The rf bench is far over its budget of 6 CPU-minutes, so a whole `make test` takes over an hour on 8 cores.
+The integration study finds that trapezoidal integration at 14 points an RF cycle reads the present core's output 1.5% high at -16 dBm and 11% high at -20 dBm, so the harvest figures above read high by about that much (Integration method of the RF decks, section Present core).
 
 ## Use
 
@@ -40,11 +38,11 @@ Two commands do all the set-up and checking:
 | Command | What it does |
 |---|---|
 | `make` | builds every view (netlists from the xschem leaves, the controller for Icarus and `d_cosim`) and runs the whole macro at -16 dBm into 1 Mohm at typical, printing vout, PCE and the selected count |
-| `make test` | runs the tcltest cases of the measurements, then `signoff run signoff/lomtap.toml`, whole |
+| `make test` | draws the core, runs the tcltest cases, then `signoff run signoff/rect_core.toml` and `signoff run signoff/lomtap.toml`, whole |
 
-`make powerstep` steps the core from -24 to -10 to -24 dBm in 1 dB steps at typical and records the selected count against the best forced count in `doc/powerstep.rst`. It is too long for CI, and it has not been run yet: at the present cost of a core run it needs several CPU-hours.
+`make layout` draws the core with Magic and writes its LVS schematic, `make crossings` runs each block's shortest bench at the four crossings (recorded in Crossings), and `make study` runs the integration study. `make powerstep` steps the core from -24 to -10 to -24 dBm in 1 dB steps at typical and records the selected count against the best forced count in `doc/powerstep.rst`. It is too long for CI, and it has not been run yet: at the present cost of a core run it needs several CPU-hours.
 
-The project needs the machine's `signoff` command, which is its sign-off. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in `signoff/pending`, which CI prints. The kit is found through `PDK_ROOT`, and the tools used are ngspice, xschem, Icarus Verilog, tclsh with tcllib, and make.
+The project needs the machine's `signoff` command, which is its sign-off. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in `signoff/pending`, which CI prints. The kit is found through `PDK_ROOT`, and the tools used are ngspice, xschem, Icarus Verilog, Magic, Netgen, KLayout's Python module (`PYTHON_EXE`), tclsh with tcllib, and make.
 
 ## Layout of the repository
 
