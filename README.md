@@ -13,21 +13,27 @@ lomtap is a 915 MHz RF-to-DC harvester hard macro on IHP SG13G2, the supply of a
 
 ## Results
 
-The rectifier core is drawn (`layout/rect_core.tcl`): 16,815 um2, DRC clean in the kit's KLayout decks and LVS matched (`signoff run signoff/rect_core.toml`, SIGNOFF PASS). Every bench that holds `rect_core` now simulates its extracted netlist. The figures below were read from single `signoff sim` runs of this design, one bench at one corner, and say whether the core was the schematic or the extracted layout. The complete table is written by `signoff run signoff/lomtap.toml` to `build/signoff/lomtap/spec/table.md`. Rows that are not met, or not yet run on the present select, stand in `signoff/pending` with their reasons.
+The rectifier core is drawn (`layout/rect_core.tcl`): 16,815 um2, DRC clean in the kit's KLayout decks and LVS matched (`signoff run signoff/rect_core.toml`, SIGNOFF PASS). Every bench that holds `rect_core` simulates its extracted netlist. The figures below come from one clean-clone run of `.ci/run` on 8 cores (empty HOME), whose `signoff run signoff/lomtap.toml` ended in SIGNOFF FAIL: the powerup run and the two field stress runs on the extracted core gave no value and were not yet listed. They are listed now in `signoff/pending`, with every other row that is not met. The complete table is written to `build/signoff/lomtap/spec/table.md`.
 
-| Row | Limit | Result | Run |
-|---|---|---|---|
-| Peak PCE into 1 Mohm (peak) | at least 12% | 15.04% at -16 dBm | typical, extracted |
-| | | 19.19% at -14 dBm, 13.15% at -16 dBm | slow_cold, fast_hot, schematic |
-| Input at -16 dBm (peak) | near 2 kohm | 5.08 kohm, 0.34 pF | typical, extracted |
-| Output at -20 dBm into 1 Mohm (rf) | at least 0.8 V | 0.938 V at count 4 | typical, schematic |
-| Tap error at -20 dBm (rf) | at most 5% | count 4 at 0.938 V, count 3 0.695 V, count 5 0.894 V | typical, schematic |
-| Harvest at -12 dBm (field) | pgood 1 | pgood 1, 2.64 V, count 7, field levels within 5.3 mV | typical, extracted |
-| Power-good rise in the whole-macro power-up | 0.9 to 1.1 V | 1.0845 V | typical, schematic |
-| Stress at -10 dBm from 0 V (field) | at most 100% | 81.8% unloaded, 81.4% loaded | fast_hot, schematic, before the select rework |
-| Output at -10 dBm, no load (rf) | at most 3.0 V | 2.851 V, 2.228 V | typical, fast_hot, schematic, before the select rework |
-| Pad against tap (testmode) | at most 10 mV | no figure: the forced taps reach 0.72 to 0.97 V | typical, schematic |
-| Monitor, reference and limiter rows | | met at every corner and crossing but the hysteresis spread | crossings and single runs |
+| Row | Limit | Result (worst, corner) |
+|---|---|---|
+| Peak PCE into 1 Mohm (peak, extracted core) | at least 12% | 12.16% (fast_hot) to 15.04% (typical), met |
+| Tap error at -16 dBm, 3 mismatch samples | at most 5% | 0.0003%, met |
+| Harvest at -12 dBm (field, pgood) | 1 | 1 at every corner, met |
+| Field levels of the shifters at -12 dBm | at most 50 mV | 5.85 mV (fast_hot), met |
+| Output at -10 dBm with no load (rf) | at most 3.0 V | 3.437 V (slow_cold), missed |
+| Output at -20 dBm, tap error at -20 dBm (rf) | 0.8 V, 5% | no value: the self-selecting segment did not settle |
+| Stress and field levels through the -10 dBm power-up (field) | 100%, 50 mV | no value: the stress script names schematic nets |
+| Power-good rise in the whole-macro power-up | 0.9 to 1.1 V | no value on the extracted core (1.0845 V on the schematic) |
+| Pad against tap (testmode) | at most 10 mV | no value: the forced taps reach 0.72 to 0.97 V |
+| Power-good rise, hysteresis, rise with mismatch | | 0.9755 to 1.0104 V, 99.9 to 115.6 mV, 0.946 to 1.074 V, met |
+| Hysteresis with 10 mismatch samples (own row) | 70 to 130 mV | 215.7 mV (sample 6), missed |
+| Monitor and limiter current at 1.2 V | at most 200 nA | 145.0 nA, met |
+| Reference settling, limiter phase margin | 1000 us, 45 deg | 176.2 us, 58.5 deg, met |
+| Start-up clamp peak and current (own rows) | 3.3 V, 30 nA | 3.237 V, 24.0 nA, met |
+| Controller bench failures | 0 | 0, met |
+
+CPU of each bench in that run, summed over its runs (`cpu_s`): rf 7,056 s over 18 runs, peak 1,841 s over 3, field 1,673 s over 5, powerup 477 s, testmode 329 s over 3, monitor 208 s over 13, limiter_loop 94 s, startup 21 s, clamp_startup 9 s, iq 3 s, the drawn core's configuration about 20 s. The total is about 195 CPU-min, but three rf runs and two field runs stopped early, so a complete run costs more than the 200 CPU-min budget. The `spec` check took 29 minutes of wall time on 8 cores.
 
 The integration study finds that trapezoidal integration at 14 points an RF cycle reads the present core's output 1.5% high at -16 dBm and 11% high at -20 dBm, so the harvest figures above read high by about that much (Integration method of the RF decks, section Present core).
 
