@@ -92,3 +92,6 @@ Drawn core
 - **LU.a on the first comparator well.** MD made the well too long for one tie at its end, so it moved to a well of its own.
 - **Well, tap and via margins.** NW.e1, pSD.k, V1.c, V2.c1 and TM1.a were each mended by a size or position change.
 - **The extracted wiring detuned the match.** With the extracted core, the peak run at -16 dBm, typical, fell from 1.93 to 1.27 V at count 4 and did not settle. The drawn core holds 247 fF at ``rf`` (zero bias) against 160 fF in the schematic, because the pump-node wiring adds about 26 fF a stage through the pump capacitors, and the chain then collapsed at forced counts 5 to 7 too (forced 7 fell from 1.43 to 0.65 V in 6 us). The schematic's wire loads are raised to the extracted figures (20 fF on the pump nodes, so that the schematic holds 251 fF at ``rf``, 22 fF a stage on the taps, 20 fF on the Ms gates), and the match capacitor is cut from 116 to 25 fF. A scratch run with the new match settled at count 7 and 2.18 V at -16 dBm, typical.
+- **The stress list names schematic nets.** The field power-up runs take stress from a terminal list that ``make views`` writes from the schematic netlist. On the extracted core the inner select nets have other names (``xdut.xcore.xsel4_fb`` is not saved), so both -10 dBm fast_hot runs stopped in the stress script in the clean-clone run. The list must come from the netlist that is simulated. Open.
+- **The power-up on the extracted core.** In the clean-clone run pgood did not rise within 8 us at -16 dBm, typical, on the extracted core, where the schematic rose at 1.0845 V at 7.74 us. Open.
+- **Unloaded output over 3 V at slow_cold.** In the clean-clone run the extracted core gave 3.437 V at -10 dBm with no load at slow_cold, over the 3.0 V limit, while the limiter's own bench clamps at 2.851 V with 8 uA there. Not yet analysed. Open.
