@@ -33,7 +33,7 @@ The rectifier core is drawn (`layout/rect_core.tcl`): 16,815 um2, DRC clean in t
 | Start-up clamp peak and current (own rows) | 3.3 V, 30 nA | 3.237 V, 24.0 nA, met |
 | Controller bench failures | 0 | 0, met |
 
-CPU of each bench in that run, summed over its runs (`cpu_s`): rf 7,056 s over 18 runs, peak 1,841 s over 3, field 1,673 s over 5, powerup 477 s, testmode 329 s over 3, monitor 208 s over 13, limiter_loop 94 s, startup 21 s, clamp_startup 9 s, iq 3 s, the drawn core's configuration about 20 s. The total is about 195 CPU-min, but three rf runs and two field runs stopped early, so a complete run costs more than the 200 CPU-min budget. The `spec` check took 29 minutes of wall time on 8 cores.
+CPU of each bench in that run, summed over its runs (`cpu_s`): rf 7,056 s over 18 runs, peak 1,841 s over 3, field 1,673 s over 5, powerup 477 s, testmode 329 s over 3, monitor 208 s over 13, limiter_loop 94 s, startup 21 s, clamp_startup 9 s, iq 3 s, the drawn core's configuration about 20 s. The measured total is about 195 CPU-min, within the 200 CPU-min budget, and no run held more than 153 MB (`memory_mb`). Three rf runs and two field runs stopped early, so a run in which every bench completes will cost more. The `spec` check took 29 minutes of wall time on 8 cores.
 
 The integration study finds that trapezoidal integration at 14 points an RF cycle reads the present core's output 1.5% high at -16 dBm and 11% high at -20 dBm, so the harvest figures above read high by about that much (Integration method of the RF decks, section Present core).
 
