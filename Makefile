@@ -2,15 +2,14 @@ TCLSH ?= tclsh
 SIGNOFF ?= signoff
 CONFIG = signoff/lomtap.toml
 
-.PHONY: all views netlists rtl layout demo test unit signoff powerstep crossings study clean
+.PHONY: all views netlists rtl layout saves demo test unit signoff powerstep crossings study clean
 
 all: views demo
 
-views: netlists rtl
+views: netlists rtl layout saves
 
 netlists:
 	$(TCLSH) xschem/netlist.tcl
-	$(TCLSH) meas/stress_lines.tcl save benches/field.sp lomtap_analog xdut build/stress/field_save.spice
 
 rtl:
 	$(TCLSH) rtl/build.tcl
@@ -21,15 +20,19 @@ layout: netlists
 	@test -s build/layout/rect_core.gds || (tail -20 build/layout.log; echo "layout: Magic wrote no GDS"; false)
 	$(TCLSH) layout/lvs_schematic.tcl
 
+# the nodes that field's stress script reads, under the schematic's names and the drawn core's
+saves: netlists layout
+	$(TCLSH) meas/stress_lines.tcl save benches/field.sp lomtap_analog xdut build/stress/field_save.spice build/lvs/rect_core.spice
+
 demo: views
 	$(TCLSH) benches/demo.tcl
 
-test: views layout unit signoff
+test: views unit signoff
 
 unit:
 	$(TCLSH) tests/all.tcl
 
-signoff: views layout
+signoff: views
 	$(SIGNOFF) run signoff/rect_core.toml
 	$(SIGNOFF) run $(CONFIG)
 

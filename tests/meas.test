@@ -362,6 +362,11 @@ test stress-6 {the save lines name every node of the pairs once, ground left out
     stress::save_lines [stress::instance_pairs $text top xdut]
 } -result {.save v(in) v(out) v(xdut.mid)}
 
+test stress-8 {the save lines name the nodes of the schematic and of a drawn netlist of the same cell} -body {
+    set drawn ".subckt pair a b c vss\nX0 a c b b sg13_lv_pmos w=1u l=0.13u\nX1 c b_int vss vss sg13_hv_nmos w=1u l=0.6u\nR0 b b_int 1\n.ends\n"
+    stress::save_lines [stress::union_pairs "$netlist\nxdut in out 0 top\n" [list $drawn] top xdut]
+} -result {.save v(in) v(out) v(xdut.mid) v(xdut.x1.b_int)}
+
 test stress-7 {a peaks file for another netlist fails} -body {
     set pairs [stress::instance_pairs "$netlist\nxdut in out 0 top\n" top xdut]
     set path [file join $scratch stress_peaks.txt]
