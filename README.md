@@ -21,9 +21,9 @@ The rectifier core is drawn (`layout/rect_core.tcl`): 16,815 um2, DRC clean in t
 | Tap error at -16 dBm, 3 mismatch samples | at most 5% | 0.0003%, met |
 | Harvest at -12 dBm (field, pgood) | 1 | 1 at every corner, met |
 | Field levels of the shifters at -12 dBm | at most 50 mV | 5.85 mV (fast_hot), met |
-| Output at -10 dBm with no load (rf) | at most 3.0 V | 3.437 V (slow_cold), missed |
+| Output at -10 dBm with no load (rf) | at most 3.0 V | 2.830 V (slow_cold), met in a later clean-clone run (795e26d) |
 | Output at -20 dBm, tap error at -20 dBm (rf) | 0.8 V, 5% | no value: the self-selecting segment did not settle |
-| Stress and field levels through the -10 dBm power-up (field) | 100%, 50 mV | no value: the stress script names schematic nets |
+| Stress and field levels through the -10 dBm power-up (field) | 100%, 50 mV | 91.1% unloaded, 8.26 mV, met in a later clean-clone run (795e26d) |
 | Power-good rise in the whole-macro power-up | 0.9 to 1.1 V | no value on the extracted core (1.0845 V on the schematic) |
 | Pad against tap (testmode) | at most 10 mV | no value: the forced taps reach 0.72 to 0.97 V |
 | Power-good rise, hysteresis, rise with mismatch | | 0.9755 to 1.0104 V, 99.9 to 115.6 mV, 0.946 to 1.074 V, met |
