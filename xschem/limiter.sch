@@ -51,7 +51,7 @@ C {sg13g2_pr/cap_cmim.sym} 600 260 0 0 {name=CT model=cap_cmim w=5u l=5u m=1 spi
 C {devices/lab_pin.sym} 600 230 0 0 {name=l29 lab=sense}
 C {devices/lab_pin.sym} 600 290 0 0 {name=l30 lab=tl}
 T {feed-forward, CT : (CT + CB + tap wiring) matches the 0.117 of the diode divider,
-so the tap follows a fast rise of vout when the diodes carry only femtoamps (0 C)} 540 305 0 0 0.2 0.2 {}
+so the tap follows a fast rise of vout when the diodes carry only picoamps (0 C)} 540 305 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 900 260 0 0 {name=CB model=cap_cmim w=13u l=13u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 230 0 0 {name=l31 lab=tl}
 C {devices/lab_pin.sym} 900 290 0 0 {name=l32 lab=vss}
