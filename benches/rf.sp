@@ -1,9 +1,10 @@
 * lomtap rf: harvest path in field mode, self-selecting from a seven-stage precharge, then forced neighbours
 .options num_threads=1 method=trap reltol=1e-3
-* 100 Tohm from every node to ground lets the operating point converge on the precharge at
+* 10 Tohm from every node to ground lets the operating point converge on the precharge at
 * every corner (with the nodeset below). 1 Tohm drew as much from the limiter's sense divider as
-* the divider carries at 0 C, and held the unloaded clamp 0.4 V high.
-.options rshunt=1e14
+* the divider carries at 0 C and held the unloaded clamp 0.4 V high, and 100 Tohm lost the
+* precharge at slow_cold, -16 dBm.
+.options rshunt=1e13
 .param pin_dbm=-16 rload=1e6 forced=0
 * shifter output resistance at vout = 2 V, typical (lshift at DC with 1 uA drawn)
 .param rshift_low=6k rshift_high=16k

@@ -94,4 +94,4 @@ Drawn core
 - **The extracted wiring detuned the match.** With the extracted core, the peak run at -16 dBm, typical, fell from 1.93 to 1.27 V at count 4 and did not settle. The drawn core holds 247 fF at ``rf`` (zero bias) against 160 fF in the schematic, because the pump-node wiring adds about 26 fF a stage through the pump capacitors, and the chain then collapsed at forced counts 5 to 7 too (forced 7 fell from 1.43 to 0.65 V in 6 us). The schematic's wire loads are raised to the extracted figures (20 fF on the pump nodes, so that the schematic holds 251 fF at ``rf``, 22 fF a stage on the taps, 20 fF on the Ms gates), and the match capacitor is cut from 116 to 25 fF. A scratch run with the new match settled at count 7 and 2.18 V at -16 dBm, typical.
 - **The stress list names schematic nets.** The field power-up runs take stress from a terminal list that ``make views`` wrote from the schematic netlist. On the extracted core the inner select nets have other names (``xdut.xcore.xsel4_fb`` was not saved), so both -10 dBm fast_hot runs stopped in the stress script in the clean-clone run. The script itself reads the netlist that is simulated. The save list now names the nodes of the schematic and of the drawn core's flat LVS netlist, whose net names are the labels that extraction keeps, and a .save of a node that the simulated netlist lacks is ignored. A field run at -10 dBm into 1 Mohm, fast_hot, on the extracted core then read 81.5% of rating (commit be76353).
 - **The select locks count 3 at low output.** In the clean-clone run pgood did not rise within 8 us at -16 dBm, typical, on the extracted core, where the schematic rose at 1.0845 V at 7.74 us. A rerun with the taps and Ms gates saved shows why. From the 0.8 V precharge all four Ms gates sit at 0 V from the first time point, so the count is 3 and ``vout`` stays at 0.733 V for the whole 8 us. Each select cell pulls its Ms gate down through its nbias sink unless the comparator PMOS, whose gate is one diode drop under the lower tap, turns on, and with taps of 0.3 to 0.7 V it never does. So the select defaults to bypass below about one hv threshold, and the lowest count then gives too little output to climb out. The select's default must be the full chain. Open.
-- **Unloaded output over 3 V at slow_cold.** In the clean-clone run the extracted core gave 3.437 V at -10 dBm with no load at slow_cold, while the limiter's own bench clamps at 2.851 V with 8 uA there. The limiter's sense divider carries only picoamps at 0 C, and two things held its tap low. Its feed-forward capacitors divided 1 to 17 against the divider's 0.117, so the tap lagged a fast rise of ``vout``. The bottom capacitor is cut from 20 to 13 um square, and the same run read 3.221 V, still falling slowly. The rf deck's 1 Tohm from every node to ground (``rshunt``) also drew picoamps from each divider node, as much as the divider carries. With ``rshunt`` at 100 Tohm the run read 2.830 V (rf, slow_cold, -10 dBm, no load, extracted core). The limiter margin fell from 58.5 to 49.4 degrees (limiter_loop, slow_cold), against the 45-degree limit.
+- **Unloaded output over 3 V at slow_cold.** In the clean-clone run the extracted core gave 3.437 V at -10 dBm with no load at slow_cold, while the limiter's own bench clamps at 2.851 V with 8 uA there. The limiter's sense divider carries only picoamps at 0 C, and two things held its tap low. Its feed-forward capacitors divided 1 to 17 against the divider's 0.117, so the tap lagged a fast rise of ``vout``. The bottom capacitor is cut from 20 to 13 um square, and the same run read 3.221 V, still falling slowly. The rf deck's 1 Tohm from every node to ground (``rshunt``) also drew picoamps from each divider node, as much as the divider carries. With ``rshunt`` at 100 Tohm the run read 2.830 V (rf, slow_cold, -10 dBm, no load, extracted core), but in the clean-clone run of 795e26d the slow_cold run at -16 dBm lost its precharge (0.27 mV against 2 V) and was void. At 10 Tohm both hold: 2.863 V unloaded at -10 dBm, and 1.554 V with 0.68% tap error at -16 dBm (rf, slow_cold, extracted core, signoff sim at 1bfb3a7 with the change). The limiter margin fell from 58.5 to 49.4 degrees (limiter_loop, slow_cold), against the 45-degree limit.
