@@ -21,9 +21,9 @@ The rectifier core is drawn (`layout/rect_core.tcl`): 16,815 um2, DRC clean in t
 | Tap error at -16 dBm, 3 mismatch samples | at most 5% | 0.0003%, met |
 | Harvest at -12 dBm (field, pgood) | 1 | 1 at every corner, met |
 | Field levels of the shifters at -12 dBm | at most 50 mV | 5.85 mV (fast_hot), met |
-| Output at -10 dBm with no load (rf) | at most 3.0 V | 2.830 V (slow_cold), met in a later clean-clone run (795e26d) |
+| Output at -10 dBm with no load (rf) | at most 3.0 V | 2.266 to 2.863 V (slow_cold worst), met in a later clean-clone run (3d55321) |
 | Output at -20 dBm, tap error at -20 dBm (rf) | 0.8 V, 5% | no value: the self-selecting segment did not settle |
-| Stress and field levels through the -10 dBm power-up (field) | 100%, 50 mV | 91.1% unloaded, 8.26 mV, met in a later clean-clone run (795e26d) |
+| Stress and field levels through the -10 dBm power-up (field) | 100%, 50 mV | 91.1% unloaded, 8.26 mV, met in later clean-clone runs (795e26d, 3d55321) |
 | Power-good rise in the whole-macro power-up | 0.9 to 1.1 V | no value on the extracted core (1.0845 V on the schematic) |
 | Pad against tap (testmode) | at most 10 mV | no value: the forced taps reach 0.72 to 0.97 V |
 | Power-good rise, hysteresis, rise with mismatch | | 0.9755 to 1.0104 V, 99.9 to 115.6 mV, 0.946 to 1.074 V, met |
@@ -33,7 +33,7 @@ The rectifier core is drawn (`layout/rect_core.tcl`): 16,815 um2, DRC clean in t
 | Start-up clamp peak and current (own rows) | 3.3 V, 30 nA | 3.237 V, 24.0 nA, met |
 | Controller bench failures | 0 | 0, met |
 
-CPU of each bench in that run, summed over its runs (`cpu_s`): rf 7,056 s over 18 runs, peak 1,841 s over 3, field 1,673 s over 5, powerup 477 s, testmode 329 s over 3, monitor 208 s over 13, limiter_loop 94 s, startup 21 s, clamp_startup 9 s, iq 3 s, the drawn core's configuration about 20 s. The measured total is about 195 CPU-min, within the 200 CPU-min budget, and no run held more than 153 MB (`memory_mb`). Three rf runs and two field runs stopped early, so a run in which every bench completes will cost more. The `spec` check took 29 minutes of wall time on 8 cores.
+CPU of each bench in the clean-clone run of 3d55321, summed over its runs (`cpu_s`): rf 5,040 s over 16 runs, field 2,521 s over 5, peak 1,804 s over 3, powerup 538 s, testmode 392 s over 3, monitor 224 s over 13, limiter_loop 95 s over 3, startup 23 s over 3, clamp_startup 9 s over 3, iq 4 s, the drawn core's configuration about 20 s. The measured total is about 178 CPU-min, within the 200 CPU-min budget, and no run held more than 287 MB (`memory_mb`). The rf runs at -20 dBm at typical and slow_cold stopped without a CPU figure, because their self-selecting segment did not settle, so a run in which every bench completes will cost more.
 
 The integration study finds that trapezoidal integration at 14 points an RF cycle reads the present core's output 1.5% high at -16 dBm and 11% high at -20 dBm, so the harvest figures above read high by about that much (Integration method of the RF decks, section Present core).
 
