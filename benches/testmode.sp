@@ -1,4 +1,4 @@
-* lomtap testmode: production screen with rf_in open, counts 3 to 7 forced in turn, then a 7 to 3 change
+* lomtap testmode: production screen with rf_in open, a count 7 pump-up, counts 6 to 3 forced in turn, then a 7 to 3 change
 .options num_threads=1 method=gear reltol=1e-4
 * Without rshunt the operating point with the precharge fails at slow_cold, and the transient
 * one that follows drops every .ic. 1 Tohm at each node adds 1 pA a volt.
@@ -8,26 +8,30 @@
 .options abstol=1e-10 chgtol=1e-13
 
 * PRECHARGE
-* The chain starts in its count 3 state at 0.9 V, with the pad at the same level. At 50 MHz the
-* chain lifts 20 pF by only about 0.1 V/us, so a run from 0 V would spend over 10 us below
-* 1 V. The first segment must still pump every forced tap past 1 V.
-.param vstart=0.9 step={vstart/3}
+* The chain starts as a seven-stage ramp to vstart, with the pad at the same level. From the
+* 50 MHz drive count 7 lifts vout by only 0.01 to 0.06 V/us, so a run from 0 V would spend
+* tens of microseconds below 1 V. Count 7 must still pump vout up over the first segment.
+.param vstart=1.3 step={vstart/7}
 .ic v(vout)={vstart} v(test_pad)={vstart}
-+ v(xdut.xanalog.xcore.v1)={step} v(xdut.xanalog.xcore.v2)={2*step} v(xdut.xanalog.v3)={vstart} v(xdut.xanalog.v4)={vstart}
-+ v(xdut.xanalog.v5)={vstart} v(xdut.xanalog.v6)={vstart} v(xdut.xanalog.v7)={vstart}
++ v(xdut.xanalog.xcore.v1)={step} v(xdut.xanalog.xcore.v2)={2*step} v(xdut.xanalog.v3)={3*step} v(xdut.xanalog.v4)={4*step}
++ v(xdut.xanalog.v5)={5*step} v(xdut.xanalog.v6)={6*step} v(xdut.xanalog.v7)={vstart}
 + v(xdut.xanalog.xcore.x1)={0.5*step} v(xdut.xanalog.xcore.x2)={1.5*step} v(xdut.xanalog.xcore.x3)={2.5*step}
-+ v(xdut.xanalog.xcore.x4)={vstart} v(xdut.xanalog.xcore.x5)={vstart} v(xdut.xanalog.xcore.x6)={vstart} v(xdut.xanalog.xcore.x7)={vstart}
++ v(xdut.xanalog.xcore.x4)={3.5*step} v(xdut.xanalog.xcore.x5)={4.5*step} v(xdut.xanalog.xcore.x6)={5.5*step} v(xdut.xanalog.xcore.x7)={6.5*step}
 
 * The reference starts from a nodeset near its running state, because the operating point with
 * the precharge fails from its zero-current state.
 .nodeset v(xdut.xanalog.nbias)=0.55 v(xdut.xanalog.pbias)={vstart - 0.75} v(xdut.xanalog.vref)=0.33
 
 * SCHEDULE
-* first: count 3 pumped up from the precharge, seg: each later count, wait: discharge before
+* first: count 7 pumped up from the precharge, seg: each lower count, wait: discharge before
 * the 7 to 3 change, last: count 3 again. Every time is a multiple of the 20 ns drive period.
+* From the 50 MHz drive forced count 3 holds its tap near 0.7 V, and a stage released from its
+* bypass starts with no gate drive and stays collapsed, so counts raised from 3 pump nothing.
+* The count is therefore stepped down from the pumped-up output, one count a segment, and each
+* lowered count ties its tap to vout through the bypass switches.
 .param first=2.4u seg=0.8u wait=0.6u last=0.6u
-.param s3=100n e3={s3+first} s4={e3} e4={s4+seg} s5={e4} e5={s5+seg} s6={e5} e6={s6+seg}
-+ s7={e6} e7={s7+seg} sd={e7+40n} s8={e7+wait} e8={s8+last}
+.param s7=100n e7={s7+first} s6={e7} e6={s6+seg} s5={e6} e5={s5+seg} s4={e5} e4={s4+seg}
++ s3={e4} e3={s3+seg} sd={e3+40n} s8={e3+wait} e8={s8+last}
 
 .tran 2n {e8}
 
@@ -69,22 +73,28 @@ vcsn csn_idle 0 {vdd}
 vsck sck_idle 0 0
 vsdi sdi_idle 0 0
 
-* words: test_en, inject_en, count k, tap k (219 228 237 246 255), then the discharge command
+* words: test_en, inject_en, count k, tap k (255 246 237 228 219), then the discharge command
 * with count 7 (185), then count 3 again
-xcount3 csn_idle csn1 sck_idle sck1 sdi_idle sdi1 tester_frame start={s3} word=219
-xcount4 csn1 csn2 sck1 sck2 sdi1 sdi2 tester_frame start={s4} word=228
+xcount7 csn_idle csn1 sck_idle sck1 sdi_idle sdi1 tester_frame start={s7} word=255
+xcount6 csn1 csn2 sck1 sck2 sdi1 sdi2 tester_frame start={s6} word=246
 xcount5 csn2 csn3 sck2 sck3 sdi2 sdi3 tester_frame start={s5} word=237
-xcount6 csn3 csn4 sck3 sck4 sdi3 sdi4 tester_frame start={s6} word=246
-xcount7 csn4 csn5 sck4 sck5 sdi4 sdi5 tester_frame start={s7} word=255
+xcount4 csn3 csn4 sck3 sck4 sdi3 sdi4 tester_frame start={s4} word=228
+xcount3 csn4 csn5 sck4 sck5 sdi4 sdi5 tester_frame start={s3} word=219
 xdischarge csn5 csn6 sck5 sck6 sdi5 sdi6 tester_frame start={sd} word=185
 xrecount3 csn6 csn7 sck6 sck7 sdi6 sdi7 tester_frame start={s8} word=219
 rcsn csn7 test_csn 50
 rsck sck7 test_sck 50
 rsdi sdi7 test_sdi 50
 
-* drive: 1.2 V square at 50 MHz, gated in its low half so no runt pulse reaches the pin
+* drive: 1.2 V square at 50 MHz, gated in its low half so no runt pulse reaches the pin. A
+* forced count changes only with the drive off, so the drive stops for three periods around the
+* end of each later frame, where the controller takes the word. Longer stops let vout sag by
+* about 0.1 V/us.
 vclock drive_clock 0 pulse(0 1.2 0 1n 1n 9n 20n)
-vgate drive_gate 0 pwl(0 0 {s3+415n} 0 {s3+416n} 1 {e7+15n} 1 {e7+16n} 0 {s8+415n} 0 {s8+416n} 1)
+vgate drive_gate 0 pwl(0 0 {s7+415n} 0 {s7+416n} 1
++ {s6+315n} 1 {s6+316n} 0 {s6+375n} 0 {s6+376n} 1 {s5+315n} 1 {s5+316n} 0 {s5+375n} 0 {s5+376n} 1
++ {s4+315n} 1 {s4+316n} 0 {s4+375n} 0 {s4+376n} 1 {s3+315n} 1 {s3+316n} 0 {s3+375n} 0 {s3+376n} 1
++ {e3+15n} 1 {e3+16n} 0 {s8+415n} 0 {s8+416n} 1)
 bdrive drive_source 0 v=v(drive_clock)*v(drive_gate)
 rdrive drive_source test_drive 50
 
@@ -121,9 +131,9 @@ end
 let first = v(first_value)[0]
 let seg = v(seg_value)[0]
 let wait = v(wait_value)[0]
-let s3 = 100n
+let s7 = 100n
 let ends = vector(5)
-let ends[0] = s3 + first
+let ends[0] = s7 + first
 let ends[1] = ends[0] + seg
 let ends[2] = ends[1] + seg
 let ends[3] = ends[2] + seg
@@ -137,18 +147,18 @@ let pad_error = 0
 let lowest_tap = 100
 let index = 0
 
-* The count 3 tap must climb over the first segment's last microsecond, or the chain is not
+* The count 7 tap must climb over the first segment's last microsecond, or the chain is not
 * pumping and a tap above 1 V proves nothing.
 let t1 = ends[0]
 let t0 = t1 - 1u
 set t0 = "$&t0"
 set t1 = "$&t1"
-meas tran rise_start find v(xdut.xanalog.v3) at=$t0
-meas tran rise_end find v(xdut.xanalog.v3) at=$t1
-let count3_rise_mv = 1000*(rise_end - rise_start)
-echo "count3_rise_mv = $&count3_rise_mv"
+meas tran rise_start find v(xdut.xanalog.v7) at=$t0
+meas tran rise_end find v(xdut.xanalog.v7) at=$t1
+let count7_rise_mv = 1000*(rise_end - rise_start)
+echo "count7_rise_mv = $&count7_rise_mv"
 
-foreach k 3 4 5 6 7
+foreach k 7 6 5 4 3
   let t1 = ends[index]
   let t0 = t1 - window
   set t0 = "$&t0"
@@ -172,8 +182,8 @@ end
 if lowest_tap < 1
   echo "a forced tap reached only $&lowest_tap V, so no pad error is printed"
 else
-  if count3_rise_mv <= 0
-    echo "the count 3 tap did not climb, so no pad error is printed"
+  if count7_rise_mv <= 0
+    echo "the count 7 tap did not climb, so no pad error is printed"
   else
     let pad_error_mv = 1000*pad_error
     echo "pad_error_mv = $&pad_error_mv"
