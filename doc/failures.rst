@@ -35,6 +35,8 @@ Test path
 - **Test-mode runs four times too slow.** A 0.2 ns print step also capped the time step, and XSPICE lowers ``trtol`` to 1. A 2 ns step, ``xtrtol=7`` and looser ``abstol`` and ``chgtol`` cut the time points by a third, with pad readings within 0.2 mV.
 - **Injection NMOS conducts on negative rf half-cycles when test_drive is held at 0 V.** At -10 dBm it draws 8.8 uA from ``rf``. In the field the pin floats, and the rf bench keeps the tester's drive output high-impedance. The switch itself is not changed yet.
 - **d_cosim does not survive a reset.** After ``reset`` the controller instance reports no inputs or outputs, so a restarted run cannot write the register. The rf bench therefore runs its segments as one transient and rewrites the tester sources with ``alter`` at each ``stop``, without the two-pass restart.
+- **Forced taps under 1 V from the 50 MHz drive.** The pump capacitors are sized for 915 MHz, and three attempts left the taps at 0.24 to 0.97 V (testmode, typical): a bootstrapped injection switch behind an 8 pF DC block, which raised the swing at ``rf`` from 0.59 to 1.08 to 1.12 V peak to peak at every corner, a 20 um multiplexer PMOS with shifter hold capacitors, and a count 3 precharge at 0.9 V with 0.8 us segments. Scratch runs of the extracted core at typical found the cause in the sequence, not in the loads. Forced count 3 held for 8 us let ``v3`` fall from 0.77 to 0.70 V while ``vout`` stayed near 0.91 V, and leaving out the comparator and the limiter moved ``v3`` by under 20 mV. At that level the bypass switches Ms3 to Ms6 have under 0.9 V of gate drive, so the tap is an inner node of the chain with 0.25 V of ripple, which the multiplexer rectified into a pad reading 43 mV high. Counts 4 to 7 raised from count 3 pumped nothing, because a stage released from its bypass starts with its input at its output, where level-one compensation gives no gate drive, and ``vout`` only held its precharge. Count 7 forced from a seven-stage ramp does pump, with ``v3`` near 0 V: ``vout`` rose from 0.9 to 1.25 V and from 1.4 to 1.68 V in 8 us. The bench now pumps count 7 for 2.4 us from a seven-stage ramp to 1.3 V and then steps the count down to 3, one count every 0.8 us. Each lowered count ties its tap to ``vout`` through bypass switches with over 1.1 V of gate drive. This fourth attempt reads the pad within 2.621 mV at typical, 2.259 mV at slow_cold and 2.575 mV at fast_hot, with every forced tap at 1.134 V or more (testmode, extracted core, commit 69c1091). The lowest tap is count 3, and stage 3 carries the worst stress of the run, 74.5% of the lv rating at fast_hot. A ramp to 1.2 V left the count 3 tap at 1.028 V at slow_cold, so the ramp was raised to 1.3 V, where count 7 still climbs 11 mV over its last microsecond at slow_cold.
+- **A long drive stop sags vout.** With the drive stopped for 400 ns over each frame, ``vout`` fell by about 0.1 V/us and each lower count read about 40 mV less. The drive now stops for three periods around the end of each frame, where the controller takes the word.
 
 Rectifier and whole-macro benches
 ---------------------------------

@@ -25,7 +25,7 @@ The rectifier core is drawn (`layout/rect_core.tcl`): 16,815 um2, DRC clean in t
 | Output at -20 dBm, tap error at -20 dBm (rf) | 0.8 V, 5% | no value: the self-selecting segment did not settle |
 | Stress and field levels through the -10 dBm power-up (field) | 100%, 50 mV | no value: the stress script names schematic nets |
 | Power-good rise in the whole-macro power-up | 0.9 to 1.1 V | no value on the extracted core (1.0845 V on the schematic) |
-| Pad against tap (testmode) | at most 10 mV | no value: the forced taps reach 0.72 to 0.97 V |
+| Pad against tap (testmode) | at most 10 mV | no value in that run; 2.621 mV (typical) in later `signoff sim` runs at commit 69c1091, met at every corner |
 | Power-good rise, hysteresis, rise with mismatch | | 0.9755 to 1.0104 V, 99.9 to 115.6 mV, 0.946 to 1.074 V, met |
 | Hysteresis with 10 mismatch samples (own row) | 70 to 130 mV | 215.7 mV (sample 6), missed |
 | Monitor and limiter current at 1.2 V | at most 200 nA | 145.0 nA, met |
