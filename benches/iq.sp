@@ -1,5 +1,6 @@
 * lomtap monitor and limiter quiescent current at a 1.2 V output
-.options num_threads=1 method=gear reltol=1e-4 trtol=1
+* abstol 1e-14 as in the monitor bench, against 'timestep too small' at the pgood flip
+.options num_threads=1 method=gear reltol=1e-4 trtol=1 abstol=1e-14
 .param vhold=1.2
 
 * HELD OUTPUT

@@ -21,9 +21,12 @@ device MP3 sg13_hv_pmos {w 2u l 4u} {S vout G pbias D a B vout} {XMP3 to XMP8, 4
 device MP4 sg13_hv_pmos {w 2u l 4u} {S vout G pbias D a B vout} {}
 device MP7 sg13_hv_pmos {w 2u l 4u} {S vout G pbias D a B vout} {}
 device MP8 sg13_hv_pmos {w 2u l 4u} {S vout G pbias D a B vout} {}
-device MH sg13_hv_nmos {w 2u l 2u} {D a G a S vss B vss} {hv diode, VGS_hv at unit density}
-device ML sg13_lv_nmos {w 2u l 2u} {D a G a S vref B vss} {lv diode, vref = VGS_hv - VGS_lv}
-device MN3 sg13_hv_nmos {w 2u l 2u} {D vref G nbias S vss B vss} {sinks 2I from vref, so XMH keeps 2I and XML can charge XCV with 2I}
+device MH sg13_hv_nmos {w 1u l 2u} {D a G a S vss B vss} {hv diode, VGS_hv at unit density}
+device MH2 sg13_hv_nmos {w 1u l 2u} {D a G a S vss B vss} {}
+device ML sg13_lv_nmos {w 1u l 2u} {D a G a S vref B vss} {lv diode, vref = VGS_hv - VGS_lv}
+device ML2 sg13_lv_nmos {w 1u l 2u} {D a G a S vref B vss} {}
+device MN3 sg13_hv_nmos {w 1u l 2u} {D vref G nbias S vss B vss} {with XMN3B, sinks 2I from vref, so the diodes keep I each and XML can charge XCV with 2I}
+device MN3B sg13_hv_nmos {w 1u l 2u} {D vref G nbias S vss B vss} {}
 device MP5 sg13_hv_pmos {w 2u l 4u} {S vout G pbias D y B vout} {running flag, 2I up}
 device MP6 sg13_hv_pmos {w 2u l 4u} {S vout G pbias D y B vout} {running flag, 2I up}
 device MN5 sg13_hv_nmos {w 1u l 2u} {D y G nbias S vss B vss} {running flag, I down}
@@ -38,10 +41,10 @@ device MS5 sg13_hv_pmos {w 0.5u l 0.5u} {S leak G pbias D idle B vout} {cascode,
 device MS6 sg13_hv_nmos {w 0.3u l 1u} {D idle G nbias S vss B vss} {W/L 0.3: takes over from XMS4 once XMN1 carries about 30 pA, and holds idle low against the 1 nA that XMS4 leaks at fast_hot}
 device MS7 sg13_hv_nmos {w 0.3u l 4u} {D pbias G idle S vss B vss} {DC start-up pull-down of pbias, keeps the loop out of its leakage state}
 device MB1 sg13_hv_pmos {w 0.5u l 2u} {S vout G y D rb B vout} {ready buffer}
-device MB2 sg13_hv_nmos {w 0.5u l 2u} {D rb G y S vss B vss} {ready buffer}
-device MHM sg13_hv_nmos {w 2u l 4u} {D z G a S vss B vss} {half of XMH: carries I once vref has settled, near 0 while XML charges XCV}
+device MB2 sg13_hv_nmos {w 0.5u l 2u} {D rb G y S rs B vss} {ready buffer}
+device MB2S sg13_hv_nmos {w 1u l 2u} {D rs G nbias S vss B vss} {limits the pull-down to about I: a slow y near vout/2 drew microamps from vout in the start-up clamp bench, and rb now falls once y is within a VGS of vout}
+device MHM sg13_hv_nmos {w 2u l 4u} {D z G a S vss B vss} {copy of XMH: carries I once vref has settled, near 0 while XML charges XCV}
 device MPZ sg13_hv_pmos {w 2u l 8u} {S vout G pbias D z B vout} {about I/2, so z falls once XML charges XCV with under I, vref then within about 15 mV}
-device MZL sg13_hv_nmos {w 0.5u l 2u} {D z G ready S vss B vss} {holds z low once ready is up, so a kick on vref cannot drop ready}
 device MB3 sg13_hv_pmos {w 0.5u l 2u} {S vout G rb D rz B vout} {ready NOR of rb and z}
 device MB5 sg13_hv_pmos {w 0.5u l 2u} {S rz G z D rn B vout} {}
 device MB4 sg13_hv_nmos {w 0.5u l 2u} {D rn G rb S vss B vss} {}
@@ -61,6 +64,7 @@ device CWA capa {value 1f} {p a m vss} {wire-load estimate}
 device CWY capa {value 1f} {p y m vss} {wire-load estimate}
 device CWX capa {value 1f} {p x m vss} {wire-load estimate}
 device CWRB capa {value 1f} {p rb m vss} {wire-load estimate}
+device CWRS capa {value 1f} {p rs m vss} {wire-load estimate}
 device CWZ capa {value 1f} {p z m vss} {wire-load estimate}
 device CWRZ capa {value 1f} {p rz m vss} {wire-load estimate}
 device CWRN capa {value 1f} {p rn m vss} {wire-load estimate}
