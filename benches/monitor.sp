@@ -1,7 +1,8 @@
 * lomtap power-good monitor threshold and hysteresis
-* abstol is 1e-14, not 1e-12: with the default ngspice stopped with 'timestep too
-* small' at the ready and pgood edges of some mismatch samples. It costs no CPU.
-.options num_threads=1 method=gear reltol=1e-4 trtol=1 abstol=1e-14
+* abstol is 1e-14, not 1e-12, and vntol 0.1 uV, not 1 uV: with the defaults ngspice
+* stopped with 'timestep too small' at the ready and pgood edges of some mismatch
+* samples.
+.options num_threads=1 method=gear reltol=1e-4 trtol=1 abstol=1e-14 vntol=1e-7
 
 * SUPPLY RAMP
 * The rectifier output is modelled as a 10 kohm source charging the 5 pF storage.

@@ -17,16 +17,12 @@ device MR5 sg13_lv_nmos {w 0.15u l 17u} {D ns4 G nbias S ns5 B vss} {}
 device MR6 sg13_lv_nmos {w 0.15u l 17u} {D ns5 G nbias S ns6 B vss} {}
 device MR7 sg13_lv_nmos {w 0.15u l 17u} {D ns6 G nbias S ns7 B vss} {}
 device MR8 sg13_lv_nmos {w 0.15u l 17u} {D ns7 G nbias S vss B vss} {}
-device MP3 sg13_hv_pmos {w 2u l 4u} {S vout G pbias D a B vout} {XMP3 to XMP8, 4I into node a}
-device MP4 sg13_hv_pmos {w 2u l 4u} {S vout G pbias D a B vout} {}
-device MP7 sg13_hv_pmos {w 2u l 4u} {S vout G pbias D a B vout} {}
-device MP8 sg13_hv_pmos {w 2u l 4u} {S vout G pbias D a B vout} {}
+device MP3 sg13_hv_pmos {w 2u l 4u} {S vout G pbias D a B vout} {with XMP4, 2I into node a}
+device MP4 sg13_hv_pmos {w 2u l 4u} {S vout G pbias D a B vout} {with XMP3, 2I into node a}
 device MH sg13_hv_nmos {w 1u l 2u} {D a G a S vss B vss} {hv diode, VGS_hv at unit density}
-device MH2 sg13_hv_nmos {w 1u l 2u} {D a G a S vss B vss} {}
 device ML sg13_lv_nmos {w 1u l 2u} {D a G a S vref B vss} {lv diode, vref = VGS_hv - VGS_lv}
-device ML2 sg13_lv_nmos {w 1u l 2u} {D a G a S vref B vss} {}
-device MN3 sg13_hv_nmos {w 1u l 2u} {D vref G nbias S vss B vss} {with XMN3B, sinks 2I from vref, so the diodes keep I each and XML can charge XCV with 2I}
-device MN3B sg13_hv_nmos {w 1u l 2u} {D vref G nbias S vss B vss} {}
+device MN3 sg13_hv_nmos {w 1u l 2u} {D vref G nbias S vss B vss} {sinks I from vref, so XMH keeps I}
+
 device MP5 sg13_hv_pmos {w 2u l 4u} {S vout G pbias D y B vout} {running flag, 2I up}
 device MP6 sg13_hv_pmos {w 2u l 4u} {S vout G pbias D y B vout} {running flag, 2I up}
 device MN5 sg13_hv_nmos {w 1u l 2u} {D y G nbias S vss B vss} {running flag, I down}
@@ -44,7 +40,7 @@ device MB1 sg13_hv_pmos {w 0.5u l 2u} {S vout G y D rb B vout} {ready buffer}
 device MB2 sg13_hv_nmos {w 0.5u l 2u} {D rb G y S rs B vss} {ready buffer}
 device MB2S sg13_hv_nmos {w 1u l 2u} {D rs G nbias S vss B vss} {limits the pull-down to about I: a slow y near vout/2 drew microamps from vout in the start-up clamp bench, and rb now falls once y is within a VGS of vout}
 device MHM sg13_hv_nmos {w 2u l 4u} {D z G a S vss B vss} {copy of XMH: carries I once vref has settled, near 0 while XML charges XCV}
-device MPZ sg13_hv_pmos {w 2u l 8u} {S vout G pbias D z B vout} {about I/2, so z falls once XML charges XCV with under I, vref then within about 15 mV}
+device MPZ sg13_hv_pmos {w 2u l 8u} {S vout G pbias D z B vout} {about I/2, so z falls once XML charges XCV with under I/2, vref then within about 15 mV}
 device MB3 sg13_hv_pmos {w 0.5u l 2u} {S vout G rb D rz B vout} {ready NOR of rb and z}
 device MB5 sg13_hv_pmos {w 0.5u l 2u} {S rz G z D rn B vout} {}
 device MB4 sg13_hv_nmos {w 0.5u l 2u} {D rn G rb S vss B vss} {}
