@@ -196,8 +196,8 @@ A clean clone of the first cut was run as CI runs it (44 minutes on 8 cores, 6 o
    * - V11
      - One of ten mismatch samples read 211 mV of hysteresis and one 70.8 mV.
      - moderate
-     - The ready flag sinks two thirds of the reference current, so mismatch cannot hold ready past the rise. One sample still reads 215.7 mV, because the hysteresis is partly a timed delay.
-     - ``monitor`` prints the hysteresis of every sample, and the project's row ``pgood_hysteresis_mismatch`` holds it to 70 to 130 mV (unmet, in ``signoff/pending``).
+     - The hysteresis device switches a divider tap, so the comparator offset and the ready timing are common to both thresholds. ``ready`` waits for a detector of a settled ``vref``. The ten samples read 80.2 to 106.4 mV (schematic, commit 99a90a4).
+     - ``monitor`` prints the hysteresis of every sample, and the project's row ``pgood_hysteresis_mismatch`` holds it to 70 to 130 mV.
    * - V12
      - No schematic carried estimated wire loads.
      - moderate

@@ -24,6 +24,18 @@ Monitor and limiter
 - **Limiter knee below 2.75 V at fast_hot.** The shunt drew 534 nA at 2.75 V at fast_hot, because the reference falls with temperature (0.334 V at 0 C, 0.315 V at 70 C) and the 1:9 divider follows it. The divider is now seven diodes with a bottom diode 16 times wider, whose added drop rises with temperature and cancels the drift. The 30 nA point stays within 2.81 to 2.83 V (hand runs at the three corners), but the clamp with 8 uA reads 3.036 V at fast_hot. A sharper knee cost too much phase margin.
 - **limiter_loop operating points at slow_cold.** The diode divider carries only femtoamps at 0 C, so the tap and stack nodes are barely defined and several AC operating points fail. Open.
 - **A DC sweep landed in the zero-current state.** Knee sweeps of the limiter must start from nodesets taken from a settled transient.
+- **Hysteresis moved by the ready delay.** In the clean-clone run one of ten mismatch samples read 215.7 mV. Probing that sample (``monitor``, typical, sample 6) showed the comparator rising at 0.951 V and ``ready`` only at 1.085 V. The ``ready`` timer charged its 2 pF at about the ramp rate and tripped at half of ``vout``, so mismatch moved it from 0.81 to 1.09 V across the ten samples. Ready could not simply come earlier, because three samples showed the comparator high from about 0.71 to 0.83 V while ``vref`` was still charging its 2 pF. The attempts are listed below, and the last one is the present design.
+
+  1. A ready sink of two thirds of the reference current, so that mismatch cannot hold ``ready`` past the rise (earlier design). One sample still read 215.7 mV.
+  2. The ``vref`` and ``ready`` capacitors cut from 2 pF to 0.5 pF, with the comparator's own hysteresis kept (scratch runs). The ten samples read 89.1 to 105.9 mV, but slow_cold read 67.2 mV once no delay was left in the rise, and at fast_hot ``vref`` wandered by about 3 mV for the whole ``startup`` run (settling 1482 us).
+  3. Hysteresis from a switched divider tap, and ``ready`` from a detector of a settled ``vref``, with the reference diodes and sink doubled so that ``vref`` charges with 2I (commit 19f7dc3, schematic). The ten samples read 99.4 to 111.3 mV, but ``limiter_loop`` fell to 43.5 degrees at fast_hot against 58.5 before. Feeding node ``a`` with 3I read 36.6 degrees, and a 2I charge switched off by ``ready`` read 40.1 degrees.
+  4. The same with the reference at I per diode (commit 99a90a4, schematic). The ten samples read 80.2 to 106.4 mV at typical, and ``limiter_loop`` reads 50.9 degrees at fast_hot. Sample 3 reads the lowest because its reference starts late and ``vref`` is still about 8 mV short of its final value at the rise.
+
+- **The divider switch drifted back.** With the switched bottom diode connected as a diode, its drain node recharged through its own falling current after the switch opened, so the tap moved over tens of us and ``pgi`` chattered at the rise. The switched device has its gate on ``vss``, and its drain then follows the tap at once.
+- **The tap moved too slowly after the switch.** Against the 60 fF divider capacitors the diodes need tens of us to carry the tap to its new ratio, while ``vout`` dips by about 20 mV as ``pgood`` charges its load, which read as -9 mV of hysteresis. A capacitor of about 5 fF (XCHK) steps the tap by about the switched ratio when ``pgood`` flips.
+- **Timestep too small with the tap kick.** Driven from ``pgi`` or ``pgood``, the kick capacitor closed a loop with no delay, and ngspice stopped at the flip in some mismatch samples. The kick now comes from a slow inverter on ``nb``. The ``ready`` edge and the flip still stopped some samples, and the monitor bench now runs with ``abstol`` 1e-14 and ``vntol`` 0.1 uV, the iq bench with ``abstol`` 1e-14. Neither costs CPU (``monitor`` 16.6 to 18.6 CPU-s a run at typical).
+- **Ready buffer crowbar near the clamp.** With 0.5 pF on the running flag, ``y`` crossed half of ``vout`` slowly at 2.8 V in ``clamp_startup``, and the first buffer inverter drew microamps from the 10 uA source, which stopped the run. Its pull-down is now limited to about I by a device on ``nbias``.
+- **Faster vref against limiter margin.** More current into node ``a`` raises the coupling from ``vout`` to ``vref``, the second loop of the limiter. At fast_hot the margin read 43.5 degrees with 4I into ``a`` and 36.6 degrees with 3I, against 50.9 degrees with 2I, so the reference stays at I per diode and ``vref`` still needs about 0.15 V of a 1.3 V/ms ramp to settle.
 
 Test path
 ---------

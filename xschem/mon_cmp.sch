@@ -49,7 +49,7 @@ T {hysteresis switch} -60 305 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 300 260 0 0 {name=CD1 model=cap_cmim w=6.3u l=6.3u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 230 0 0 {name=l25 lab=vout}
 C {devices/lab_pin.sym} 300 290 0 0 {name=l26 lab=d2}
-T {about 60 fF across each diode, so a fast ramp divides like DC} 240 305 0 0 0.2 0.2 {}
+T {about 60 fF across each diode, so a fast ramp divides near the DC ratio} 240 305 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 600 260 0 0 {name=CD2 model=cap_cmim w=6.3u l=6.3u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 230 0 0 {name=l27 lab=d2}
 C {devices/lab_pin.sym} 600 290 0 0 {name=l28 lab=tap}
@@ -82,7 +82,7 @@ C {devices/lab_pin.sym} 920 490 0 0 {name=l45 lab=da}
 C {devices/lab_pin.sym} 880 520 0 0 {name=l46 lab=da}
 C {devices/lab_pin.sym} 920 550 0 0 {name=l47 lab=vss}
 C {devices/lab_pin.sym} 920 520 0 0 {name=l48 lab=vss}
-T {L 4u: area sets the hysteresis spread with mismatch} 840 565 0 0 0.2 0.2 {}
+T {L 4u: area sets the comparator offset, common to both thresholds} 840 565 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 520 0 0 {name=MLO l=4u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 490 0 0 {name=l49 lab=o1}
 C {devices/lab_pin.sym} 1180 520 0 0 {name=l50 lab=da}

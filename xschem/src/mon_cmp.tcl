@@ -11,14 +11,14 @@ device MD2 sg13_hv_pmos {w 12u l 2u} {S d2 G tap D tap B d2} {}
 device MD3 sg13_hv_pmos {w 4u l 2u} {S tap G vss D vss B tap} {narrow bottom: tap at 0.364 of vout, fall near 0.90 V}
 device MD4 sg13_hv_pmos {w 10u l 2u} {S tap G vss D sw B tap} {switched in while pgood is low: tap at 0.327, rise near 1.00 V. Gate on vss, not sw, so sw follows tap at once when the switch opens}
 device MHS sg13_hv_nmos {w 1u l 0.6u} {D sw G nb S vss B vss} {hysteresis switch}
-device CD1 cap_cmim {w 6.3u l 6.3u} {c0 vout c1 d2} {about 60 fF across each diode, so a fast ramp divides like DC}
+device CD1 cap_cmim {w 6.3u l 6.3u} {c0 vout c1 d2} {about 60 fF across each diode, so a fast ramp divides near the DC ratio}
 device CD2 cap_cmim {w 6.3u l 6.3u} {c0 d2 c1 tap} {}
 device CD3 cap_cmim {w 6.3u l 6.3u} {c0 tap c1 vss} {}
 device CHK cap_cmim {w 1.8u l 1.8u} {c0 hk c1 tap} {steps the tap by about the switched ratio when pgood flips, as the diodes need tens of us to move it against XCD1 to XCD3}
 device MTAIL sg13_hv_pmos {w 28u l 4u} {S vout G pbias D s B vout} {14I tail, about 49 nA}
 device MIN sg13_lv_pmos {w 2u l 1u} {S s G tap D da B s} {lv pair: inputs near 0.33 V, every terminal pair under 1.3 V at vout 3.0 V}
 device MREF sg13_lv_pmos {w 2u l 1u} {S s G vref D o1 B s} {}
-device MLD sg13_hv_nmos {w 8u l 4u} {D da G da S vss B vss} {L 4u: area sets the hysteresis spread with mismatch}
+device MLD sg13_hv_nmos {w 8u l 4u} {D da G da S vss B vss} {L 4u: area sets the comparator offset, common to both thresholds}
 device MLO sg13_hv_nmos {w 8u l 4u} {D o1 G da S vss B vss} {unity mirror: the divider alone sets the hysteresis}
 device MG2 sg13_hv_nmos {w 0.8u l 0.6u} {D o2 G o1 S vss B vss} {W/L 1.33 at 49 nA tail: trips near balance, light load on o1}
 device MLD2 sg13_hv_pmos {w 10u l 4u} {S vout G pbias D o2 B vout} {5I load}
