@@ -130,10 +130,10 @@ C {devices/lab_pin.sym} -20 1040 0 0 {name=l82 lab=vss}
 C {devices/lab_pin.sym} 20 1070 0 0 {name=l83 lab=vss}
 C {devices/lab_pin.sym} 20 1040 0 0 {name=l84 lab=vss}
 T {off leakage holds y low while unpowered} -60 1085 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 1040 0 0 {name=CY model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 1040 0 0 {name=CY model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 1010 0 0 {name=l85 lab=y}
 C {devices/lab_pin.sym} 300 1070 0 0 {name=l86 lab=vss}
-T {about 2 pF: ready lags vref, which carries XCV} 240 1085 0 0 0.2 0.2 {}
+T {about 0.5 pF: y only shows that the loop runs, the settle detector waits for vref} 240 1085 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 600 1040 0 0 {name=CK model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 1010 0 0 {name=l87 lab=vout}
 C {devices/lab_pin.sym} 600 1070 0 0 {name=l88 lab=x}
@@ -189,66 +189,134 @@ T {ready buffer} -60 1605 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 1560 0 0 {name=MB2 l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 1530 0 0 {name=l121 lab=rb}
 C {devices/lab_pin.sym} 280 1560 0 0 {name=l122 lab=y}
-C {devices/lab_pin.sym} 320 1590 0 0 {name=l123 lab=vss}
+C {devices/lab_pin.sym} 320 1590 0 0 {name=l123 lab=rs}
 C {devices/lab_pin.sym} 320 1560 0 0 {name=l124 lab=vss}
 T {ready buffer} 240 1605 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 1560 0 0 {name=MB3 l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 620 1530 0 0 {name=l125 lab=vout}
-C {devices/lab_pin.sym} 580 1560 0 0 {name=l126 lab=rb}
-C {devices/lab_pin.sym} 620 1590 0 0 {name=l127 lab=ready}
-C {devices/lab_pin.sym} 620 1560 0 0 {name=l128 lab=vout}
-T {ready buffer} 540 1605 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 1560 0 0 {name=MB4 l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 920 1530 0 0 {name=l129 lab=ready}
-C {devices/lab_pin.sym} 880 1560 0 0 {name=l130 lab=rb}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 1560 0 0 {name=MB2S l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 1530 0 0 {name=l125 lab=rs}
+C {devices/lab_pin.sym} 580 1560 0 0 {name=l126 lab=nbias}
+C {devices/lab_pin.sym} 620 1590 0 0 {name=l127 lab=vss}
+C {devices/lab_pin.sym} 620 1560 0 0 {name=l128 lab=vss}
+T {limits the pull-down to about I: a slow y near vout/2 drew microamps from vout in the start-up clamp bench, and rb now falls once y is within a VGS of vout} 540 1605 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 1560 0 0 {name=MHM l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 920 1530 0 0 {name=l129 lab=z}
+C {devices/lab_pin.sym} 880 1560 0 0 {name=l130 lab=a}
 C {devices/lab_pin.sym} 920 1590 0 0 {name=l131 lab=vss}
 C {devices/lab_pin.sym} 920 1560 0 0 {name=l132 lab=vss}
-T {ready buffer} 840 1605 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 1560 0 0 {name=CV model=cap_cmim w=37u l=37u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1200 1530 0 0 {name=l133 lab=vref}
-C {devices/lab_pin.sym} 1200 1590 0 0 {name=l134 lab=vss}
-T {2 pF: holds vref against vout edges and the limiter pair} 1140 1605 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 1820 0 0 {name=CWVREF m=1 value=3f}
-C {devices/lab_pin.sym} 0 1790 0 0 {name=l135 lab=vref}
-C {devices/lab_pin.sym} 0 1850 0 0 {name=l136 lab=vss}
-T {wire-load estimate} -60 1865 0 0 0.2 0.2 {}
-C {devices/capa.sym} 300 1820 0 0 {name=CWNBIAS m=1 value=3f}
-C {devices/lab_pin.sym} 300 1790 0 0 {name=l137 lab=nbias}
-C {devices/lab_pin.sym} 300 1850 0 0 {name=l138 lab=vss}
-T {wire-load estimate} 240 1865 0 0 0.2 0.2 {}
-C {devices/capa.sym} 600 1820 0 0 {name=CWPBIAS m=1 value=3f}
-C {devices/lab_pin.sym} 600 1790 0 0 {name=l139 lab=pbias}
-C {devices/lab_pin.sym} 600 1850 0 0 {name=l140 lab=vss}
-T {wire-load estimate} 540 1865 0 0 0.2 0.2 {}
-C {devices/capa.sym} 900 1820 0 0 {name=CWREADY m=1 value=3f}
-C {devices/lab_pin.sym} 900 1790 0 0 {name=l141 lab=ready}
-C {devices/lab_pin.sym} 900 1850 0 0 {name=l142 lab=vss}
-T {wire-load estimate} 840 1865 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1200 1820 0 0 {name=CWA m=1 value=1f}
-C {devices/lab_pin.sym} 1200 1790 0 0 {name=l143 lab=a}
-C {devices/lab_pin.sym} 1200 1850 0 0 {name=l144 lab=vss}
-T {wire-load estimate} 1140 1865 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 2080 0 0 {name=CWY m=1 value=1f}
-C {devices/lab_pin.sym} 0 2050 0 0 {name=l145 lab=y}
-C {devices/lab_pin.sym} 0 2110 0 0 {name=l146 lab=vss}
-T {wire-load estimate} -60 2125 0 0 0.2 0.2 {}
-C {devices/capa.sym} 300 2080 0 0 {name=CWX m=1 value=1f}
-C {devices/lab_pin.sym} 300 2050 0 0 {name=l147 lab=x}
-C {devices/lab_pin.sym} 300 2110 0 0 {name=l148 lab=vss}
-T {wire-load estimate} 240 2125 0 0 0.2 0.2 {}
-C {devices/capa.sym} 600 2080 0 0 {name=CWRB m=1 value=1f}
-C {devices/lab_pin.sym} 600 2050 0 0 {name=l149 lab=rb}
-C {devices/lab_pin.sym} 600 2110 0 0 {name=l150 lab=vss}
-T {wire-load estimate} 540 2125 0 0 0.2 0.2 {}
-C {devices/capa.sym} 900 2080 0 0 {name=CWLEAK m=1 value=1f}
-C {devices/lab_pin.sym} 900 2050 0 0 {name=l151 lab=leak}
-C {devices/lab_pin.sym} 900 2110 0 0 {name=l152 lab=vss}
-T {wire-load estimate} 840 2125 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1200 2080 0 0 {name=CWIDLE m=1 value=1f}
-C {devices/lab_pin.sym} 1200 2050 0 0 {name=l153 lab=idle}
-C {devices/lab_pin.sym} 1200 2110 0 0 {name=l154 lab=vss}
+T {copy of XMH: carries I once vref has settled, near 0 while XML charges XCV} 840 1605 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1560 0 0 {name=MPZ l=8u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1530 0 0 {name=l133 lab=vout}
+C {devices/lab_pin.sym} 1180 1560 0 0 {name=l134 lab=pbias}
+C {devices/lab_pin.sym} 1220 1590 0 0 {name=l135 lab=z}
+C {devices/lab_pin.sym} 1220 1560 0 0 {name=l136 lab=vout}
+T {about I/2, so z falls once XML charges XCV with under I/2, vref then within about 15 mV} 1140 1605 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1820 0 0 {name=MB3 l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 1790 0 0 {name=l137 lab=vout}
+C {devices/lab_pin.sym} -20 1820 0 0 {name=l138 lab=rb}
+C {devices/lab_pin.sym} 20 1850 0 0 {name=l139 lab=rz}
+C {devices/lab_pin.sym} 20 1820 0 0 {name=l140 lab=vout}
+T {ready NOR of rb and z} -60 1865 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 1820 0 0 {name=MB5 l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 320 1790 0 0 {name=l141 lab=rz}
+C {devices/lab_pin.sym} 280 1820 0 0 {name=l142 lab=z}
+C {devices/lab_pin.sym} 320 1850 0 0 {name=l143 lab=rn}
+C {devices/lab_pin.sym} 320 1820 0 0 {name=l144 lab=vout}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 1820 0 0 {name=MB4 l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 1790 0 0 {name=l145 lab=rn}
+C {devices/lab_pin.sym} 580 1820 0 0 {name=l146 lab=rb}
+C {devices/lab_pin.sym} 620 1850 0 0 {name=l147 lab=vss}
+C {devices/lab_pin.sym} 620 1820 0 0 {name=l148 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 1820 0 0 {name=MB6 l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 920 1790 0 0 {name=l149 lab=rn}
+C {devices/lab_pin.sym} 880 1820 0 0 {name=l150 lab=z}
+C {devices/lab_pin.sym} 920 1850 0 0 {name=l151 lab=vss}
+C {devices/lab_pin.sym} 920 1820 0 0 {name=l152 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1820 0 0 {name=MB7 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1790 0 0 {name=l153 lab=vout}
+C {devices/lab_pin.sym} 1180 1820 0 0 {name=l154 lab=rn}
+C {devices/lab_pin.sym} 1220 1850 0 0 {name=l155 lab=rr}
+C {devices/lab_pin.sym} 1220 1820 0 0 {name=l156 lab=vout}
+T {two short inverters: a slow ready edge into the pgood NAND stopped ngspice with 'timestep too small'} 1140 1865 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 2080 0 0 {name=MB8 l=0.6u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 2050 0 0 {name=l157 lab=rr}
+C {devices/lab_pin.sym} -20 2080 0 0 {name=l158 lab=rn}
+C {devices/lab_pin.sym} 20 2110 0 0 {name=l159 lab=vss}
+C {devices/lab_pin.sym} 20 2080 0 0 {name=l160 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 2080 0 0 {name=MB9 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 320 2050 0 0 {name=l161 lab=vout}
+C {devices/lab_pin.sym} 280 2080 0 0 {name=l162 lab=rr}
+C {devices/lab_pin.sym} 320 2110 0 0 {name=l163 lab=ready}
+C {devices/lab_pin.sym} 320 2080 0 0 {name=l164 lab=vout}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 2080 0 0 {name=MB10 l=0.6u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 2050 0 0 {name=l165 lab=ready}
+C {devices/lab_pin.sym} 580 2080 0 0 {name=l166 lab=rr}
+C {devices/lab_pin.sym} 620 2110 0 0 {name=l167 lab=vss}
+C {devices/lab_pin.sym} 620 2080 0 0 {name=l168 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 900 2080 0 0 {name=CV model=cap_cmim w=37u l=37u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 900 2050 0 0 {name=l169 lab=vref}
+C {devices/lab_pin.sym} 900 2110 0 0 {name=l170 lab=vss}
+T {2 pF: holds vref against vout edges and the limiter pair} 840 2125 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1200 2080 0 0 {name=CWVREF m=1 value=3f}
+C {devices/lab_pin.sym} 1200 2050 0 0 {name=l171 lab=vref}
+C {devices/lab_pin.sym} 1200 2110 0 0 {name=l172 lab=vss}
 T {wire-load estimate} 1140 2125 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 2340 0 0 {name=CWNS m=1 value=1f}
-C {devices/lab_pin.sym} 0 2310 0 0 {name=l155 lab=ns}
-C {devices/lab_pin.sym} 0 2370 0 0 {name=l156 lab=vss}
+C {devices/capa.sym} 0 2340 0 0 {name=CWNBIAS m=1 value=3f}
+C {devices/lab_pin.sym} 0 2310 0 0 {name=l173 lab=nbias}
+C {devices/lab_pin.sym} 0 2370 0 0 {name=l174 lab=vss}
 T {wire-load estimate} -60 2385 0 0 0.2 0.2 {}
+C {devices/capa.sym} 300 2340 0 0 {name=CWPBIAS m=1 value=3f}
+C {devices/lab_pin.sym} 300 2310 0 0 {name=l175 lab=pbias}
+C {devices/lab_pin.sym} 300 2370 0 0 {name=l176 lab=vss}
+T {wire-load estimate} 240 2385 0 0 0.2 0.2 {}
+C {devices/capa.sym} 600 2340 0 0 {name=CWREADY m=1 value=3f}
+C {devices/lab_pin.sym} 600 2310 0 0 {name=l177 lab=ready}
+C {devices/lab_pin.sym} 600 2370 0 0 {name=l178 lab=vss}
+T {wire-load estimate} 540 2385 0 0 0.2 0.2 {}
+C {devices/capa.sym} 900 2340 0 0 {name=CWA m=1 value=1f}
+C {devices/lab_pin.sym} 900 2310 0 0 {name=l179 lab=a}
+C {devices/lab_pin.sym} 900 2370 0 0 {name=l180 lab=vss}
+T {wire-load estimate} 840 2385 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1200 2340 0 0 {name=CWY m=1 value=1f}
+C {devices/lab_pin.sym} 1200 2310 0 0 {name=l181 lab=y}
+C {devices/lab_pin.sym} 1200 2370 0 0 {name=l182 lab=vss}
+T {wire-load estimate} 1140 2385 0 0 0.2 0.2 {}
+C {devices/capa.sym} 0 2600 0 0 {name=CWX m=1 value=1f}
+C {devices/lab_pin.sym} 0 2570 0 0 {name=l183 lab=x}
+C {devices/lab_pin.sym} 0 2630 0 0 {name=l184 lab=vss}
+T {wire-load estimate} -60 2645 0 0 0.2 0.2 {}
+C {devices/capa.sym} 300 2600 0 0 {name=CWRB m=1 value=1f}
+C {devices/lab_pin.sym} 300 2570 0 0 {name=l185 lab=rb}
+C {devices/lab_pin.sym} 300 2630 0 0 {name=l186 lab=vss}
+T {wire-load estimate} 240 2645 0 0 0.2 0.2 {}
+C {devices/capa.sym} 600 2600 0 0 {name=CWRS m=1 value=1f}
+C {devices/lab_pin.sym} 600 2570 0 0 {name=l187 lab=rs}
+C {devices/lab_pin.sym} 600 2630 0 0 {name=l188 lab=vss}
+T {wire-load estimate} 540 2645 0 0 0.2 0.2 {}
+C {devices/capa.sym} 900 2600 0 0 {name=CWZ m=1 value=1f}
+C {devices/lab_pin.sym} 900 2570 0 0 {name=l189 lab=z}
+C {devices/lab_pin.sym} 900 2630 0 0 {name=l190 lab=vss}
+T {wire-load estimate} 840 2645 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1200 2600 0 0 {name=CWRZ m=1 value=1f}
+C {devices/lab_pin.sym} 1200 2570 0 0 {name=l191 lab=rz}
+C {devices/lab_pin.sym} 1200 2630 0 0 {name=l192 lab=vss}
+T {wire-load estimate} 1140 2645 0 0 0.2 0.2 {}
+C {devices/capa.sym} 0 2860 0 0 {name=CWRN m=1 value=1f}
+C {devices/lab_pin.sym} 0 2830 0 0 {name=l193 lab=rn}
+C {devices/lab_pin.sym} 0 2890 0 0 {name=l194 lab=vss}
+T {wire-load estimate} -60 2905 0 0 0.2 0.2 {}
+C {devices/capa.sym} 300 2860 0 0 {name=CWRR m=1 value=1f}
+C {devices/lab_pin.sym} 300 2830 0 0 {name=l195 lab=rr}
+C {devices/lab_pin.sym} 300 2890 0 0 {name=l196 lab=vss}
+T {wire-load estimate} 240 2905 0 0 0.2 0.2 {}
+C {devices/capa.sym} 600 2860 0 0 {name=CWLEAK m=1 value=1f}
+C {devices/lab_pin.sym} 600 2830 0 0 {name=l197 lab=leak}
+C {devices/lab_pin.sym} 600 2890 0 0 {name=l198 lab=vss}
+T {wire-load estimate} 540 2905 0 0 0.2 0.2 {}
+C {devices/capa.sym} 900 2860 0 0 {name=CWIDLE m=1 value=1f}
+C {devices/lab_pin.sym} 900 2830 0 0 {name=l199 lab=idle}
+C {devices/lab_pin.sym} 900 2890 0 0 {name=l200 lab=vss}
+T {wire-load estimate} 840 2905 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1200 2860 0 0 {name=CWNS m=1 value=1f}
+C {devices/lab_pin.sym} 1200 2830 0 0 {name=l201 lab=ns}
+C {devices/lab_pin.sym} 1200 2890 0 0 {name=l202 lab=vss}
+T {wire-load estimate} 1140 2905 0 0 0.2 0.2 {}
