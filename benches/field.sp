@@ -10,14 +10,15 @@
 * STARTING STATE
 * At -10 dBm and above every node starts at 0 V and stress is taken over the whole power-up.
 * Below it the run harvests through one segment of the rf bench's kind, whose script sets the
-* precharge pre0 to pre14 before each reset.
+* precharge pre0 to pre18 before each reset.
 .param from_zero={source_dbm >= -10 ? 1 : 0}
 .param pre0=0 pre1=0 pre2=0 pre3=0 pre4=0 pre5=0 pre6=0 pre7=0
-+ pre8=0 pre9=0 pre10=0 pre11=0 pre12=0 pre13=0 pre14=0
++ pre8=0 pre9=0 pre10=0 pre11=0 pre12=0 pre13=0 pre14=0 pre15=0 pre16=0 pre17=0 pre18=0
 .ic v(vout)={pre0} v(xdut.xcore.v1)={pre1} v(xdut.xcore.v2)={pre2} v(xdut.v3)={pre3} v(xdut.v4)={pre4}
 + v(xdut.v5)={pre5} v(xdut.v6)={pre6} v(xdut.v7)={pre7} v(xdut.xcore.x1)={pre8} v(xdut.xcore.x2)={pre9}
 + v(xdut.xcore.x3)={pre10} v(xdut.xcore.x4)={pre11} v(xdut.xcore.x5)={pre12} v(xdut.xcore.x6)={pre13}
-+ v(xdut.xcore.x7)={pre14}
++ v(xdut.xcore.x7)={pre14} v(xdut.xcore.ms3)={pre15} v(xdut.xcore.ms4)={pre16} v(xdut.xcore.ms5)={pre17}
++ v(xdut.xcore.ms6)={pre18}
 
 * The reference starts from a nodeset near its running state (pbias sits about 0.75 V under
 * vout), because the operating point with the precharge fails from its zero-current state.

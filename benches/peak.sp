@@ -11,10 +11,11 @@
 * PRECHARGE
 * As in the rf bench, set by the segment script before each reset.
 .param pre0=0 pre1=0 pre2=0 pre3=0 pre4=0 pre5=0 pre6=0 pre7=0
-+ pre8=0 pre9=0 pre10=0 pre11=0 pre12=0 pre13=0 pre14=0
++ pre8=0 pre9=0 pre10=0 pre11=0 pre12=0 pre13=0 pre14=0 pre15=0 pre16=0 pre17=0 pre18=0
 .ic v(vout)={pre0} v(xcore.v1)={pre1} v(xcore.v2)={pre2} v(v3)={pre3} v(v4)={pre4} v(v5)={pre5}
 + v(v6)={pre6} v(v7)={pre7} v(xcore.x1)={pre8} v(xcore.x2)={pre9} v(xcore.x3)={pre10}
 + v(xcore.x4)={pre11} v(xcore.x5)={pre12} v(xcore.x6)={pre13} v(xcore.x7)={pre14}
++ v(xcore.ms3)={pre15} v(xcore.ms4)={pre16} v(xcore.ms5)={pre17} v(xcore.ms6)={pre18}
 
 * The reference starts from a nodeset near its running state (pbias sits about 0.75 V under
 * vout), because the operating point with the precharge fails from its zero-current state.

@@ -10,13 +10,14 @@
 .param emf={sqrt(8*50*1e-3*pwr(10, source_dbm/10))}
 
 * PRECHARGE
-* pre0 is vout, pre1 to pre7 the taps v1 to v7, pre8 to pre14 the pump nodes x1 to x7. The
-* segment script sets them before each reset.
+* pre0 is vout, pre1 to pre7 the taps v1 to v7, pre8 to pre14 the pump nodes x1 to x7 and pre15
+* to pre18 the select gates ms3 to ms6. The segment script sets them before each reset.
 .param pre0=0 pre1=0 pre2=0 pre3=0 pre4=0 pre5=0 pre6=0 pre7=0
-+ pre8=0 pre9=0 pre10=0 pre11=0 pre12=0 pre13=0 pre14=0
++ pre8=0 pre9=0 pre10=0 pre11=0 pre12=0 pre13=0 pre14=0 pre15=0 pre16=0 pre17=0 pre18=0
 .ic v(vout)={pre0} v(xcore.v1)={pre1} v(xcore.v2)={pre2} v(v3)={pre3} v(v4)={pre4} v(v5)={pre5}
 + v(v6)={pre6} v(v7)={pre7} v(xcore.x1)={pre8} v(xcore.x2)={pre9} v(xcore.x3)={pre10}
 + v(xcore.x4)={pre11} v(xcore.x5)={pre12} v(xcore.x6)={pre13} v(xcore.x7)={pre14}
++ v(xcore.ms3)={pre15} v(xcore.ms4)={pre16} v(xcore.ms5)={pre17} v(xcore.ms6)={pre18}
 
 * The reference starts from a nodeset near its running state (pbias sits about 0.75 V under
 * vout), because the operating point with the precharge fails from its zero-current state.

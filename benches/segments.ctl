@@ -4,15 +4,15 @@
 * segment or -1 and +1 for a forced neighbour of the last selected count), chain (the nodes of
 * vout, taps v1 to v7 and pump nodes x1 to x7, in that order), taps (v3 to v7), gates (the select
 * gates ms3 to ms6), rf, extra (more vectors to save in every pass) and rload_value. The deck
-* gives the parameters pin_dbm, forced and pre0 to pre14, the precharge of the chain nodes, as
-* .ic values.
+* gives the parameters pin_dbm, forced and pre0 to pre18, the precharge of the chain nodes and
+* then of the select gates, as .ic values.
 *
 * A segment is a first pass (2 us self-selecting, 1 us for a forced neighbour, which starts from the
-* settled selected state), a restart from the extrapolated output with every chain node taken from
-* the end of the first pass, and three settling windows of at least 1 us. A final pass that has not
-* settled is restarted from its own extrapolation, at most twice. Every pass logs its precharge and its
-* first point to segments.txt, and each segment writes segment_INDEX.raw and a line
-* segment INDEX POWER FORCED RAW.
+* settled selected state), a restart from the extrapolated output with every chain node and select
+* gate taken from the end of the first pass, and three settling windows of at least 1 us. A final
+* pass that has not settled is restarted from its own extrapolation, at most twice. Every pass logs
+* its precharge and its first point to segments.txt, and each segment writes segment_INDEX.raw and
+* a line segment INDEX POWER FORCED RAW.
 .control
 set num_threads=1
 set filetype=binary
@@ -24,8 +24,8 @@ let final = 3*window
 set tstep = "$&tstep"
 set final = "$&final"
 let selected = 0
-let self_levels = vector(15)
-let levels = vector(15)
+let self_levels = vector(19)
+let levels = vector(19)
 let target = 0
 let vnext = 0
 let settled = 0
@@ -69,8 +69,8 @@ while segment < segment_total
     alterparam forced = $count
 
     * PRECHARGE
-    * A self-selecting segment starts from a seven-stage ramp to the estimated output, a forced
-    * one from the last selected state.
+    * A self-selecting segment starts from a seven-stage ramp to the estimated output with every
+    * bypass off, a forced one from the last selected state.
     * Estimate from the typical peak runs: 0.64 V at -20 dBm, 2.0 V at -16 and 2.6 V at -12.
     let estimate = 2.0*10^((power + 16)/8.1)
     if power > -16
@@ -80,13 +80,16 @@ while segment < segment_total
       let estimate = 2.75
     end
     let node = 0
-    while node < 15
+    while node < 19
       let level = estimate*node/7
       if node = 0
         let level = estimate
       end
       if node > 7
         let level = estimate*(node - 7.5)/7
+      end
+      if node > 14
+        let level = estimate*(node - 11)/7
       end
       if offset <> 0
         let level = self_levels[node]
@@ -107,7 +110,7 @@ while segment < segment_total
     let retried = 0
     if rload_value > 1e9
       let node = 0
-      while node < 15
+      while node < 19
         let level = levels[node]
         set node = "$&node"
         set level = "$&level"
@@ -170,7 +173,7 @@ while segment < segment_total
     * pass 0 is the first pass, 1 to 3 are settling passes.
     while pass < 4
       let node = 0
-      while node < 15
+      while node < 19
         let level = levels[node]
         set node = "$&node"
         set level = "$&level"
@@ -219,7 +222,7 @@ while segment < segment_total
         echo "segment $index pass $&pass started at $&start_level V against its precharge of $&target V: run again from the last window"
         let retried = 1
         let node = 0
-        while node < 15
+        while node < 19
           let level = levels[node]*last_c/target
           set node = "$&node"
           let levels[$node] = level
@@ -277,8 +280,10 @@ while segment < segment_total
         if pass < 4
 
           * RESTART
+          * The select gates are carried over as well, because from the operating point they
+          * start away from their running level and then creep for microseconds.
           let node = 0
-          foreach net $chain
+          foreach net $chain $gates
             set node = "$&node"
             meas tran level avg v($net) from=$w2 to=$run_length
             let levels[$node] = level*vnext/c
@@ -320,7 +325,7 @@ while segment < segment_total
       end
       echo "segment $index: self-selected count $&selected, vout $&vlast V"
       let node = 0
-      foreach net $chain
+      foreach net $chain $gates
         set node = "$&node"
         meas tran level avg v($net) from=$w0 to=$segment_end
         let self_levels[$node] = level
