@@ -20,7 +20,6 @@ set devices {
     rect_select MA  sg13_hv_pmos 0.3   6     {na na a a}
     rect_select MAS sg13_hv_nmos 0.3   4     {na nbias vsel vss}
     rect_select MC  sg13_hv_pmos 0.3   1.5   {ms na c c}
-    rect_select MCS sg13_hv_nmos 0.9   4     {ms nbias vsel vss}
     rect_select MIP sg13_hv_pmos 0.3   0.5   {fb f vout vout}
     rect_select MIN sg13_hv_nmos 0.3   0.6   {fb f vsel vss}
     rect_select MD  sg13_hv_pmos 1     0.5   {gb fb a a}
@@ -32,7 +31,7 @@ set devices {
     rect_select CB  cap_cmim     4.4   11    {a na}
     rect_select MR  sg13_hv_pmos 0.3   6     {r nc a a}
     rect_select MRN sg13_hv_nmos 0.5   1     {r r vsel vss}
-    rect_select MRM sg13_hv_nmos 0.5   1     {ms r vsel vss}
+    rect_select MRM sg13_hv_nmos 2     1     {ms r vsel vss}
     rect_exit   R1  rsil         4     0.5   {a vout vss}
     rect_exit   MZP sg13_hv_pmos 0.3   0.5   {fz f vout vout}
     rect_exit   MZN sg13_hv_nmos 0.3   0.6   {fz f vsel vss}
@@ -51,7 +50,7 @@ set rows {
     A  {rect_stage1 {{M1} {M2}} rect_stage {{M1} {M2}}}
     B1 {rect_select {{MA MR} {MC MS}} rect_exit {{MA}}}
     B2 {rect_select {{MFA MFB} {MIP} {MK} {MD}} rect_exit {{MZP} {R1}}}
-    B3 {rect_select {{MAS MCS} {MF MIN} {MRN MRM}} rect_exit {{MZN MAS}}}
+    B3 {rect_select {{MAS} {MF MIN} {MRN MRM}} rect_exit {{MZN MAS}}}
 }
 set caps {rect_stage1 {C1 C2} rect_stage {C1 C2} rect_select {CG CB} rect_exit {CB}}
 set labelled {ms3 ms4 ms5 ms6}

@@ -42,18 +42,12 @@ C {devices/lab_pin.sym} 620 -30 0 0 {name=l13 lab=c}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l14 lab=na}
 C {devices/lab_pin.sym} 620 30 0 0 {name=l15 lab=ms}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l16 lab=c}
-T {four times the W/L of MA at four times its current: no offset at a = c} 540 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 200 0 0 {name=MCS l=4u w=0.9u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 620 170 0 0 {name=l17 lab=ms}
-C {devices/lab_pin.sym} 580 200 0 0 {name=l18 lab=nbias}
-C {devices/lab_pin.sym} 620 230 0 0 {name=l19 lab=vsel}
-C {devices/lab_pin.sym} 620 200 0 0 {name=l20 lab=vss}
-T {about 1.5 nA at typical; with MRM it matches MC at a = c} 540 250 0 0 0.2 0.2 {}
+T {four times the W/L of MA: 2 nA at a = c, against the same from MRM, so no offset} 540 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 300 400 0 0 {name=CB model=cap_cmim w=4.4e-6 l=11e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 370 0 0 {name=l200 lab=a}
 C {devices/lab_pin.sym} 300 430 0 0 {name=l201 lab=na}
 T {75 fF: na follows a falling tap at once, where MAS alone slews about 15 mV/us} 220 450 0 0 0.2 0.2 {}
-T {FAST TURN-ON} 220 560 0 0 0.3 0.3 {}
+T {PULL-DOWN} 220 560 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 650 0 0 {name=MR l=6u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 620 0 0 {name=l210 lab=a}
 C {devices/lab_pin.sym} 280 650 0 0 {name=l211 lab=nc}
@@ -65,12 +59,12 @@ C {devices/lab_pin.sym} 620 820 0 0 {name=l214 lab=r}
 C {devices/lab_pin.sym} 580 850 0 0 {name=l215 lab=r}
 C {devices/lab_pin.sym} 620 880 0 0 {name=l216 lab=vsel}
 C {devices/lab_pin.sym} 620 850 0 0 {name=l217 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 850 0 0 {name=MRM l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 850 0 0 {name=MRM l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 820 0 0 {name=l218 lab=ms}
 C {devices/lab_pin.sym} 880 850 0 0 {name=l219 lab=r}
 C {devices/lab_pin.sym} 920 880 0 0 {name=l220 lab=vsel}
 C {devices/lab_pin.sym} 920 850 0 0 {name=l221 lab=vss}
-T {1:1 mirror onto ms: a stage that loses by 0.2 V is bypassed within a microsecond, where MCS alone slews about 0.1 V/us} 540 900 0 0 0.2 0.2 {}
+T {1:4 mirror onto ms. Both sides grow e-fold per 33 mV of tap difference, so a stage that loses 50 mV is bypassed about ten times faster than with a fixed 2 nA sink, and a cell whose switch is off draws almost nothing} 540 900 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 0 0 0 {name=MIP l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 -30 0 0 {name=l21 lab=vout}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l22 lab=f}
