@@ -69,9 +69,12 @@ while segment < segment_total
     alterparam forced = $count
 
     * PRECHARGE
-    * A self-selecting segment starts from a seven-stage ramp to the estimated output with every
-    * bypass off, a forced one from the last selected state.
+    * A self-selecting segment starts from a ramp to the estimated output over the stages that are
+    * expected to gain, with the bypasses above them on, and a forced one from the last selected state.
     * Estimate from the typical peak runs: 0.64 V at -20 dBm, 2.0 V at -16 and 2.6 V at -12.
+    * Below -18 dBm the start is count 3. A seven-stage start at -20 dBm has every bypass off, and
+    * the output first falls by 0.1 V while the switches close, which the first extrapolation
+    * carries on downwards.
     let estimate = 2.0*10^((power + 16)/8.1)
     if power > -16
       let estimate = 2.0 + 0.15*(power + 16)
@@ -79,17 +82,34 @@ while segment < segment_total
     if estimate > 2.75
       let estimate = 2.75
     end
+    let stages = 7
+    if power < -18
+      let stages = 3
+    end
     let node = 0
     while node < 19
-      let level = estimate*node/7
+      let step = node
+      if node > 7
+        let step = node - 7
+      end
+      if node > 14
+        let step = node - 11
+      end
+      if step > stages
+        let step = stages
+      end
+      let level = estimate*step/stages
       if node = 0
         let level = estimate
       end
       if node > 7
-        let level = estimate*(node - 7.5)/7
+        let level = estimate*(step - 0.5)/stages
       end
       if node > 14
-        let level = estimate*(node - 11)/7
+        let level = estimate*step/stages
+        if node - 12 >= stages
+          let level = 0
+        end
       end
       if offset <> 0
         let level = self_levels[node]
