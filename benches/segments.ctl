@@ -280,6 +280,16 @@ while segment < segment_total
           end
         end
       end
+      * With r above 0.75 the tail is mostly a second, slower mode, and its extrapolation
+      * overshoots (at -20 dBm it swung 2% either side of the output): the restart goes at most
+      * three steps on.
+      if abs(vnext - c) > 3*abs(c - b)
+        if vnext > c
+          let vnext = c + 3*abs(c - b)
+        else
+          let vnext = c - 3*abs(c - b)
+        end
+      end
       if vnext > 3.2
         let vnext = 3.2
       end
