@@ -166,7 +166,7 @@ A clean clone of the first cut was run as CI runs it (44 minutes on 8 cores, 6 o
    * - V5
      - The select comparators drew up to about 400 nA in all, with their bias taken from tap ``v2``, and ``vout`` read 0.80 V at -20 dBm into 1 Mohm (6.4% PCE).
      - serious
-     - The comparator sinks mirror the monitor reference (``nbias``) at about 2 nA a branch, and the five select cells return through their own net ``vsel``, which the macro ties to ``vss``.
+     - Each comparator reads two tap diodes, whose sinks mirror the monitor reference (``nbias``) at about 0.5 nA, and its pull-up and pull-down both grow from 2 nA with the tap difference, so a cell whose switch is off draws little. The five select cells return through their own net ``vsel``, which the macro ties to ``vss``.
      - ``rf`` prints ``select_na``, the current of the ammeter on ``vsel`` in the harvest path, at every power and corner.
    * - V6
      - Md3 to Md6 acted only on a forced count.
