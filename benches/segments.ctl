@@ -8,8 +8,8 @@
 * then of the select gates, as .ic values.
 *
 * A segment is a first pass (2 us self-selecting, 1 us for a forced neighbour, which starts from the
-* settled selected state), a restart from the extrapolated output with every chain node and select
-* gate taken from the end of the first pass, and three settling windows of at least 1 us. A final
+* settled selected state), a restart from the extrapolated output with every other chain node and
+* select gate taken from the end of the first pass, and three settling windows of at least 1 us. A final
 * pass that has not settled is restarted from its own extrapolation, at most twice. Every pass logs
 * its precharge and its first point to segments.txt, and each segment writes segment_INDEX.raw and
 * a line segment INDEX POWER FORCED RAW.
@@ -310,13 +310,22 @@ while segment < segment_total
         if pass < 4
 
           * RESTART
-          * The select gates are carried over as well, because from the operating point they
-          * start away from their running level and then creep for microseconds.
+          * Only vout and v7, which is strapped to it, go to the extrapolated output. The other
+          * nodes settle within a microsecond on their small holds while vout lags on 5 pF, and
+          * lifting them by the output ratio kicked vout the wrong way. The select gates are
+          * carried over as well, because from the operating point they start away from their
+          * running level and then creep for microseconds.
           let node = 0
           foreach net $chain $gates
             set node = "$&node"
             meas tran level avg v($net) from=$w2 to=$run_length
-            let levels[$node] = level*vnext/c
+            let levels[$node] = level
+            if node = 0
+              let levels[$node] = level*vnext/c
+            end
+            if node = 7
+              let levels[$node] = level*vnext/c
+            end
             let node = node + 1
           end
           let target = vnext
