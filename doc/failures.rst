@@ -65,8 +65,8 @@ Rectifier and whole-macro benches
 - **A fixed sink made the bypass slow to close.** The comparator's pull-up (MC) grows e-fold per 33 mV of tap c above tap a, while its pull-down was a fixed sink. First attempt (commit b1b9aec): a copy of the diode MA on the diode node of the tap above (MR) drove a 1:1 mirror onto ``ms``, and the fixed sink was cut to 1.5 nA. The collapse was gone, and the rf bench (typical, -20 dBm, extracted) self-selected count 3 at 0.6326 V, but a stage losing 53 mV still closed its bypass at only 0.09 V/us. The fixed sink is now removed and the mirror is 1:4, so pull-up and pull-down are both 2 nA at a = c and grow alike on either side (commit f02b107). Unlike the fast turn-on removed earlier, this branch has no offset of its own, so a settled bypass is released as before once its stage pumps back. A cell whose switch is off now draws about 0.5 nA, and the select current at -10 dBm, typical, fell from 16.1 to 12.6 nA (scratch runs, extracted, 0.5 to 1 us).
 - **The restart reset the select gates.** Each settling pass began from an operating point in which ``ms3`` to ``ms6`` took their DC level, about 0.1 V away from their running level, and then crept for microseconds (``ms3`` from 0.135 to 0.091 V over the last 3 us, with the output 0.57 mV up in the last window). The gates are now part of the precharge (``pre15`` to ``pre18``) and are carried over at each restart like the chain nodes.
 - **The -20 dBm segment started away from its count.** Starting with seven stages and every bypass off, the output first fell by about 0.1 V while the switches closed, and the first extrapolation carried that fall on to 0.46 V, from which the chain took the whole segment to climb back (0.579 V at the end, rf bench, typical, commit f02b107). Below -18 dBm the segment now starts from count 3 with its bypasses on (commit e8067ef). The select reaches count 3 from every start tried (scratch runs of the extracted core, typical, commit f02b107): it holds count 3 from count 3 at 0.64 V (0.638 V after 24 us), moves there from count 5 at 0.64 V (0.633 V after 10 us), and from seven stages at 0.94 V with every bypass off it steps down through count 4 to count 3 (0.645 V after 20 us). At fast_hot the same count-3 start releases one stage after another up to count 7 (0.987 V after 12 us, still rising).
-- **Extrapolation overshoot on a slow tail.** With the start at count 3 the typical run still missed the settling rule by 2.1% (commit e8067ef): the restarts went to 0.6415 and then 0.6265 V around an output near 0.638 V, because with r at 0.84 to 0.94 the tail is a second, slower mode. A restart now goes at most three steps of the last window on. The rf bench then settled at typical, -20 dBm (commit 4d78e60, extracted): count 3, 0.63757 V, drift 0.013%, 4.07% PCE, 13.3 nA in the select, 527 CPU-s against 910 in the clean-clone run.
-- **The restart lifts the taps with the output.** At fast_hot, -20 dBm (rf, commit 4d78e60, extracted) the segment climbed from count 3 to count 7 and 1.0164 V, but the last pass missed the step rule (0.127%). Each restart scales every chain node by the extrapolated output ratio, here 4.4%, while the taps had already settled and only ``vout`` on its 5 pF lagged. The taps fell back by 2 to 4% within 0.75 us, lifting ``vout`` by 1.5 mV before it drifted down again. Open.
+- **Extrapolation overshoot on a slow tail.** With the start at count 3 the typical run still missed the settling rule by 2.1% (commit e8067ef): the restarts went to 0.6415 and then 0.6265 V around an output near 0.638 V, because with r at 0.84 to 0.94 the tail is a second, slower mode. A restart now goes at most three steps of the last window on. The rf bench then settled at typical, -20 dBm (commit 4d78e60, extracted): count 3, 0.63757 V, drift 0.013%, 4.07% PCE, 13.3 nA in the select, 527 CPU-s against 910 in the clean-clone run. With the restart below it settled one pass earlier at 0.63786 V (commit 8884cb4, 432 CPU-s).
+- **The restart lifts the taps with the output.** At fast_hot, -20 dBm (rf, commit 4d78e60, extracted) the segment climbed from count 3 to count 7 and 1.0164 V, but the last pass missed the step rule (0.127%). Each restart scales every chain node by the extrapolated output ratio, here 4.4%, while the taps had already settled and only ``vout`` on its 5 pF lagged. The taps fell back by 2 to 4% within 0.75 us, lifting ``vout`` by 1.5 mV before it drifted down again. A restart now moves only ``vout`` and ``v7`` to the extrapolated output and takes every other node from the last window (commit 8884cb4).
 - **-20 dBm output and tap error on the extracted core.** At typical the select holds count 3 at 0.638 V, under the 0.8 V row, and the tap error is 12.3%, over the 5% row, because tap v3 stands at 0.727 V: the four bypass switches in series each drop 12 to 25 mV at 0.64 uA, with only about 0.7 V on their gates. The forced count 4 reads 0.614 V with Md. The schematic core held count 4 at 0.948 V from the same count-4 start with the same match (scratch run), where the extracted core fell to count 3. Its stages give less from the first one on (v2 0.561 against 0.593 V), and moving the coupling of each compensation gate to its pump node onto ground raised the count-4 output by only 27 mV. Open.
 - **Control-block arithmetic in the peak bench.** ``pwr()`` and two-argument ``min()`` are numparam functions and do not exist in the ngspice control language, so every first pass of the peak bench failed. The bench now uses ``10^x`` and an ``if``.
 
