@@ -13,7 +13,7 @@ lomtap is a 915 MHz RF-to-DC harvester hard macro on IHP SG13G2, the supply of a
 
 ## Results
 
-The rectifier core is drawn (`layout/rect_core.tcl`): 16,815 um2, DRC clean in the kit's KLayout decks and LVS matched (`signoff run signoff/rect_core.toml`, SIGNOFF PASS). Every bench that holds `rect_core` simulates its extracted netlist. The figures below come from one clean-clone run of `.ci/run` on 8 cores (empty HOME), whose `signoff run signoff/lomtap.toml` ended in SIGNOFF FAIL: the powerup run and the two field stress runs on the extracted core gave no value and were not yet listed. They are listed now in `signoff/pending`, with every other row that is not met. The complete table is written to `build/signoff/lomtap/spec/table.md`.
+The rectifier core is drawn (`layout/rect_core.tcl`): 17,900 um2, DRC clean in the kit's KLayout decks and LVS matched (`signoff run signoff/rect_core.toml`, SIGNOFF PASS). Every bench that holds `rect_core` simulates its extracted netlist. The figures below come from one clean-clone run of `.ci/run` on 8 cores (empty HOME), whose `signoff run signoff/lomtap.toml` ended in SIGNOFF FAIL: the powerup run and the two field stress runs on the extracted core gave no value and were not yet listed. They are listed now in `signoff/pending`, with every other row that is not met. The complete table is written to `build/signoff/lomtap/spec/table.md`.
 
 | Row | Limit | Result (worst, corner) |
 |---|---|---|
@@ -22,7 +22,7 @@ The rectifier core is drawn (`layout/rect_core.tcl`): 16,815 um2, DRC clean in t
 | Harvest at -12 dBm (field, pgood) | 1 | 1 at every corner, met |
 | Field levels of the shifters at -12 dBm | at most 50 mV | 5.85 mV (fast_hot), met |
 | Output at -10 dBm with no load (rf) | at most 3.0 V | 3.437 V (slow_cold), missed |
-| Output at -20 dBm, tap error at -20 dBm (rf) | 0.8 V, 5% | no value: the self-selecting segment did not settle |
+| Output at -20 dBm, tap error at -20 dBm (rf) | 0.8 V, 5% | no value in that run; after the select rework (single rf runs, commit 8884cb4) 0.638 V and 12.2% at typical, missed, 1.004 V and 0.0004% at fast_hot, met, and no value at slow_cold, where the chain falls to 0.22 V |
 | Stress and field levels through the -10 dBm power-up (field) | 100%, 50 mV | no value: the stress script names schematic nets |
 | Power-good rise in the whole-macro power-up | 0.9 to 1.1 V | no value on the extracted core (1.0845 V on the schematic) |
 | Pad against tap (testmode) | at most 10 mV | no value: the forced taps reach 0.72 to 0.97 V |
