@@ -4,7 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {Typed out by xschem/typeout.tcl from xschem/src/limiter.tcl} -600 -520 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -600 -440 0 0 {name=p1 lab=vout}
 C {devices/ipin.sym} -600 -400 0 0 {name=p2 lab=sense}
 C {devices/ipin.sym} -600 -360 0 0 {name=p3 lab=vref}

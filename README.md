@@ -54,7 +54,7 @@ The project needs the machine's `signoff` command, which is its sign-off. Only a
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | leaf cells, the netlist script, and `typeout.tcl`, which types out the monitor, limiter and test-path leaves from their device lists in `xschem/src/` |
+| `xschem/` | leaf cells and the netlist script |
 | `spice/` | `rect_core`, the top `lomtap`, the off-core inductor model |
 | `rtl/` | test controller, its Icarus bench and build script |
 | `layout/` | Magic script of the drawn `rect_core`, its LVS schematic script, the own rule script (LU.a, LU.b, wide-metal spacing) and the plot script |
