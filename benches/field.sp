@@ -6,6 +6,9 @@
 .param pin_dbm=-12 rload=1e6 vddt_open=0 forced=0
 .param source_dbm={pin_dbm}
 .param emf={sqrt(8*50*1e-3*pwr(10, source_dbm/10))}
+* The drive runs at 915 MHz times theta/tan(theta), theta = pi/points. The trapezoidal rule
+* shows a reactance the frequency (2/h)*tan(w*h/2), so every reactance then responds as at 915 MHz.
+.param points=14 drive={915e6*(3.14159265358979/points)/tan(3.14159265358979/points)}
 
 * STARTING STATE
 * At -10 dBm and above every node starts at 0 V and stress is taken over the whole power-up.
@@ -34,7 +37,7 @@
 .endif
 
 * SOURCE AND LOADS
-vsource source 0 sin(0 {emf} 915meg)
+vsource source 0 sin(0 {emf} {drive})
 rsource source rf_in 50
 xdut rf_in vout pgood 0 vddt test_drive test_pad
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 lomtap_analog
@@ -47,6 +50,7 @@ rrail vddt 0 {vddt_open ? 1e12 : 50}
 rdrive test_drive 0 1g
 
 .csparam zero_start={from_zero} rload_value={rload} power_value={source_dbm}
+.csparam drive_frequency={drive} points_per_cycle={points}
 
 .control
 set low = ( present f3 f4 f5 f6 f7 discharge_hv tap3_hv tap4_hv tap5_hv tap6_hv tap7_hv )
@@ -72,8 +76,8 @@ if zero_start > 0
   let segment_total = 0
   set num_threads=1
   set filetype=binary
-  let period = 1/915e6
-  let tstep = period/14
+  let period = 1/drive_frequency
+  let tstep = period/points_per_cycle
   set tstep = "$&tstep"
   echo "run field" > segments.txt
   stop when time=7u

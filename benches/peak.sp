@@ -7,6 +7,9 @@
 * shifter output resistance at vout = 2 V, typical (lshift at DC with 1 uA drawn)
 .param rshift_low=6k rshift_high=16k
 .param emf={sqrt(8*50*1e-3*pwr(10, pin_dbm/10))}
+* The drive runs at 915 MHz times theta/tan(theta), theta = pi/points. The trapezoidal rule
+* shows a reactance the frequency (2/h)*tan(w*h/2), so every reactance then responds as at 915 MHz.
+.param points=14 drive={915e6*(3.14159265358979/points)/tan(3.14159265358979/points)}
 
 * PRECHARGE
 * As in the rf bench, set by the segment script before each reset.
@@ -25,11 +28,11 @@
 .include benches/harvest_path.spice
 
 * SOURCE AND LOAD
-vsource source 0 sin(0 {emf} 915meg)
+vsource source 0 sin(0 {emf} {drive})
 rsource source rf_in 50
 rload vout 0 {rload}
 
-.csparam rload_value={rload}
+.csparam rload_value={rload} drive_frequency={drive} points_per_cycle={points}
 
 * SEGMENTS
 * One self-selecting segment at each of -16, -14 and -12 dBm

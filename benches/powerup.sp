@@ -4,6 +4,9 @@
 .options rshunt=1e12
 .param pin_dbm=-16 rload=1e6
 .param emf={sqrt(8*50*1e-3*pwr(10, pin_dbm/10))}
+* The drive runs at 915 MHz times theta/tan(theta), theta = pi/points. The trapezoidal rule
+* shows a reactance the frequency (2/h)*tan(w*h/2), so every reactance then responds as at 915 MHz.
+.param points=14 drive={915e6*(3.14159265358979/points)/tan(3.14159265358979/points)}
 
 * PRECHARGE
 * vout and the chain start at 0.8 V, and the operating point settles the monitor there, so the
@@ -24,7 +27,7 @@
 
 * SOURCE AND LOADS
 * Field mode: the tester rail and pins sit at 0 V through the tester's 50 ohm.
-vsource source 0 sin(0 {emf} 915meg)
+vsource source 0 sin(0 {emf} {drive})
 rsource source rf_in 50
 xdut rf_in vout pgood 0 vddt test_rstn test_csn test_sck test_sdi test_drive test_pad lomtap
 rload vout 0 {rload}
@@ -38,11 +41,13 @@ rsck test_sck 0 50
 rsdi test_sdi 0 50
 rdrive test_drive 0 50
 
+.csparam drive_frequency={drive} points_per_cycle={points}
+
 .control
 set num_threads=1
 set xtrtol=7
-let period = 1/915e6
-let tstep = period/14
+let period = 1/drive_frequency
+let tstep = period/points_per_cycle
 set tstep = "$&tstep"
 save v(vout) v(pgood)
 * The chain dips for about 2.5 us after the precharge while the select settles, so the run is 8 us.

@@ -10,6 +10,9 @@
 .param rshift_low=6k rshift_high=16k
 .param source_dbm={pin_dbm}
 .param emf={sqrt(8*50*1e-3*pwr(10, source_dbm/10))}
+* The drive runs at 915 MHz times theta/tan(theta), theta = pi/points. The trapezoidal rule
+* shows a reactance the frequency (2/h)*tan(w*h/2), so every reactance then responds as at 915 MHz.
+.param points=14 drive={915e6*(3.14159265358979/points)/tan(3.14159265358979/points)}
 
 * PRECHARGE
 * pre0 is vout, pre1 to pre7 the taps v1 to v7, pre8 to pre14 the pump nodes x1 to x7 and pre15
@@ -29,11 +32,11 @@
 .include benches/harvest_path.spice
 
 * SOURCE AND LOAD
-vsource source 0 sin(0 {emf} 915meg)
+vsource source 0 sin(0 {emf} {drive})
 rsource source rf_in 50
 rload vout 0 {rload}
 
-.csparam rload_value={rload} power_value={source_dbm}
+.csparam rload_value={rload} power_value={source_dbm} drive_frequency={drive} points_per_cycle={points}
 
 * SEGMENTS
 * The self-selecting segment, then counts k - 1 and k + 1 forced where they exist. The

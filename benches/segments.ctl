@@ -3,9 +3,9 @@
 * segment_offset (vectors, one entry a segment: the input power, and 0 for a self-selecting
 * segment or -1 and +1 for a forced neighbour of the last selected count), chain (the nodes of
 * vout, taps v1 to v7 and pump nodes x1 to x7, in that order), taps (v3 to v7), gates (the select
-* gates ms3 to ms6), rf, extra (more vectors to save in every pass) and rload_value. The deck
-* gives the parameters pin_dbm, forced and pre0 to pre18, the precharge of the chain nodes and
-* then of the select gates, as .ic values.
+* gates ms3 to ms6), rf, extra (more vectors to save in every pass), rload_value, drive_frequency
+* and points_per_cycle. The deck gives the parameters pin_dbm, forced and pre0 to pre18, the
+* precharge of the chain nodes and then of the select gates, as .ic values.
 *
 * A segment is a first pass (2 us self-selecting, 1 us for a forced neighbour, which starts from the
 * settled selected state), a restart from the extrapolated output with every other chain node and
@@ -17,8 +17,8 @@
 set num_threads=1
 set filetype=binary
 
-let period = 1/915e6
-let tstep = period/14
+let period = 1/drive_frequency
+let tstep = period/points_per_cycle
 let window = ceil(1e-6/period - 1e-9)*period
 let final = 3*window
 set tstep = "$&tstep"

@@ -1,18 +1,37 @@
 #!/usr/bin/env tclsh
-# Runs the integration study of benches/study.sp at typical: trapezoidal at 10, 14,
-# 20 and 40 points an RF cycle and gear at 20 and 80, at -16 and -20 dBm, and prints
-# the output of the last microsecond and the CPU seconds of each run.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 
-foreach {method gear points} {trap 0 {10,14,20,40} gear 1 {20,80}} {
-    set out [file join build study $method]
-    set log [exec signoff sim benches/study.toml study -j 2 --corner typical --at pin_dbm=-16,-20 \
-        --at points=$points --at gear=$gear --out $out 2>@1]
-    foreach line [split $log "\n"] {
-        if {[regexp {^study typical gear=\S+ pin_dbm=(\S+) points=(\S+): .*vout_v=(\S+), cpu_s=(\S+)} $line -> dbm count vout cpu]} {
-            puts [format "%-5s %6.0f dBm %4.0f points  vout %s V  cpu %s s" $method $dbm $count $vout $cpu]
-        }
+# OPERATING POINTS
+# Each power runs at a forced count, so that the select cannot move with the method.
+set operating_points {
+    -16 7
+    -20 3
+}
+
+# SETTINGS
+set settings {
+    trap14          {points=14}
+    trap14_prewarp  {points=14 prewarp=1}
+    trap40_prewarp  {points=40 prewarp=1}
+    trap40          {points=40}
+    gear80          {points=80 gear=1}
+}
+
+foreach {name values} $settings {
+    foreach {dbm count} $operating_points {
+        set arguments [list --at pin_dbm=$dbm --at forced=$count]
+        foreach value $values { lappend arguments --at $value }
+        set out [file join build study $name[string map {- m} $dbm]]
+        set log [exec signoff sim benches/study.toml study -j 1 --corner typical --samples 0 \
+            {*}$arguments --out $out 2>@1]
+        set vout void
+        set time_points -
+        set cpu -
+        regexp {vout_v=([^,\s]+)} $log -> vout
+        regexp {time_points=([^,\s]+)} $log -> time_points
+        regexp {cpu_s=([^,\s]+)} $log -> cpu
+        puts [format "%-15s %4s dBm count %s  vout %s V  %s points  cpu %s s" $name $dbm $count $vout $time_points $cpu]
     }
 }
