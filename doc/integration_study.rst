@@ -1,17 +1,164 @@
 Integration method of the RF decks
 ==================================
 
-Every RF deck runs trapezoidal integration at 14 points an RF cycle. Gear damps the 915 MHz drive numerically and reads the output low at 20 points, and trapezoidal integration converges from fewer points. On the present core, 14 points read the output high, and that error is open (below).
+Every RF deck (rf, peak, field and powerup) runs trapezoidal integration at 14 points an RF cycle, with the drive prewarped from 915 MHz to 899.59 MHz. The trapezoidal rule with step h responds to a sinusoid of angular frequency w as the circuit would at (2/h) tan(wh/2). At 14 points a cycle that is 1.71% above the drive, so the match and the pump capacitors were simulated as if driven at 930.7 MHz. A drive at 915 MHz times theta/tan(theta), with theta = pi/14, is seen by every reactance at exactly 915 MHz. The step stays at 1/14 of the drive's period. The decks set the frequency and the step from one parameter (``points``), and the segment script takes both from the deck.
+
+Prewarping is exact for the fundamental only, and a simulated microsecond holds 1.7% fewer RF cycles. Prewarped runs at 14 and 40 points, whose drives differ by 1.5% and whose harmonics are warped differently, agree within 0.01% (below). The CPU a simulated microsecond is that of the plain drive.
+
+Decks that pass a hard digital edge (monitor, startup, iq, limiter loop, testmode) keep gear, where the 915 MHz drive is absent or the drive is 50 MHz.
 
 Study
 -----
 
-The deck ``benches/study.sp`` runs the harvest core (match, core, storage, monitor, limiter and 1 Mohm) at typical for 5 us from one precharge, and takes the mean of ``vout`` over the last microsecond. The run is not settled, so the figures compare methods on one trajectory and are not output figures of the design. ``make study`` runs it (schematic, ``signoff sim benches/study.toml study``). We take trapezoidal at 40 points and gear at 80 as the reference.
+The deck ``benches/study.sp`` runs the rf deck's harvest path (match, core, storage, monitor, limiter, test switches and shifter stand-ins, 1 Mohm) at typical for 5 us from one precharge, and takes the mean of ``vout`` over the last microsecond. The run is not settled, so the figures compare methods on one trajectory and are not output figures of the design. ``make study`` runs it on the extracted core. Each power runs at a forced count, count 7 at -16 dBm and count 3 at -20 dBm, so that the select cannot take another count when the method changes. The Ms gates were read in every run: at count 7 each sat at the tap above it (every bypass off), and at count 3 each sat within 25 mV of 0 V (every bypass on). The prewarped runs at 14 and 40 points also agree on every tap within 0.1 mV.
+
+The runs used the core of commit 2b103a5 and the study deck of commit 36709e3 (extracted core, typical, one thread each). The rectifier select was being reworked at the same time, so these figures hold for this core, and the study should be run again on the reworked one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Method
+     - Points a cycle
+     - Drive (MHz)
+     - vout at -16 dBm (V)
+     - CPU (s)
+     - vout at -20 dBm (V)
+     - CPU (s)
+   * - trapezoidal
+     - 14
+     - 915
+     - 1.9439
+     - 163
+     - 0.56669
+     - 150
+   * - trapezoidal, trtol 1
+     - 14
+     - 915
+     - 1.9280
+     - 286
+     - 0.5450
+     - 243
+   * - trapezoidal, xmu 0.4
+     - 14
+     - 915
+     - 1.3382
+     - 155
+     - 0.3295
+     - 150
+   * - trapezoidal, prewarped
+     - 14
+     - 899.59
+     - 1.9010
+     - 156
+     - 0.49715
+     - 154
+   * - trapezoidal, prewarped
+     - 40
+     - 913.12
+     - 1.9008
+     - 440
+     - 0.49718
+     - 441
+   * - trapezoidal
+     - 40
+     - 915
+     - 1.9076
+     - 439
+     - 0.50673
+     - 436
+   * - gear
+     - 80
+     - 915
+     - 1.9063
+     - 866
+     - 0.50565
+     - 846
+
+We take trapezoidal at 40 points, prewarped, as the reference. Against it, the deviations in ``vout`` are as follows (PCE deviates by about twice as much).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - -16 dBm
+     - -20 dBm
+     - CPU against trapezoidal at 14
+   * - trapezoidal at 14
+     - +2.27%
+     - +13.98%
+     - 1
+   * - trtol 1 at 14
+     - +1.43%
+     - +9.62%
+     - 1.6 to 1.75
+   * - xmu 0.4 at 14
+     - -29.6%
+     - -33.7%
+     - 1
+   * - prewarped at 14
+     - +0.01%
+     - -0.01%
+     - 0.96 to 1.03
+   * - trapezoidal at 40
+     - +0.36%
+     - +1.92%
+     - 2.7 to 2.9
+   * - gear at 80
+     - +0.29%
+     - +1.70%
+     - 5.3 to 5.6
+
+The error of the plain trapezoidal rule is almost entirely frequency warping. Prewarped, 14 points agree with 40 points within 0.01% at both powers, where the plain rule moved by 14% at -20 dBm. The output at -20 dBm is the more sensitive, which fits a match of higher Q at the rectifier's higher input resistance at that power. At 40 points the plain rule still warps by 0.21%, and gear at 80 points evidently errs by about as much. Both read the output 1.7 to 1.9% high at -20 dBm and 0.3% high at -16 dBm, so the former reference (plain trapezoidal at 40 points with gear at 80) is itself outside 1% of PCE at -20 dBm. The two agree with each other within 0.21% only because their errors have about the same sign and size.
+
+Against the former reference, prewarped 14 points read the output 0.35% and 0.28% low at -16 dBm (PCE 0.7% and 0.6% low) and 1.9% and 1.7% low at -20 dBm (PCE 3.8% and 3.4% low). We judge the method against the prewarped reference, because the former reference keeps the warping of its own step.
+
+Settings tried
+~~~~~~~~~~~~~~
+
+- Plain trapezoidal at 14 points (the setting before the prewarp): +2.27% and +13.98%.
+- trtol 1 instead of 7: the error falls to +1.43% and +9.62% at 1.6 to 1.75 times the CPU. At the default of 7 the truncation check never shortened a step (64,059 time points, exactly 14 a cycle), and the points that trtol 1 adds (82,000 to 86,000 in all) leave most of the warping in place.
+- xmu 0.4: the backward-Euler share damps the match and reads the output 30 to 34% low.
+- Prewarped drive at 14 points: within 0.01% of the prewarped reference at both powers, at the same CPU. This is the setting of the RF decks.
+
+Effect on the rf deck
+~~~~~~~~~~~~~~~~~~~~~
+
+The rf deck ran at -16 dBm into 1 Mohm, typical, on the extracted core, with the decks of commit af3b9ec and with those of commit 2b103a5 (plain drive).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Drive
+     - vout (V)
+     - PCE (%)
+     - Count
+     - Forced count 6 (V)
+     - Simulated (us)
+     - CPU (s)
+   * - 915 MHz, plain
+     - 1.9394
+     - 14.977
+     - 7
+     - 1.7752
+     - 9
+     - 307
+   * - 899.59 MHz, prewarped
+     - 1.8906
+     - 14.111
+     - 7
+     - 1.7027
+     - 12.005
+     - 397
+
+Both runs settled at count 7 (drift 0.066% plain, 0.012% prewarped). The prewarped output is 2.5% lower and PCE 5.8% lower, against 2.2% between the same two drives in the study, where the run is not settled. The prewarped run cost 33.1 CPU-s a simulated microsecond against 34.1, but its forced count 6 segment needed one more settling pass, so the run as a whole cost 29% more. Every rf, peak and field figure taken with the plain drive reads high by about this much at -16 dBm and by up to about 14% in output at -20 dBm.
+
+Earlier runs
+------------
 
 First cut
 ~~~~~~~~~
 
-The first run used the core of the first cut with 10 pF of storage.
+The first run used the core of the first cut with 10 pF of storage, self-selecting from a seven-stage precharge (schematic, plain drive).
 
 .. list-table::
    :header-rows: 1
@@ -59,12 +206,12 @@ The first run used the core of the first cut with 10 pF of storage.
      - 0.9414
      - 638
 
-Gear converges toward the reference from below as its step shrinks, which is the numerical damping of the method. Gear at 20 points, which every first-cut RF deck used, read 4.5% low at -16 dBm and 7.1% low at -20 dBm, so PCE read 9 to 14% low. Trapezoidal at 14 points read the output 0.25% low at -16 dBm and 0.77% high at -20 dBm, and we chose it at 0.37 of the reference's CPU.
+Gear at 20 points read 4.5% low at -16 dBm and 7.1% low at -20 dBm, and trapezoidal at 14 points was chosen.
 
-Present core
-~~~~~~~~~~~~
+Core of commit 2eb3e11
+~~~~~~~~~~~~~~~~~~~~~~
 
-The second run used the core with the reference-biased select and 5 pF of storage (commit 2eb3e11, before the match capacitor was cut by 56 fF).
+The second run used the core with the reference-biased select and 5 pF of storage (commit 2eb3e11, before the match capacitor was cut by 56 fF), self-selecting from a seven-stage precharge (plain drive). 28 points ran apart from the study script, with ``--at points=28``.
 
 .. list-table::
    :header-rows: 1
@@ -118,8 +265,4 @@ The second run used the core with the reference-biased select and 5 pF of storag
      - 0.7264
      - 773
 
-The two references agree within 0.06% at -16 dBm and 0.24% at -20 dBm. Against trapezoidal at 40 points, 14 points now read the output 1.5% high at -16 dBm and 11.3% high at -20 dBm, 20 points 0.73% and 5.3% high, and 28 points 0.27% and 1.9% high (28 points ran apart from the study script, with ``--at points=28``). The error falls steadily with the step, so it is the method and not a change of selection alone. No step short of 40 points keeps PCE within 1% of the reference at -20 dBm on this core.
-
-The RF decks keep 14 points, because 40 points would cost about 2.5 times the CPU of every RF run, and the whole sign-off run is already over its CPU budget at 14. Every rf, peak and field figure of the present core therefore reads high, by about 1.5% in output at -16 dBm and up to about 11% at -20 dBm. This stands in ``signoff/pending`` as open.
-
-Decks that pass a hard digital edge (monitor, startup, iq, limiter loop, testmode) keep gear, where the 915 MHz drive is absent or the drive is 50 MHz.
+The error fell steadily with the step, which the warping above explains.
