@@ -152,6 +152,11 @@ The rf deck ran at -16 dBm into 1 Mohm, typical, on the extracted core, with the
 
 Both runs settled at count 7 (drift 0.066% plain, 0.012% prewarped). The prewarped output is 2.5% lower and PCE 5.8% lower, against 2.2% between the same two drives in the study, where the run is not settled. The prewarped run cost 33.1 CPU-s a simulated microsecond against 34.1, but its forced count 6 segment needed one more settling pass, so the run as a whole cost 29% more. Every rf, peak and field figure taken with the plain drive reads high by about this much at -16 dBm and by up to about 14% in output at -20 dBm.
 
+Two rows near their limits were run again at fast_hot with the decks of commit af3b9ec (extracted core).
+
+- peak: PCE at -16 dBm 11.683% (1.7275 V), the peak of the three powers, against 12.16% with the plain drive in the last full run, so the peak PCE row (at least 12%) is missed at fast_hot. The run cost 496 CPU-s. Its input figures (3.628 kohm, 0.3262 pF) should not be used yet, because the peak measurement takes its phasors at 915 MHz while the drive runs at 899.59 MHz.
+- rf at -20 dBm into 1 Mohm: the self-selecting segment was still climbing after its third settling pass (windows 0.8267, 0.8279 and 0.8292 V, drift 0.159%), so the run printed no output. With the plain drive the same run read 1.004 V. The run cost 451 CPU-s.
+
 Earlier runs
 ------------
 
