@@ -28,6 +28,8 @@ foreach segment $segments power $powers {
         lassign [harvest::rf_load $t [waveform::column $waves v(source)] [waveform::column $waves v(rf_in)] \
             [waveform::column $waves v(rf)] $post::period $t0 $t1] rin crf
         puts [format "rf_rin_kohm = %.3f" [expr {$rin / 1e3}]]
+        # The susceptance is that of 915 MHz, not of the drive's own frequency
+        set crf [expr {$crf / ($post::period * $post::frequency)}]
         puts [format "rf_c_pf = %.4f" [expr {$crf * 1e12}]]
     }
 }
