@@ -35,6 +35,8 @@ let simulated = 0
 let segment_end = 0
 let last_c = 0
 let retried = 0
+let waits = 0
+let moving = 0
 let held = 1
 let again = 0
 if segment_total > 0
@@ -69,12 +71,11 @@ while segment < segment_total
     alterparam forced = $count
 
     * PRECHARGE
-    * A self-selecting segment starts from a ramp to the estimated output over the stages that are
-    * expected to gain, with the bypasses above them on, and a forced one from the last selected state.
+    * A self-selecting segment starts from a seven-stage ramp to the estimated output with every
+    * bypass off, a forced one from the last selected state. The select gates start at the output:
+    * held at their upper tap instead, the operating point failed at -20 dBm (typical) and fell back
+    * to a transient one that dropped the precharge.
     * Estimate from the typical peak runs: 0.64 V at -20 dBm, 2.0 V at -16 and 2.6 V at -12.
-    * Below -18 dBm the start is count 3. A seven-stage start at -20 dBm has every bypass off, and
-    * the output first falls by 0.1 V while the switches close, which the first extrapolation
-    * carries on downwards.
     let estimate = 2.0*10^((power + 16)/8.1)
     if power > -16
       let estimate = 2.0 + 0.15*(power + 16)
@@ -82,34 +83,17 @@ while segment < segment_total
     if estimate > 2.75
       let estimate = 2.75
     end
-    let stages = 7
-    if power < -18
-      let stages = 3
-    end
     let node = 0
     while node < 19
-      let step = node
-      if node > 7
-        let step = node - 7
-      end
-      if node > 14
-        let step = node - 11
-      end
-      if step > stages
-        let step = stages
-      end
-      let level = estimate*step/stages
+      let level = estimate*node/7
       if node = 0
         let level = estimate
       end
       if node > 7
-        let level = estimate*(step - 0.5)/stages
+        let level = estimate*(node - 7.5)/7
       end
       if node > 14
-        let level = estimate*step/stages
-        if node - 12 >= stages
-          let level = 0
-        end
+        let level = estimate
       end
       if offset <> 0
         let level = self_levels[node]
@@ -128,6 +112,7 @@ while segment < segment_total
     let pass = 0
     let settled = 0
     let retried = 0
+    let waits = 0
     if rload_value > 1e9
       let node = 0
       while node < 19
@@ -298,7 +283,24 @@ while segment < segment_total
       if vnext < 0.5*c
         let vnext = 0.5*c
       end
-      echo "segment $index pass $&pass: windows $&a $&b $&c V, settled $&settled, extrapolated $&vnext V"
+
+      * SELECT GATES
+      * While a select gate still moves the output is still changing course (from the seven-stage
+      * start it dips while the bypasses close), so the pass is repeated from its last window with
+      * no extrapolation, at most twice a segment, and is not taken as settled.
+      let moving = 0
+      foreach gate_net $gates
+        meas tran gate_b avg v($gate_net) from=$w1 to=$w2
+        meas tran gate_c avg v($gate_net) from=$w2 to=$run_length
+        if abs(gate_c - gate_b) > 0.05*c
+          let moving = 1
+        end
+      end
+      if moving > 0
+        let settled = 0
+        let vnext = c
+      end
+      echo "segment $index pass $&pass: windows $&a $&b $&c V, settled $&settled, gates moving $&moving, extrapolated $&vnext V"
 
       if pass > 0
         if settled > 0
@@ -307,6 +309,12 @@ while segment < segment_total
       end
       if pass < 4
         let pass = pass + 1
+        if moving > 0
+          if waits < 2
+            let waits = waits + 1
+            let pass = pass - 1
+          end
+        end
         if pass < 4
 
           * RESTART

@@ -16,10 +16,11 @@ set devices {
     rect_stage  M2  sg13_lv_pmos 12    0.13  {v gb x v}
     rect_stage  C1  cap_cmim     11.55 11.55 {rf x}
     rect_stage  C2  cap_cmim     8.16  8.16  {v vss}
-    rect_select MS  sg13_hv_pmos 4     0.5   {c ms a c}
-    rect_select MA  sg13_hv_pmos 0.3   6     {na na a a}
+    rect_select MS  sg13_hv_pmos 8     0.5   {c ms a c}
+    rect_select MS2 sg13_hv_pmos 8     0.5   {c ms a c}
+    rect_select MA  sg13_hv_pmos 2     1     {na na a a}
     rect_select MAS sg13_hv_nmos 0.3   4     {na nbias vsel vss}
-    rect_select MC  sg13_hv_pmos 0.3   1.5   {ms na c c}
+    rect_select MC  sg13_hv_pmos 4     0.5   {ms na c c}
     rect_select MIP sg13_hv_pmos 0.3   0.5   {fb f vout vout}
     rect_select MIN sg13_hv_nmos 0.3   0.6   {fb f vsel vss}
     rect_select MD  sg13_hv_pmos 1     0.5   {gb fb a a}
@@ -29,13 +30,13 @@ set devices {
     rect_select MFA sg13_hv_pmos 0.5   0.5   {fm f c c}
     rect_select MFB sg13_hv_pmos 0.5   0.5   {ms fz fm c}
     rect_select CB  cap_cmim     4.4   11    {a na}
-    rect_select MR  sg13_hv_pmos 0.3   6     {r nc a a}
+    rect_select MR  sg13_hv_pmos 2     1     {r nc a a}
     rect_select MRN sg13_hv_nmos 0.5   1     {r r vsel vss}
     rect_select MRM sg13_hv_nmos 2     1     {ms r vsel vss}
     rect_exit   R1  rsil         4     0.5   {a vout vss}
     rect_exit   MZP sg13_hv_pmos 0.3   0.5   {fz f vout vout}
     rect_exit   MZN sg13_hv_nmos 0.3   0.6   {fz f vsel vss}
-    rect_exit   MA  sg13_hv_pmos 0.3   6     {na na a a}
+    rect_exit   MA  sg13_hv_pmos 2     1     {na na a a}
     rect_exit   MAS sg13_hv_nmos 0.3   4     {na nbias vsel vss}
     rect_exit   CB  cap_cmim     4.4   11    {a na}
 }
@@ -48,7 +49,7 @@ set pitch 37.0
 set columns {xs1 0 xs2 1 xs3 2 xs4 3 xs5 4 xs6 5 xs7 6 xsel3 2 xsel4 3 xsel5 4 xsel6 5 xexit 6}
 set rows {
     A  {rect_stage1 {{M1} {M2}} rect_stage {{M1} {M2}}}
-    B1 {rect_select {{MA MR} {MC MS}} rect_exit {{MA}}}
+    B1 {rect_select {{MA MR} {MC MS MS2}} rect_exit {{MA}}}
     B2 {rect_select {{MFA MFB} {MIP} {MK} {MD}} rect_exit {{MZP} {R1}}}
     B3 {rect_select {{MAS} {MF MIN} {MRN MRM}} rect_exit {{MZN MAS}}}
 }

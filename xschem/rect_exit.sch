@@ -30,7 +30,7 @@ C {devices/lab_pin.sym} 920 230 0 0 {name=l21 lab=vsel}
 C {devices/lab_pin.sym} 920 200 0 0 {name=l22 lab=vss}
 T {f7 is high for every forced count, so fz low lets the selects below be held off} 840 250 0 0 0.2 0.2 {}
 T {DIODE OF V7} 1820 -90 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1900 0 0 0 {name=MA l=6u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1900 0 0 0 {name=MA l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1920 -30 0 0 {name=l30 lab=a}
 C {devices/lab_pin.sym} 1880 0 0 0 {name=l31 lab=na}
 C {devices/lab_pin.sym} 1920 30 0 0 {name=l32 lab=na}

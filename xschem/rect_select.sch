@@ -18,26 +18,31 @@ C {devices/iopin.sym} -400 -60 0 0 {name=p12 lab=vss}
 C {devices/iopin.sym} -400 -20 0 0 {name=p13 lab=na}
 C {devices/iopin.sym} -400 20 0 0 {name=p14 lab=nc}
 T {SELECT SWITCH} -80 -90 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MS l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MS l=0.5u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=a}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=ms}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=c}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=c}
-T {W 4u: up to five in series carry the load current, about 2% of vout at -20 dBm; wider leaves too little signal across a bypass; hv, the gate sees vout} -80 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 200 0 0 {name=MS2 l=0.5u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 170 0 0 {name=l300 lab=a}
+C {devices/lab_pin.sym} -20 200 0 0 {name=l301 lab=ms}
+C {devices/lab_pin.sym} 20 230 0 0 {name=l302 lab=c}
+C {devices/lab_pin.sym} 20 200 0 0 {name=l303 lab=c}
+T {MS and MS2, W 8u each: at -20 dBm the gate drive is only about 0.65 V, under the hv threshold, and four in series at count 3 dropped 12% of v3 at W 4u; hv, the gate sees vout} -80 250 0 0 0.2 0.2 {}
 T {COMPARATOR} 220 -90 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 0 0 0 {name=MA l=6u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 0 0 0 {name=MA l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 -30 0 0 {name=l5 lab=a}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l6 lab=na}
 C {devices/lab_pin.sym} 320 30 0 0 {name=l7 lab=na}
 C {devices/lab_pin.sym} 320 0 0 0 {name=l8 lab=a}
-T {diode of tap a} 220 50 0 0 0.2 0.2 {}
+T {diode of tap a; W/L 2 keeps it conducting 0.5 nA down to taps of about 0.5 V, where W/L 0.05 left na at 0 V below 0.8 V} 220 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 200 0 0 {name=MAS l=4u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 170 0 0 {name=l9 lab=na}
 C {devices/lab_pin.sym} 280 200 0 0 {name=l10 lab=nbias}
 C {devices/lab_pin.sym} 320 230 0 0 {name=l11 lab=vsel}
 C {devices/lab_pin.sym} 320 200 0 0 {name=l12 lab=vss}
 T {0.15 of the reference diode: about 0.5 nA at typical} 220 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 0 0 0 {name=MC l=1.5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 0 0 0 {name=MC l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 -30 0 0 {name=l13 lab=c}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l14 lab=na}
 C {devices/lab_pin.sym} 620 30 0 0 {name=l15 lab=ms}
@@ -48,7 +53,7 @@ C {devices/lab_pin.sym} 300 370 0 0 {name=l200 lab=a}
 C {devices/lab_pin.sym} 300 430 0 0 {name=l201 lab=na}
 T {75 fF: na follows a falling tap at once, where MAS alone slews about 15 mV/us} 220 450 0 0 0.2 0.2 {}
 T {PULL-DOWN} 220 560 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 650 0 0 {name=MR l=6u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 650 0 0 {name=MR l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 620 0 0 {name=l210 lab=a}
 C {devices/lab_pin.sym} 280 650 0 0 {name=l211 lab=nc}
 C {devices/lab_pin.sym} 320 680 0 0 {name=l212 lab=r}
