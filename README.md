@@ -13,7 +13,7 @@ lomtap is a 915 MHz RF-to-DC harvester hard macro on IHP SG13G2, the supply of a
 
 ## Results
 
-The rectifier core is drawn (`layout/rect_core.tcl`): 17,900 um2, DRC clean in the kit's KLayout decks and LVS matched (`signoff run signoff/rect_core.toml`, SIGNOFF PASS). Every bench that holds `rect_core` simulates its extracted netlist. The figures below come from one clean-clone run of `.ci/run` on 8 cores (empty HOME), whose `signoff run signoff/lomtap.toml` ended in SIGNOFF FAIL: the powerup run and the two field stress runs on the extracted core gave no value and were not yet listed. They are listed now in `signoff/pending`, with every other row that is not met. The complete table is written to `build/signoff/lomtap/spec/table.md`.
+The rectifier core is drawn (`layout/rect_core.tcl`): 18,905 um2, DRC clean in the kit's KLayout decks and LVS matched (`signoff run signoff/rect_core.toml`, SIGNOFF PASS). Every bench that holds `rect_core` simulates its extracted netlist. The figures below come from one clean-clone run of `.ci/run` on 8 cores (empty HOME), whose `signoff run signoff/lomtap.toml` ended in SIGNOFF FAIL: the powerup run and the two field stress runs on the extracted core gave no value and were not yet listed. They are listed now in `signoff/pending`, with every other row that is not met. The complete table is written to `build/signoff/lomtap/spec/table.md`.
 
 | Row | Limit | Result (worst, corner) |
 |---|---|---|
