@@ -72,9 +72,10 @@ while segment < segment_total
 
     * PRECHARGE
     * A self-selecting segment starts from a seven-stage ramp to the estimated output with every
-    * bypass off, a forced one from the last selected state. The select gates start at the output:
-    * held at their upper tap instead, the operating point failed at -20 dBm (typical) and fell back
-    * to a transient one that dropped the precharge.
+    * bypass off and every select gate at the output, a forced one from the last selected state
+    * with its gates where the forced count holds them. A gate held elsewhere (at its upper tap, or
+    * against the force devices) failed the operating point of the present core at -20 dBm, and
+    * the transient one that follows dropped the precharge.
     * Estimate from the typical peak runs: 0.64 V at -20 dBm, 2.0 V at -16 and 2.6 V at -12.
     let estimate = 2.0*10^((power + 16)/8.1)
     if power > -16
@@ -97,6 +98,12 @@ while segment < segment_total
       end
       if offset <> 0
         let level = self_levels[node]
+        if node > 14
+          let level = self_levels[0]
+          if node - 12 >= count
+            let level = 0
+          end
+        end
       end
       set node = "$&node"
       let levels[$node] = level
