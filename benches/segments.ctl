@@ -220,7 +220,8 @@ while segment < segment_total
         end
       end
       if again = 0
-        if pass = 0
+        * A repeated first pass is logged as a settling pass, which it is from the second on.
+        if pass + waits = 0
           echo "pass first $index $&target $&start_level" >> segments.txt
         else
           echo "pass final $index $&target $&start_level" >> segments.txt
