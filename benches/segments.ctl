@@ -8,7 +8,7 @@
 * then of the select gates, as .ic values.
 *
 * A segment is a first pass (2 us self-selecting, 1 us for a forced neighbour, which starts from the
-* settled selected state), a restart from the extrapolated output with every other chain node and
+* settled selected state, repeated while a select gate still moves), a restart from the extrapolated output with every other chain node and
 * select gate taken from the end of the first pass, and three settling windows of at least 1 us. A final
 * pass that has not settled is restarted from its own extrapolation, at most twice. Every pass logs
 * its precharge and its first point to segments.txt, and each segment writes segment_INDEX.raw and

@@ -78,10 +78,18 @@ Rectifier and whole-macro benches
 - **The select collapsed from the -20 dBm precharge.** In the clean-clone run the self-selecting segment at -20 dBm drifted by up to 148% (extracted core). From the seven-stage ramp at 0.64 V every bypass started off, the upper taps ran ahead of ``vout`` on their 100 fF holds, and stage 7, whose output then lay about 0.3 V below its input, stopped delivering. Its bypass gate ``ms6`` was pulled down only by the fixed 2 nA sink, about 0.1 to 0.2 V/us, so by the time Ms6 closed the taps had fallen below the point where the hv switches conduct, and the chain rested near 0.3 V with the reference bias sagging. Scratch runs of the extracted core (typical) collapsed the same way from seven stages at 0.94 and 1.10 V. The pull-down now grows with the tap difference (next item), and from 1.10 V the output stays at 0.76 V after 8 us, where it had fallen to 0.47 V.
 - **A fixed sink made the bypass slow to close.** The comparator's pull-up (MC) grows e-fold per 33 mV of tap c above tap a, while its pull-down was a fixed sink. First attempt (commit b1b9aec): a copy of the diode MA on the diode node of the tap above (MR) drove a 1:1 mirror onto ``ms``, and the fixed sink was cut to 1.5 nA. The collapse was gone, and the rf bench (typical, -20 dBm, extracted) self-selected count 3 at 0.6326 V, but a stage losing 53 mV still closed its bypass at only 0.09 V/us. The fixed sink is now removed and the mirror is 1:4, so pull-up and pull-down are both 2 nA at a = c and grow alike on either side (commit f02b107). Unlike the fast turn-on removed earlier, this branch has no offset of its own, so a settled bypass is released as before once its stage pumps back. A cell whose switch is off now draws about 0.5 nA, and the select current at -10 dBm, typical, fell from 16.1 to 12.6 nA (scratch runs, extracted, 0.5 to 1 us).
 - **The restart reset the select gates.** Each settling pass began from an operating point in which ``ms3`` to ``ms6`` took their DC level, about 0.1 V away from their running level, and then crept for microseconds (``ms3`` from 0.135 to 0.091 V over the last 3 us, with the output 0.57 mV up in the last window). The gates are now part of the precharge (``pre15`` to ``pre18``) and are carried over at each restart like the chain nodes.
-- **The -20 dBm segment started away from its count.** Starting with seven stages and every bypass off, the output first fell by about 0.1 V while the switches closed, and the first extrapolation carried that fall on to 0.46 V, from which the chain took the whole segment to climb back (0.579 V at the end, rf bench, typical, commit f02b107). Below -18 dBm the segment now starts from count 3 with its bypasses on (commit e8067ef). The select reaches count 3 from every start tried (scratch runs of the extracted core, typical, commit f02b107): it holds count 3 from count 3 at 0.64 V (0.638 V after 24 us), moves there from count 5 at 0.64 V (0.633 V after 10 us), and from seven stages at 0.94 V with every bypass off it steps down through count 4 to count 3 (0.645 V after 20 us). At fast_hot the same count-3 start releases one stage after another up to count 7 (0.987 V after 12 us, still rising).
+- **The -20 dBm segment started away from its count.** Starting with seven stages and every bypass off, the output first fell by about 0.1 V while the switches closed, and the first extrapolation carried that fall on to 0.46 V, from which the chain took the whole segment to climb back (0.579 V at the end, rf bench, typical, commit f02b107). Below -18 dBm the segment now starts from count 3 with its bypasses on (commit e8067ef). The select reaches count 3 from every start tried (scratch runs of the extracted core, typical, commit f02b107): it holds count 3 from count 3 at 0.64 V (0.638 V after 24 us), moves there from count 5 at 0.64 V (0.633 V after 10 us), and from seven stages at 0.94 V with every bypass off it steps down through count 4 to count 3 (0.645 V after 20 us). At fast_hot the same count-3 start releases one stage after another up to count 7 (0.987 V after 12 us, still rising). The count-3 start broke the rule that every self-selecting segment starts from seven stages, so it was dropped (commit 7f2e678). Every power starts from seven stages again, and a pass in which any select gate moves by more than 5% of the output between its last two windows is repeated from its last window without extrapolation, at most twice a segment. At -20 dBm, typical (rf, commit 62071d5, extracted), the first pass dipped from 0.64 to 0.573 V while the bypasses closed, its repeat climbed to 0.612 V with the gates at rest, and the segment settled at count 3 and 0.64117 V after two settling passes (553.95 CPU-s for the whole run against 432 with the count-3 start). The measurement takes one first pass, so a repeated first pass is logged as a settling pass.
 - **Extrapolation overshoot on a slow tail.** With the start at count 3 the typical run still missed the settling rule by 2.1% (commit e8067ef): the restarts went to 0.6415 and then 0.6265 V around an output near 0.638 V, because with r at 0.84 to 0.94 the tail is a second, slower mode. A restart now goes at most three steps of the last window on. The rf bench then settled at typical, -20 dBm (commit 4d78e60, extracted): count 3, 0.63757 V, drift 0.013%, 4.07% PCE, 13.3 nA in the select, 527 CPU-s against 910 in the clean-clone run. With the restart below it settled one pass earlier at 0.63786 V (commit 8884cb4, 432 CPU-s).
 - **The restart lifts the taps with the output.** At fast_hot, -20 dBm (rf, commit 4d78e60, extracted) the segment climbed from count 3 to count 7 and 1.0164 V, but the last pass missed the step rule (0.127%). Each restart scales every chain node by the extrapolated output ratio, here 4.4%, while the taps had already settled and only ``vout`` on its 5 pF lagged. The taps fell back by 2 to 4% within 0.75 us, lifting ``vout`` by 1.5 mV before it drifted down again. A restart now moves only ``vout`` and ``v7`` to the extrapolated output and takes every other node from the last window (commit 8884cb4).
-- **-20 dBm output and tap error on the extracted core.** At typical the select holds count 3 at 0.638 V, under the 0.8 V row, and the tap error is 12.3%, over the 5% row, because tap v3 stands at 0.727 V: the four bypass switches in series each drop 12 to 25 mV at 0.64 uA, with only about 0.7 V on their gates. The forced count 4 reads 0.614 V with Md. The schematic core held count 4 at 0.948 V from the same count-4 start with the same match (scratch run), where the extracted core fell to count 3. Its stages give less from the first one on (v2 0.561 against 0.593 V), and moving the coupling of each compensation gate to its pump node onto ground raised the count-4 output by only 27 mV. Open.
+- **-20 dBm output and tap error on the extracted core.** At typical the select holds count 3 at 0.638 V, under the 0.8 V row, and the tap error is 12.3%, over the 5% row, because tap v3 stands at 0.727 V: the four bypass switches in series each drop 12 to 25 mV at 0.64 uA, with only about 0.7 V on their gates. The forced count 4 reads 0.614 V with Md. The schematic core held count 4 at 0.948 V from the same count-4 start with the same match (scratch run), where the extracted core fell to count 3. Its stages give less from the first one on (v2 0.561 against 0.593 V), and moving the coupling of each compensation gate to its pump node onto ground raised the count-4 output by only 27 mV.
+
+  The attempts on the select, each from the seven-stage start at -20 dBm, typical:
+
+  1. Bypass switches widened from 4 to 16 um with the comparator unchanged (scratch run of the extracted core, switch widths edited, 8 us). The comparator diodes sat near 0 V at these taps, so ``ms3`` fell from 0.56 to 0.42 V over 6 us, and the core was still at count 4 and 0.599 V at the end.
+  2. The same switches with the tap diodes MA and MR at W/L 2 (from 0.05) and MC at W/L 8, so that the diodes carry their 0.5 nA from taps of about 0.5 V (scratch run as above). Count 3 was reached within 2 us, and after 8 us ``vout`` read 0.632 V, still rising, with the switches dropping 6 to 22 mV each from 0.688 V at ``v3``.
+  3. The second attempt drawn, with each bypass switch as two 8 um devices to keep the core under its area limit (rf, typical, commit 62071d5, extracted). Count 3 at 0.64117 V, tap error 8.36% (``v3`` about 0.70 V, forced count 4 at 0.608 V), 4.15% PCE, 17.3 nA in the select.
+
+  At -20 dBm the taps stand at 0.6 to 0.75 V, so the hv bypass switches get about 0.6 V of gate drive, under their threshold, and even 16 um of switch drops several percent at four in series. The chain itself gives only about 0.70 V at ``v3`` at count 3, and forced count 4 reads less, so no bypass network on the present stages reaches 0.8 V at typical. Open.
 - **Control-block arithmetic in the peak bench.** ``pwr()`` and two-argument ``min()`` are numparam functions and do not exist in the ngspice control language, so every first pass of the peak bench failed. The bench now uses ``10^x`` and an ``if``.
 
 Benches and measurements
@@ -96,6 +104,7 @@ Benches and measurements
 - **meas at time 0 after uic.** ``meas tran ... find ... at=0`` reports "out of interval" after a ``uic`` transient. The first point is read as ``v(vout)[0]``.
 - **One extrapolation was not enough.** On the first-cut core with 10 pF, the restart extrapolated from a 2 us first pass left 2.7% of drift in the self-selecting segment and 4.8% in a forced one (typical, -16 dBm). A pass that has not settled is now restarted once more from its own extrapolation.
 
+- **Operating points on the seven-stage precharge.** With the wider select devices the -20 dBm precharge failed gmin and source stepping at typical while each select gate was held at its upper tap, and a forced count 4 failed the same way while ``ms3`` was carried over low against the force devices. In both cases the transient operating point dropped the precharge (``vout`` at 2 to 25 mV). A scratch operating point converged with the gates at the output, so a self-selecting segment now starts with every gate at the output and a forced one with its gates where the count holds them. At slow_cold the seven-stage precharge at 0.64 V failed with the old select as well, with any of three gate levels and without nodesets, and the earlier reading that ``vout`` falls to a few millivolts there was this failure. With 1 Tohm shunts it converged, so below -18 dBm the segment script sets ``rshunt`` to 1 Tohm after each reset (scratch runs, extracted core, commit 7f2e678).
 - **A falling first pass extrapolated below zero.** At slow_cold, -20 dBm, the windows 0.907, 0.827 and 0.751 V gave r = 0.955, and the restart was set to -0.99 V, which voided the run. A restart now goes at most halfway below the last window.
 - **The restart upset the limiter loop.** An unloaded run at -10 dBm settled in its first pass at 2.851 V, and its restart at that level fell to 2.798 V within a microsecond and then overshot to 2.848 V, so no settling pass met the rule (typical). The limiter's own nodes are not part of the precharge, and its operating point at the held output is not its running state under RF ripple. The unloaded run now goes on without a reset, three windows at a time, and settled at 2.851 V.
 - **The bypass gate of stage 7 vanished.** Once ``v7`` was strapped to ``vout`` the core had no ``ms7`` net, and every rf write failed on the missing vector. The count is read from Ms3 to Ms6, and count 7 is the case where none of them is low.
@@ -114,5 +123,7 @@ Drawn core
 - **Well, tap and via margins.** NW.e1, pSD.k, V1.c, V2.c1 and TM1.a were each mended by a size or position change.
 - **The extracted wiring detuned the match.** With the extracted core, the peak run at -16 dBm, typical, fell from 1.93 to 1.27 V at count 4 and did not settle. The drawn core holds 247 fF at ``rf`` (zero bias) against 160 fF in the schematic, because the pump-node wiring adds about 26 fF a stage through the pump capacitors, and the chain then collapsed at forced counts 5 to 7 too (forced 7 fell from 1.43 to 0.65 V in 6 us). The schematic's wire loads are raised to the extracted figures (20 fF on the pump nodes, so that the schematic holds 251 fF at ``rf``, 22 fF a stage on the taps, 20 fF on the Ms gates), and the match capacitor is cut from 116 to 25 fF. A scratch run with the new match settled at count 7 and 2.18 V at -16 dBm, typical.
 - **The stress list names schematic nets.** The field power-up runs take stress from a terminal list that ``make views`` wrote from the schematic netlist. On the extracted core the inner select nets have other names (``xdut.xcore.xsel4_fb`` was not saved), so both -10 dBm fast_hot runs stopped in the stress script in the clean-clone run. The script itself reads the netlist that is simulated. The save list now names the nodes of the schematic and of the drawn core's flat LVS netlist, whose net names are the labels that extraction keeps, and a .save of a node that the simulated netlist lacks is ignored. A field run at -10 dBm into 1 Mohm, fast_hot, on the extracted core then read 81.5% of rating (commit be76353).
-- **The select locks count 3 at low output.** In the clean-clone run pgood did not rise within 8 us at -16 dBm, typical, on the extracted core, where the schematic rose at 1.0845 V at 7.74 us. A rerun with the taps and Ms gates saved shows why. From the 0.8 V precharge all four Ms gates sit at 0 V from the first time point, so the count is 3 and ``vout`` stays at 0.733 V for the whole 8 us. Each select cell pulls its Ms gate down through its nbias sink unless the comparator PMOS, whose gate is one diode drop under the lower tap, turns on, and with taps of 0.3 to 0.7 V it never does. So the select defaults to bypass below about one hv threshold, and the lowest count then gives too little output to climb out. The select's default must be the full chain. Open.
+- **The select locks count 3 at low output.** In the clean-clone run pgood did not rise within 8 us at -16 dBm, typical, on the extracted core, where the schematic rose at 1.0845 V at 7.74 us. A rerun with the taps and Ms gates saved shows why. From the 0.8 V precharge all four Ms gates sit at 0 V from the first time point, so the count is 3 and ``vout`` stays at 0.733 V for the whole 8 us. Each select cell pulls its Ms gate down through its nbias sink unless the comparator PMOS, whose gate is one diode drop under the lower tap, turns on, and with taps of 0.3 to 0.7 V it never does. So the select defaults to bypass below about one hv threshold, and the lowest count then gives too little output to climb out. The select's default must be the full chain.
+
+  The fixed sink went with the mirror pull-down, and the lock went with it. In the power-up on the extracted core (powerup, typical, commit 2b103a5) ``vout`` climbs from 0.8 to 1.71 V in 8 us, and a rerun with the gates saved shows ``ms3`` at 0.56 V and ``ms6`` at 0.81 V over the first 0.25 us, so every switch starts off. A DC sweep of one cell of the present select (typical, taps of 0.2 to 1.4 V) holds ``ms`` at 0.94 of tap c or more whenever tap c stands at or above tap a, with ``nbias`` at 0.55 V or at 0 V. With ``nbias`` up and tap a 50 mV above tap c it closes the switch only for taps of 0.5 V and more. The row is still missed, now in the monitor: ``pgood`` rises at 1.1355 V at 1.86 us. In the same rerun ``ready`` is high and ``vref`` sits at 0.328 V from the start, and ``vout`` passes 1.0 V at about 1.25 us while climbing about 0.25 V/us, so the comparator lags its threshold by about 0.5 us on this ramp. Open.
 - **Unloaded output over 3 V at slow_cold.** In the clean-clone run the extracted core gave 3.437 V at -10 dBm with no load at slow_cold, while the limiter's own bench clamps at 2.851 V with 8 uA there. The limiter's sense divider carries only picoamps at 0 C, and two things held its tap low. Its feed-forward capacitors divided 1 to 17 against the divider's 0.117, so the tap lagged a fast rise of ``vout``. The bottom capacitor is cut from 20 to 13 um square, and the same run read 3.221 V, still falling slowly. The rf deck's 1 Tohm from every node to ground (``rshunt``) also drew picoamps from each divider node, as much as the divider carries. With ``rshunt`` at 100 Tohm the run read 2.830 V (rf, slow_cold, -10 dBm, no load, extracted core), but in the clean-clone run of 795e26d the slow_cold run at -16 dBm lost its precharge (0.27 mV against 2 V) and was void. At 10 Tohm both hold: 2.863 V unloaded at -10 dBm, and 1.554 V with 0.68% tap error at -16 dBm (rf, slow_cold, extracted core, signoff sim at 1bfb3a7 with the change). The limiter margin fell from 58.5 to 49.4 degrees (limiter_loop, slow_cold), against the 45-degree limit.
