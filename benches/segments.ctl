@@ -193,12 +193,6 @@ while segment < segment_total
         let node = node + 1
       end
       reset
-      * Below -18 dBm the operating point on the seven-stage precharge fails at slow_cold with
-      * the decks' 10 Tohm shunts, and the transient one drops the precharge. 1 Tohm lets it
-      * converge, and its picoamps are nothing beside the load at that output.
-      if power < -18
-        option rshunt=1e12
-      end
       save pgood source rf_in $rf $chain $gates $extra
       let run_length = final
       let segment_end = final

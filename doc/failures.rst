@@ -74,7 +74,7 @@ Rectifier and whole-macro benches
 - **One-hot forces against a thermometer core.** The core holds every bypass above tap k on when count k is forced, so it needs f_k up to f7 raised. The controller now decodes the forced count as a thermometer code.
 - **Inductor instance with m=1.** xschem's inductor symbol added ``m=1`` to the instance of the project's inductor subcircuit, which ngspice refused. The match schematic gives that instance its own format.
 - **Forced segments too short to settle.** In the rf bench each forced neighbour gets 3.3 us from the settled self-selecting output. At typical the forced outputs still drifted 1.5% (-10 dBm), 2.1% (-12 dBm) and 16% (-20 dBm) over the last windows, so the measurement prints no figure for those runs and the tap-error, output and power-good rows there have no value. The forced segments need a longer run or their own precharge and restart, which the controller's ``d_cosim`` instance does not survive. Open.
-- **The chain does not start at slow_cold at -20 and -16 dBm.** From the seven-stage precharge ``vout`` falls to a few millivolts at slow_cold, so the select reads no load current. With the count-3 start at -20 dBm (rf, slow_cold, commit 4d78e60, extracted) ``vout`` fell from 0.61 to 0.22 V while tap v3 stayed at 0.62 V, because with about 0.5 V from tap to gate the hv bypass switches barely conduct at slow_cold. In a scratch run of the same start ``nbias`` sat at 0.11 V, so the reference had not started at that output and the comparators had no bias. Open.
+- **The chain does not start at slow_cold at -20 and -16 dBm.** From the seven-stage precharge ``vout`` falls to a few millivolts at slow_cold, so the select reads no load current. With the count-3 start at -20 dBm (rf, slow_cold, commit 4d78e60, extracted) ``vout`` fell from 0.61 to 0.22 V while tap v3 stayed at 0.62 V, because with about 0.5 V from tap to gate the hv bypass switches barely conduct at slow_cold. In a scratch run of the same start ``nbias`` sat at 0.11 V, so the reference had not started at that output and the comparators had no bias. From the seven-stage start with 1 Tohm shunts (rf, slow_cold, -20 dBm, commit d3feeed, extracted) the first pass and its two repeats fell from 0.64 to 0.377 V while the select gates still moved, and the settling pass then lost its operating point twice (0.212 V at its first point), so the run is void. Open.
 - **The select collapsed from the -20 dBm precharge.** In the clean-clone run the self-selecting segment at -20 dBm drifted by up to 148% (extracted core). From the seven-stage ramp at 0.64 V every bypass started off, the upper taps ran ahead of ``vout`` on their 100 fF holds, and stage 7, whose output then lay about 0.3 V below its input, stopped delivering. Its bypass gate ``ms6`` was pulled down only by the fixed 2 nA sink, about 0.1 to 0.2 V/us, so by the time Ms6 closed the taps had fallen below the point where the hv switches conduct, and the chain rested near 0.3 V with the reference bias sagging. Scratch runs of the extracted core (typical) collapsed the same way from seven stages at 0.94 and 1.10 V. The pull-down now grows with the tap difference (next item), and from 1.10 V the output stays at 0.76 V after 8 us, where it had fallen to 0.47 V.
 - **A fixed sink made the bypass slow to close.** The comparator's pull-up (MC) grows e-fold per 33 mV of tap c above tap a, while its pull-down was a fixed sink. First attempt (commit b1b9aec): a copy of the diode MA on the diode node of the tap above (MR) drove a 1:1 mirror onto ``ms``, and the fixed sink was cut to 1.5 nA. The collapse was gone, and the rf bench (typical, -20 dBm, extracted) self-selected count 3 at 0.6326 V, but a stage losing 53 mV still closed its bypass at only 0.09 V/us. The fixed sink is now removed and the mirror is 1:4, so pull-up and pull-down are both 2 nA at a = c and grow alike on either side (commit f02b107). Unlike the fast turn-on removed earlier, this branch has no offset of its own, so a settled bypass is released as before once its stage pumps back. A cell whose switch is off now draws about 0.5 nA, and the select current at -10 dBm, typical, fell from 16.1 to 12.6 nA (scratch runs, extracted, 0.5 to 1 us).
 - **The restart reset the select gates.** Each settling pass began from an operating point in which ``ms3`` to ``ms6`` took their DC level, about 0.1 V away from their running level, and then crept for microseconds (``ms3`` from 0.135 to 0.091 V over the last 3 us, with the output 0.57 mV up in the last window). The gates are now part of the precharge (``pre15`` to ``pre18``) and are carried over at each restart like the chain nodes.
