@@ -104,7 +104,7 @@ Benches and measurements
 - **meas at time 0 after uic.** ``meas tran ... find ... at=0`` reports "out of interval" after a ``uic`` transient. The first point is read as ``v(vout)[0]``.
 - **One extrapolation was not enough.** On the first-cut core with 10 pF, the restart extrapolated from a 2 us first pass left 2.7% of drift in the self-selecting segment and 4.8% in a forced one (typical, -16 dBm). A pass that has not settled is now restarted once more from its own extrapolation.
 
-- **Operating points on the seven-stage precharge.** With the wider select devices the -20 dBm precharge failed gmin and source stepping at typical while each select gate was held at its upper tap, and a forced count 4 failed the same way while ``ms3`` was carried over low against the force devices. In both cases the transient operating point dropped the precharge (``vout`` at 2 to 25 mV). A scratch operating point converged with the gates at the output, so a self-selecting segment now starts with every gate at the output and a forced one with its gates where the count holds them. At slow_cold the seven-stage precharge at 0.64 V failed with the old select as well, with any of three gate levels and without nodesets, and the earlier reading that ``vout`` falls to a few millivolts there was this failure. With 1 Tohm shunts it converged, so below -18 dBm the segment script sets ``rshunt`` to 1 Tohm after each reset (scratch runs, extracted core, commit 7f2e678).
+- **Operating points on the seven-stage precharge.** With the wider select devices the -20 dBm precharge failed gmin and source stepping at typical while each select gate was held at its upper tap, and a forced count 4 failed the same way while ``ms3`` was carried over low against the force devices. In both cases the transient operating point dropped the precharge (``vout`` at 2 to 25 mV). A scratch operating point converged with the gates at the output, so a self-selecting segment now starts with every gate at the output and a forced one with its gates where the count holds them. At slow_cold the seven-stage precharge at 0.64 V failed with the old select as well, with any of three gate levels and without nodesets, and the earlier reading that ``vout`` falls to a few millivolts there was this failure. With 1 Tohm shunts it converged in a scratch run (extracted core, commit 7f2e678), so below -18 dBm the segment script set ``rshunt`` to 1 Tohm after each reset (commit d3feeed). In the rf bench the slow_cold run still voided on a settling pass (next item), and at fast_hot the forced count 6 lost its operating point (0.166 V at its first point), so the shunts are back at 10 Tohm.
 - **A falling first pass extrapolated below zero.** At slow_cold, -20 dBm, the windows 0.907, 0.827 and 0.751 V gave r = 0.955, and the restart was set to -0.99 V, which voided the run. A restart now goes at most halfway below the last window.
 - **The restart upset the limiter loop.** An unloaded run at -10 dBm settled in its first pass at 2.851 V, and its restart at that level fell to 2.798 V within a microsecond and then overshot to 2.848 V, so no settling pass met the rule (typical). The limiter's own nodes are not part of the precharge, and its operating point at the held output is not its running state under RF ripple. The unloaded run now goes on without a reset, three windows at a time, and settled at 2.851 V.
 - **The bypass gate of stage 7 vanished.** Once ``v7`` was strapped to ``vout`` the core had no ``ms7`` net, and every rf write failed on the missing vector. The count is read from Ms3 to Ms6, and count 7 is the case where none of them is low.
@@ -125,5 +125,7 @@ Drawn core
 - **The stress list names schematic nets.** The field power-up runs take stress from a terminal list that ``make views`` wrote from the schematic netlist. On the extracted core the inner select nets have other names (``xdut.xcore.xsel4_fb`` was not saved), so both -10 dBm fast_hot runs stopped in the stress script in the clean-clone run. The script itself reads the netlist that is simulated. The save list now names the nodes of the schematic and of the drawn core's flat LVS netlist, whose net names are the labels that extraction keeps, and a .save of a node that the simulated netlist lacks is ignored. A field run at -10 dBm into 1 Mohm, fast_hot, on the extracted core then read 81.5% of rating (commit be76353).
 - **The select locks count 3 at low output.** In the clean-clone run pgood did not rise within 8 us at -16 dBm, typical, on the extracted core, where the schematic rose at 1.0845 V at 7.74 us. A rerun with the taps and Ms gates saved shows why. From the 0.8 V precharge all four Ms gates sit at 0 V from the first time point, so the count is 3 and ``vout`` stays at 0.733 V for the whole 8 us. Each select cell pulls its Ms gate down through its nbias sink unless the comparator PMOS, whose gate is one diode drop under the lower tap, turns on, and with taps of 0.3 to 0.7 V it never does. So the select defaults to bypass below about one hv threshold, and the lowest count then gives too little output to climb out. The select's default must be the full chain.
 
-  The fixed sink went with the mirror pull-down, and the lock went with it. In the power-up on the extracted core (powerup, typical, commit 2b103a5) ``vout`` climbs from 0.8 to 1.71 V in 8 us, and a rerun with the gates saved shows ``ms3`` at 0.56 V and ``ms6`` at 0.81 V over the first 0.25 us, so every switch starts off. A DC sweep of one cell of the present select (typical, taps of 0.2 to 1.4 V) holds ``ms`` at 0.94 of tap c or more whenever tap c stands at or above tap a, with ``nbias`` at 0.55 V or at 0 V. With ``nbias`` up and tap a 50 mV above tap c it closes the switch only for taps of 0.5 V and more. The row is still missed, now in the monitor: ``pgood`` rises at 1.1355 V at 1.86 us. In the same rerun ``ready`` is high and ``vref`` sits at 0.328 V from the start, and ``vout`` passes 1.0 V at about 1.25 us while climbing about 0.25 V/us, so the comparator lags its threshold by about 0.5 us on this ramp. Open.
+  The fixed sink went with the mirror pull-down, and the lock went with it. In the power-up on the extracted core (powerup, typical, commit 2b103a5) ``vout`` climbs from 0.8 to 1.71 V in 8 us, and a rerun with the gates saved shows ``ms3`` at 0.56 V and ``ms6`` at 0.81 V over the first 0.25 us, so every switch starts off. A DC sweep of one cell of the present select (typical, taps of 0.2 to 1.4 V) holds ``ms`` at 0.94 of tap c or more whenever tap c stands at or above tap a, with ``nbias`` at 0.55 V or at 0 V. With ``nbias`` up and tap a 50 mV above tap c it closes the switch only for taps of 0.5 V and more. The row is still missed, now in the monitor: ``pgood`` rises at 1.1355 V at 1.86 us. In the same rerun ``ready`` is high and ``vref`` sits at 0.328 V from the start, and ``vout`` passes 1.0 V at about 1.25 us while climbing about 0.25 V/us, so the comparator lags its threshold by about 0.5 us on this ramp.
+
+  With the wider select devices (commit 6f9f236) the same power-up held count 3 again, with ``vout`` at 0.732 V after 8 us and every gate near 0 V from the first point. The cause was the operating point, not the select. A transient from it shows ``f3`` to ``f7`` at 0.8 V and ``fz`` at 0 V, because ``tester_present`` latched high at the held 0.8 V, so the shifters forced count 3 and MF pulled every gate down. The deck now starts ``present`` from a nodeset at 0 V, its field state, and the operating point then holds every force line at 0 V and ``ms3`` at 0.457 V (scratch run). The earlier lock on the extracted core had the same signature and may have had the same cause. That the latch can rest high at 0.8 V with ``vddt`` at 0 V is a question for the test path.
 - **Unloaded output over 3 V at slow_cold.** In the clean-clone run the extracted core gave 3.437 V at -10 dBm with no load at slow_cold, while the limiter's own bench clamps at 2.851 V with 8 uA there. The limiter's sense divider carries only picoamps at 0 C, and two things held its tap low. Its feed-forward capacitors divided 1 to 17 against the divider's 0.117, so the tap lagged a fast rise of ``vout``. The bottom capacitor is cut from 20 to 13 um square, and the same run read 3.221 V, still falling slowly. The rf deck's 1 Tohm from every node to ground (``rshunt``) also drew picoamps from each divider node, as much as the divider carries. With ``rshunt`` at 100 Tohm the run read 2.830 V (rf, slow_cold, -10 dBm, no load, extracted core), but in the clean-clone run of 795e26d the slow_cold run at -16 dBm lost its precharge (0.27 mV against 2 V) and was void. At 10 Tohm both hold: 2.863 V unloaded at -10 dBm, and 1.554 V with 0.68% tap error at -16 dBm (rf, slow_cold, extracted core, signoff sim at 1bfb3a7 with the change). The limiter margin fell from 58.5 to 49.4 degrees (limiter_loop, slow_cold), against the 45-degree limit.
