@@ -22,9 +22,9 @@ The rectifier core is drawn (`layout/rect_core.tcl`): 18,905 um2, DRC clean in t
 | Harvest at -12 dBm (field, pgood) | 1 | 1 at every corner, met |
 | Field levels of the shifters at -12 dBm | at most 50 mV | 5.85 mV (fast_hot), met |
 | Output at -10 dBm with no load (rf) | at most 3.0 V | 2.266 to 2.863 V (slow_cold worst), met in a later clean-clone run (3d55321) |
-| Output at -20 dBm, tap error at -20 dBm (rf) | 0.8 V, 5% | no value in that run; after the select rework (single rf runs, commit 8884cb4) 0.638 V and 12.2% at typical, missed, 1.004 V and 0.0004% at fast_hot, met, and no value at slow_cold, where the chain falls to 0.22 V |
+| Output at -20 dBm, tap error at -20 dBm (rf) | 0.8 V, 5% | no value in that run; from the seven-stage start with the wider select (single rf runs, extracted core) 0.641 V and 8.36% at typical, missed (commit 62071d5), 1.015 V and 0.0004% at fast_hot, met (commit 3caae1d), and no value at slow_cold, where the chain falls to 0.38 V and a settling pass loses its operating point (commit d3feeed) |
 | Stress and field levels through the -10 dBm power-up (field) | 100%, 50 mV | 91.1% unloaded, 8.26 mV, met in later clean-clone runs (795e26d, 3d55321) |
-| Power-good rise in the whole-macro power-up | 0.9 to 1.1 V | no value on the extracted core (1.0845 V on the schematic) |
+| Power-good rise in the whole-macro power-up | 0.9 to 1.1 V | no value on the extracted core in that run; 1.1033 V in a later `signoff sim` run (typical, commit 3caae1d), missed by 3.3 mV |
 | Pad against tap (testmode) | at most 10 mV | no value in that run; 2.621 mV (typical) in later `signoff sim` runs at commit 69c1091, met at every corner |
 | Power-good rise, hysteresis, rise with mismatch | | 0.9755 to 1.0104 V, 99.9 to 115.6 mV, 0.946 to 1.074 V, met |
 | Hysteresis with 10 mismatch samples (own row) | 70 to 130 mV | 215.7 mV (sample 6), missed |
