@@ -87,7 +87,7 @@ Rectifier and whole-macro benches
 
   1. Bypass switches widened from 4 to 16 um with the comparator unchanged (scratch run of the extracted core, switch widths edited, 8 us). The comparator diodes sat near 0 V at these taps, so ``ms3`` fell from 0.56 to 0.42 V over 6 us, and the core was still at count 4 and 0.599 V at the end.
   2. The same switches with the tap diodes MA and MR at W/L 2 (from 0.05) and MC at W/L 8, so that the diodes carry their 0.5 nA from taps of about 0.5 V (scratch run as above). Count 3 was reached within 2 us, and after 8 us ``vout`` read 0.632 V, still rising, with the switches dropping 6 to 22 mV each from 0.688 V at ``v3``.
-  3. The second attempt drawn, with each bypass switch as two 8 um devices to keep the core under its area limit (rf, typical, commit 62071d5, extracted). Count 3 at 0.64117 V, tap error 8.36% (``v3`` about 0.70 V, forced count 4 at 0.608 V), 4.15% PCE, 17.3 nA in the select.
+  3. The second attempt drawn, with each bypass switch as two 8 um devices to keep the core under its area limit (rf, typical, commit 62071d5, extracted). Count 3 at 0.64117 V, tap error 8.36% (``v3`` about 0.70 V, forced count 4 at 0.608 V), 4.15% PCE, 17.3 nA in the select. At fast_hot the same select reaches count 7 at 1.01466 V with 0.0004% tap error, 10.27% PCE and 4.2 nA in the select (rf, commit 3caae1d, 692.62 CPU-s over 22 simulated us).
 
   At -20 dBm the taps stand at 0.6 to 0.75 V, so the hv bypass switches get about 0.6 V of gate drive, under their threshold, and even 16 um of switch drops several percent at four in series. The chain itself gives only about 0.70 V at ``v3`` at count 3, and forced count 4 reads less, so no bypass network on the present stages reaches 0.8 V at typical. Open.
 - **Control-block arithmetic in the peak bench.** ``pwr()`` and two-argument ``min()`` are numparam functions and do not exist in the ngspice control language, so every first pass of the peak bench failed. The bench now uses ``10^x`` and an ``if``.
@@ -127,5 +127,5 @@ Drawn core
 
   The fixed sink went with the mirror pull-down, and the lock went with it. In the power-up on the extracted core (powerup, typical, commit 2b103a5) ``vout`` climbs from 0.8 to 1.71 V in 8 us, and a rerun with the gates saved shows ``ms3`` at 0.56 V and ``ms6`` at 0.81 V over the first 0.25 us, so every switch starts off. A DC sweep of one cell of the present select (typical, taps of 0.2 to 1.4 V) holds ``ms`` at 0.94 of tap c or more whenever tap c stands at or above tap a, with ``nbias`` at 0.55 V or at 0 V. With ``nbias`` up and tap a 50 mV above tap c it closes the switch only for taps of 0.5 V and more. The row is still missed, now in the monitor: ``pgood`` rises at 1.1355 V at 1.86 us. In the same rerun ``ready`` is high and ``vref`` sits at 0.328 V from the start, and ``vout`` passes 1.0 V at about 1.25 us while climbing about 0.25 V/us, so the comparator lags its threshold by about 0.5 us on this ramp.
 
-  With the wider select devices (commit 6f9f236) the same power-up held count 3 again, with ``vout`` at 0.732 V after 8 us and every gate near 0 V from the first point. The cause was the operating point, not the select. A transient from it shows ``f3`` to ``f7`` at 0.8 V and ``fz`` at 0 V, because ``tester_present`` latched high at the held 0.8 V, so the shifters forced count 3 and MF pulled every gate down. The deck now starts ``present`` from a nodeset at 0 V, its field state, and the operating point then holds every force line at 0 V and ``ms3`` at 0.457 V (scratch run). The earlier lock on the extracted core had the same signature and may have had the same cause. That the latch can rest high at 0.8 V with ``vddt`` at 0 V is a question for the test path.
+  With the wider select devices (commit 6f9f236) the same power-up held count 3 again, with ``vout`` at 0.732 V after 8 us and every gate near 0 V from the first point. The cause was the operating point, not the select. A transient from it shows ``f3`` to ``f7`` at 0.8 V and ``fz`` at 0 V, because ``tester_present`` latched high at the held 0.8 V, so the shifters forced count 3 and MF pulled every gate down. The deck now starts ``present`` from a nodeset at 0 V, its field state, and the operating point then holds every force line at 0 V and ``ms3`` at 0.457 V (scratch run). The power-up then rises at 1.1033 V at 3.86 us, with ``vout`` at 1.642 V after 8 us (powerup, typical, commit 3caae1d, extracted), 3.3 mV over the limit. The earlier lock on the extracted core had the same signature and may have had the same cause. That the latch can rest high at 0.8 V with ``vddt`` at 0 V is a question for the test path.
 - **Unloaded output over 3 V at slow_cold.** In the clean-clone run the extracted core gave 3.437 V at -10 dBm with no load at slow_cold, while the limiter's own bench clamps at 2.851 V with 8 uA there. The limiter's sense divider carries only picoamps at 0 C, and two things held its tap low. Its feed-forward capacitors divided 1 to 17 against the divider's 0.117, so the tap lagged a fast rise of ``vout``. The bottom capacitor is cut from 20 to 13 um square, and the same run read 3.221 V, still falling slowly. The rf deck's 1 Tohm from every node to ground (``rshunt``) also drew picoamps from each divider node, as much as the divider carries. With ``rshunt`` at 100 Tohm the run read 2.830 V (rf, slow_cold, -10 dBm, no load, extracted core), but in the clean-clone run of 795e26d the slow_cold run at -16 dBm lost its precharge (0.27 mV against 2 V) and was void. At 10 Tohm both hold: 2.863 V unloaded at -10 dBm, and 1.554 V with 0.68% tap error at -16 dBm (rf, slow_cold, extracted core, signoff sim at 1bfb3a7 with the change). The limiter margin fell from 58.5 to 49.4 degrees (limiter_loop, slow_cold), against the 45-degree limit.
