@@ -216,7 +216,7 @@ A clean clone of the first cut was run as CI runs it (44 minutes on 8 cores, 6 o
    * - V15
      - Gear at 20 points an RF cycle read the output about 5% low.
      - serious
-     - RF decks set their own method: trapezoidal at 14 points an RF cycle, chosen by the integration study against trapezoidal at 40 points and gear at 80 on the first-cut core. The global gear option is gone. On the present core the same study reads 14 points 1.5% high at -16 dBm and 11% high at -20 dBm, which is open.
+     - RF decks set their own method: trapezoidal at 14 points an RF cycle, chosen by the integration study against trapezoidal at 40 points and gear at 80 on the first-cut core. The global gear option is gone. On the present core 14 points read 2.3% high at -16 dBm and 14% high at -20 dBm at forced counts, because the rule warps the drive to 930.7 MHz. The RF decks now drive at 899.59 MHz, which the rule shows as 915 MHz, and read within 0.01% of the same correction at 40 points. The match was centred again on the prewarped drive (50 fF).
      - The integration study (``make study``), run on both cores; ``signoff/pending``.
    * - V16
      - Nothing judged the field power-up or the shifters' field levels.

@@ -112,6 +112,7 @@ Benches and measurements
 - **A void power-up run still printed its figure.** The powerup deck named its ``meas`` after the figure, and ``meas`` prints its own result, so a run that lost its precharge (0.5 mV at the first point, once the core took its bias from the reference) still printed ``pgood_rise_v``. The measurement now has another name, and the figure is echoed only from a held precharge. The testmode and powerup decks start the reference from a nodeset, as the rf decks do.
 - **Trapezoidal integration warped the drive.** At 14 points an RF cycle the trapezoidal rule shows every reactance the frequency (2/h) tan(wh/2), 930.7 MHz for a 915 MHz drive. At forced counts the study read ``vout`` 2.3% high at -16 dBm and 14% high at -20 dBm against a 40-point run with the same correction (extracted core, typical, core of commit 2b103a5). Two settings were tried first. trtol 1 instead of 7 cut the error to 1.4% and 9.6% at 1.6 to 1.75 times the CPU, and xmu 0.4 read 30 to 34% low. The RF decks now drive at 899.59 MHz, which the rule shows as 915 MHz, and read within 0.01% of the corrected 40-point run at the same CPU (Integration method of the RF decks).
 - **The study collapsed on the schematic core.** At -16 dBm the study deck on the schematic fell from 2.0 V to 0.94 V in 5 us at forced count 7, and to 0.97 V self-selecting, while the extracted core held 1.94 V. The match is centred for the extracted core's capacitance at ``rf`` (Drawn core, below). The study now runs on the extracted core.
+- **The match was centred on the warped drive.** Every earlier centring ran at 14 points with the plain drive, so the match was centred near 930.7 MHz, and with the prewarped drive the forced outputs fell to 1.901 V at -16 dBm (count 7) and 0.497 V at -20 dBm (count 3). The match capacitor was stepped from 25 to 66 fF in the study deck (extracted core, typical, prewarped drive at 14 points, commit 5e987dd with the capacitor changed). Both outputs peak at 50 fF (1.957 V and 0.590 V), and the match capacitor is now 50 fF.
 
 Drawn core
 ----------

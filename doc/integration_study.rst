@@ -5,6 +5,41 @@ Every RF deck (rf, peak, field and powerup) runs trapezoidal integration at 14 p
 
 Prewarping is exact for the fundamental only, and a simulated microsecond holds 1.7% fewer RF cycles. Prewarped runs at 14 and 40 points, whose drives differ by 1.5% and whose harmonics are warped differently, agree within 0.01% (below). The CPU a simulated microsecond is that of the plain drive.
 
+Match after the prewarp
+-----------------------
+
+The match had been centred with the plain drive, so at 930.7 MHz as the circuit saw it. We stepped its capacitor in the study deck with the prewarped drive at 14 points (extracted core, typical, forced counts as above).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Match capacitor (um a side, about fF)
+     - vout at -16 dBm, count 7 (V)
+     - vout at -20 dBm, count 3 (V)
+   * - 4.05, 25
+     - 1.9010
+     - 0.49715
+   * - 4.50, 31
+     - 1.9242
+     - 0.53135
+   * - 4.95, 37
+     - 1.9421
+     - 0.56081
+   * - 5.35, 44
+     - 1.9527
+     - 0.57986
+   * - 5.75, 50
+     - 1.9570
+     - 0.58953
+   * - 6.20, 58
+     - 1.9527
+     - 0.58616
+   * - 6.60, 66
+     - 1.9394
+     - 0.56793
+
+The match capacitor is now 50 fF. The runs used commit 5e987dd (the select before its last rework) with only the capacitor changed.
+
 Decks that pass a hard digital edge (monitor, startup, iq, limiter loop, testmode) keep gear, where the 915 MHz drive is absent or the drive is 50 MHz.
 
 Study
