@@ -209,7 +209,7 @@ while segment < segment_total
       end
 
       * A transient operating point drops every .ic. A settling pass that lost its precharge runs
-      * once more from the last window without extrapolation, whose operating point differs. Any
+      * once more from the last window without extrapolation, with its select gates on their rails. Any
       * other lost precharge voids the run, and the measurement reports it from the pass line.
       let again = 0
       if held = 0
@@ -237,6 +237,14 @@ while segment < segment_total
         let node = 0
         while node < 19
           let level = levels[node]*last_c/target
+          * Held at a level between the rails a select gate can fail the operating point, so
+          * the retry puts each gate on the rail it is nearer and keeps the count.
+          if node > 14
+            let level = 0
+            if levels[node] > 0.5*target
+              let level = last_c
+            end
+          end
           set node = "$&node"
           let levels[$node] = level
           let node = node + 1
