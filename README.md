@@ -13,29 +13,30 @@ lomtap is a 915 MHz RF-to-DC harvester hard macro on IHP SG13G2, the supply of a
 
 ## Results
 
-The rectifier core is drawn (`layout/rect_core.tcl`): 18,905 um2, DRC clean in the kit's KLayout decks and LVS matched (`signoff run signoff/rect_core.toml`, SIGNOFF PASS). Every bench that holds `rect_core` simulates its extracted netlist. The figures below come from one clean-clone run of `.ci/run` on 8 cores (empty HOME), whose `signoff run signoff/lomtap.toml` ended in SIGNOFF FAIL: the powerup run and the two field stress runs on the extracted core gave no value and were not yet listed. They are listed now in `signoff/pending`, with every other row that is not met. The complete table is written to `build/signoff/lomtap/spec/table.md`.
+The rectifier core is drawn (`layout/rect_core.tcl`): 18,905 um2, DRC clean in the kit's KLayout decks and LVS matched (`signoff run signoff/rect_core.toml`, SIGNOFF PASS). Every bench that holds `rect_core` simulates its extracted netlist. The figures below come from one clean-clone run of `.ci/run` at commit f3222b4 on 8 cores (empty HOME), whose `signoff run signoff/lomtap.toml` ended in SIGNOFF OPEN: every row that is not met is listed in `signoff/pending`. The complete table is written to `build/signoff/lomtap/spec/table.md`. The RF decks drive at 899.59 MHz, which trapezoidal integration at 14 points a cycle shows every reactance as 915 MHz (Integration method of the RF decks), and the match is centred on that drive.
 
 | Row | Limit | Result (worst, corner) |
 |---|---|---|
-| Peak PCE into 1 Mohm (peak, extracted core) | at least 12% | 12.16% (fast_hot) to 15.04% (typical), met |
+| Peak PCE into 1 Mohm (peak, extracted core) | at least 12% | 12.34% (fast_hot) to 15.09% (typical), met |
+| Output at -20 dBm (rf) | at least 0.8 V | 0.685 V at count 3 (typical), missed; no value at fast_hot and slow_cold, where a restart lost its operating point |
+| Tap error at -20, -16, -12 and -10 dBm (rf) | at most 5% | 0.0003 to 0.0004% wherever -16 to -10 dBm gave a value, 5.61% at -20 dBm (typical), missed; no value at -20 dBm (fast_hot, slow_cold) and at -16 dBm (slow_cold) |
 | Tap error at -16 dBm, 3 mismatch samples | at most 5% | 0.0003%, met |
+| Stress through the -10 dBm power-up (field) | at most 100% | 85.8% unloaded (fast_hot), met |
+| Output at -10 dBm with no load (rf) | at most 3.0 V | 2.269 to 2.862 V (slow_cold worst), met |
 | Harvest at -12 dBm (field, pgood) | 1 | 1 at every corner, met |
-| Field levels of the shifters at -12 dBm | at most 50 mV | 5.85 mV (fast_hot), met |
-| Output at -10 dBm with no load (rf) | at most 3.0 V | 2.266 to 2.863 V (slow_cold worst), met in a later clean-clone run (3d55321) |
-| Output at -20 dBm, tap error at -20 dBm (rf) | 0.8 V, 5% | no value in that run; from the seven-stage start with the wider select (single rf runs, extracted core) 0.641 V and 8.36% at typical, missed (commit 62071d5), 1.015 V and 0.0004% at fast_hot, met (commit 3caae1d), and no value at slow_cold, where the chain falls to 0.38 V and a settling pass loses its operating point (commit d3feeed) |
-| Stress and field levels through the -10 dBm power-up (field) | 100%, 50 mV | 91.1% unloaded, 8.26 mV, met in later clean-clone runs (795e26d, 3d55321) |
-| Power-good rise in the whole-macro power-up | 0.9 to 1.1 V | no value on the extracted core in that run; 1.1033 V in a later `signoff sim` run (typical, commit 3caae1d), missed by 3.3 mV |
-| Pad against tap (testmode) | at most 10 mV | no value in that run; 2.621 mV (typical) in later `signoff sim` runs at commit 69c1091, met at every corner |
-| Power-good rise, hysteresis, rise with mismatch | | 0.9755 to 1.0104 V, 99.9 to 115.6 mV, 0.946 to 1.074 V, met |
-| Hysteresis with 10 mismatch samples (own row) | 70 to 130 mV | 215.7 mV (sample 6), missed |
-| Monitor and limiter current at 1.2 V | at most 200 nA | 145.0 nA, met |
-| Reference settling, limiter phase margin | 1000 us, 45 deg | 176.2 us, 58.5 deg, met |
+| Field levels of the shifters at -12 dBm and through the power-up | at most 50 mV | 5.66 mV and 6.98 mV (fast_hot), met |
+| Power-good rise in the whole-macro power-up | 0.9 to 1.1 V | 1.1017 V (typical), missed |
+| Pad against tap (testmode) | at most 10 mV | 1.96 to 2.20 mV, met |
+| Power-good rise, hysteresis, rise with mismatch | | 0.972 to 1.035 V, 102.5 to 116.5 mV, 0.945 to 1.024 V, met |
+| Hysteresis with 10 mismatch samples (own row) | 70 to 130 mV | 80.2 to 106.4 mV, met |
+| Monitor and limiter current at 1.2 V | at most 200 nA | 133.4 nA, met |
+| Reference settling, limiter phase margin | 1000 us, 45 deg | 124.5 us, 49.6 deg (slow_cold), met |
 | Start-up clamp peak and current (own rows) | 3.3 V, 30 nA | 3.237 V, 24.0 nA, met |
 | Controller bench failures | 0 | 0, met |
 
-CPU of each bench in the clean-clone run of 3d55321, summed over its runs (`cpu_s`): rf 5,040 s over 16 runs, field 2,521 s over 5, peak 1,804 s over 3, powerup 538 s, testmode 392 s over 3, monitor 224 s over 13, limiter_loop 95 s over 3, startup 23 s over 3, clamp_startup 9 s over 3, iq 4 s, the drawn core's configuration about 20 s. The measured total is about 178 CPU-min, within the 200 CPU-min budget, and no run held more than 287 MB (`memory_mb`). The rf runs at -20 dBm at typical and slow_cold stopped without a CPU figure, because their self-selecting segment did not settle, so a run in which every bench completes will cost more.
+The five select cells drew at most 18.3 nA in the rf runs (typical, -20 dBm), against 20 nA.
 
-The integration study finds that trapezoidal integration at 14 points an RF cycle reads the present core's output 1.5% high at -16 dBm and 11% high at -20 dBm, so the harvest figures above read high by about that much (Integration method of the RF decks, section Present core).
+CPU of each bench in that run, summed over its runs (`cpu_s`): rf 5,463 s over 15 runs, field 2,287 s over 5, peak 1,950 s over 3, powerup 540 s, testmode 393 s over 3, monitor 250 s over 13, limiter_loop 137 s over 3, startup 27 s over 3, clamp_startup 12 s over 3, iq 4 s, the drawn core's configuration about 20 s. The measured total is about 184 CPU-min, within the 200 CPU-min budget, and no run held more than 299 MB (`memory_mb`). The three void rf runs (-20 dBm at fast_hot and slow_cold, -16 dBm at slow_cold) wrote no CPU figure, so a run in which every bench completes will cost more and may pass the budget.
 
 ## Use
 
