@@ -193,6 +193,11 @@ while segment < segment_total
         let node = node + 1
       end
       reset
+      * A retried pass runs with 1 Tohm shunts, whose operating point converged where the rf
+      * deck's 10 Tohm failed; they draw picoamps against the microamps of a loaded run.
+      if retried > 0
+        option rshunt=1e12
+      end
       save pgood source rf_in $rf $chain $gates $extra
       let run_length = final
       let segment_end = final
@@ -208,15 +213,14 @@ while segment < segment_total
         let held = 0
       end
 
-      * A transient operating point drops every .ic. A settling pass that lost its precharge runs
-      * once more from the last window without extrapolation, with its select gates on their rails. Any
-      * other lost precharge voids the run, and the measurement reports it from the pass line.
+      * A transient operating point drops every .ic. A pass that lost its precharge runs once
+      * more, a settling pass from the last window without extrapolation and with its select
+      * gates on their rails. A second lost precharge in a segment voids the run, and the
+      * measurement reports it from the pass line.
       let again = 0
       if held = 0
-        if pass > 0
-          if retried = 0
-            let again = 1
-          end
+        if retried = 0
+          let again = 1
         end
       end
       if again = 0
@@ -232,9 +236,12 @@ while segment < segment_total
         end
       end
       if again > 0
-        echo "segment $index pass $&pass started at $&start_level V against its precharge of $&target V: run again from the last window"
+        echo "segment $index pass $&pass started at $&start_level V against its precharge of $&target V: run again"
         let retried = 1
         let node = 0
+        if pass = 0
+          let node = 19
+        end
         while node < 19
           let level = levels[node]*last_c/target
           * Held at a level between the rails a select gate can fail the operating point, so
@@ -249,7 +256,9 @@ while segment < segment_total
           let levels[$node] = level
           let node = node + 1
         end
-        let target = last_c
+        if pass > 0
+          let target = last_c
+        end
         destroy all
       end
 
