@@ -113,7 +113,7 @@ Benches and measurements
 - **Trapezoidal integration warped the drive.** At 14 points an RF cycle the trapezoidal rule shows every reactance the frequency (2/h) tan(wh/2), 930.7 MHz for a 915 MHz drive. At forced counts the study read ``vout`` 2.3% high at -16 dBm and 14% high at -20 dBm against a 40-point run with the same correction (extracted core, typical, core of commit 2b103a5). Two settings were tried first. trtol 1 instead of 7 cut the error to 1.4% and 9.6% at 1.6 to 1.75 times the CPU, and xmu 0.4 read 30 to 34% low. The RF decks now drive at 899.59 MHz, which the rule shows as 915 MHz, and read within 0.01% of the corrected 40-point run at the same CPU (Integration method of the RF decks).
 - **The study collapsed on the schematic core.** At -16 dBm the study deck on the schematic fell from 2.0 V to 0.94 V in 5 us at forced count 7, and to 0.97 V self-selecting, while the extracted core held 1.94 V. The match is centred for the extracted core's capacitance at ``rf`` (Drawn core, below). The study now runs on the extracted core.
 - **The match was centred on the warped drive.** Every earlier centring ran at 14 points with the plain drive, so the match was centred near 930.7 MHz, and with the prewarped drive the forced outputs fell to 1.901 V at -16 dBm (count 7) and 0.497 V at -20 dBm (count 3). The match capacitor was stepped from 25 to 66 fF in the study deck (extracted core, typical, prewarped drive at 14 points, commit 5e987dd with the capacitor changed). Both outputs peak at 50 fF (1.957 V and 0.590 V), and the match capacitor is now 50 fF.
-- **-20 dBm restarts lose their operating point.** With the prewarped drive and the 50 fF match, the rf runs at -20 dBm into 1 Mohm were void at typical and fast_hot (commit 365086a, extracted core). At typical the first two passes of the self-selecting segment ran (0.621 to 0.675 V, still climbing), and the restart at 0.6748 V failed gmin and source stepping, so the transient operating point dropped the precharge and the run started at 2.4 mV. The retry from the last window failed the same way. The match does not enter the operating point, so the restart state itself is the cause, with the select gates held at the levels of the last window. Two option sets were tried in the rf deck at typical: more iterations and steps (itl1 500, gminsteps and srcsteps 50) failed the first operating point, and gmin 1e-11 with itl1 500 voided the first restart. The retry of a settling pass now puts each select gate on the rail it is nearer, which keeps the count. That rescued the typical run, which then settled at count 3 and 0.6846 V with 5.61% tap error (rf, typical, -20 dBm, extracted core, commit f3222b4). At fast_hot the restart of the forced count 6 segment still failed with its gates held by the forced count, so gates between the rails are not the only cause. In the clean-clone run of f3222b4 the same failure voided -20 dBm at fast_hot and slow_cold (the first operating point there) and -16 dBm at slow_cold, where forced count 6 fell from 1.49 to 1.00 V within two passes with its gates moving and its restart then failed. The clean-clone run of 3d55321, before the prewarp, had met -16 dBm at slow_cold. Open.
+- **-20 dBm restarts lose their operating point.** With the prewarped drive and the 50 fF match, the rf runs at -20 dBm into 1 Mohm were void at typical and fast_hot (commit 365086a, extracted core). At typical the first two passes of the self-selecting segment ran (0.621 to 0.675 V, still climbing), and the restart at 0.6748 V failed gmin and source stepping, so the transient operating point dropped the precharge and the run started at 2.4 mV. The retry from the last window failed the same way. The match does not enter the operating point, so the restart state itself is the cause, with the select gates held at the levels of the last window. Two option sets were tried in the rf deck at typical: more iterations and steps (itl1 500, gminsteps and srcsteps 50) failed the first operating point, and gmin 1e-11 with itl1 500 voided the first restart. The retry of a settling pass now puts each select gate on the rail it is nearer, which keeps the count. That rescued the typical run, which then settled at count 3 and 0.6846 V with 5.61% tap error (rf, typical, -20 dBm, extracted core, commit f3222b4). At fast_hot the restart of the forced count 6 segment still failed with its gates held by the forced count, so gates between the rails are not the only cause. In the clean-clone run of f3222b4 the same failure voided -20 dBm at fast_hot and slow_cold (the first operating point there) and -16 dBm at slow_cold, where forced count 6 fell from 1.49 to 1.00 V within two passes with its gates moving and its restart then failed. The clean-clone run of 3d55321, before the prewarp, had met -16 dBm at slow_cold. A test with the levels of the failing fast_hot restart, run as a bare operating point, failed with 10 Tohm shunts and converged with 1 Tohm, also when the option was set after ``reset``, while moving the pump nodes, the taps or the select gates alone to their earlier levels did not help. A pass that lost its precharge now runs once more with 1 Tohm shunts, the first pass too. In the clean-clone run of 47a8775 every rf run kept its precharge. The slow_cold runs at -20 and -16 dBm then ran to their ends with a forced neighbour unsettled, and cost 21 and 19 CPU-min, which took the whole run to 242 CPU-min.
 
 Drawn core
 ----------

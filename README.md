@@ -13,13 +13,13 @@ lomtap is a 915 MHz RF-to-DC harvester hard macro on IHP SG13G2, the supply of a
 
 ## Results
 
-The rectifier core is drawn (`layout/rect_core.tcl`): 18,905 um2, DRC clean in the kit's KLayout decks and LVS matched (`signoff run signoff/rect_core.toml`, SIGNOFF PASS). Every bench that holds `rect_core` simulates its extracted netlist. The figures below come from one clean-clone run of `.ci/run` at commit f3222b4 on 8 cores (empty HOME), whose `signoff run signoff/lomtap.toml` ended in SIGNOFF OPEN: every row that is not met is listed in `signoff/pending`. The complete table is written to `build/signoff/lomtap/spec/table.md`. The RF decks drive at 899.59 MHz, which trapezoidal integration at 14 points a cycle shows every reactance as 915 MHz (Integration method of the RF decks), and the match is centred on that drive.
+The rectifier core is drawn (`layout/rect_core.tcl`): 18,905 um2, DRC clean in the kit's KLayout decks and LVS matched (`signoff run signoff/rect_core.toml`, SIGNOFF PASS). Every bench that holds `rect_core` simulates its extracted netlist. The figures below come from one clean-clone run of `.ci/run` at commit 47a8775 on 8 cores (empty HOME), whose `signoff run signoff/lomtap.toml` ended in SIGNOFF OPEN: every row that is not met is listed in `signoff/pending`. The complete table is written to `build/signoff/lomtap/spec/table.md`. The RF decks drive at 899.59 MHz, which trapezoidal integration at 14 points a cycle shows every reactance as 915 MHz (Integration method of the RF decks), and the match is centred on that drive.
 
 | Row | Limit | Result (worst, corner) |
 |---|---|---|
 | Peak PCE into 1 Mohm (peak, extracted core) | at least 12% | 12.34% (fast_hot) to 15.09% (typical), met |
-| Output at -20 dBm (rf) | at least 0.8 V | 0.685 V at count 3 (typical), missed; no value at fast_hot and slow_cold, where a restart lost its operating point |
-| Tap error at -20, -16, -12 and -10 dBm (rf) | at most 5% | 0.0003 to 0.0004% wherever -16 to -10 dBm gave a value, 5.61% at -20 dBm (typical), missed; no value at -20 dBm (fast_hot, slow_cold) and at -16 dBm (slow_cold) |
+| Output at -20 dBm (rf) | at least 0.8 V | 0.308 V (slow_cold, count 3), 0.685 V (typical, count 3), 1.002 V (fast_hot, count 7), missed; the slow_cold run printed no value, because a forced neighbour had not settled |
+| Tap error at -20, -16, -12 and -10 dBm (rf) | at most 5% | 0.0003 to 0.0004% in every run from -16 to -10 dBm that gave a value and at -20 dBm fast_hot, 5.62% at -20 dBm (typical), missed; no value at -20 and -16 dBm at slow_cold, where a forced neighbour had not settled |
 | Tap error at -16 dBm, 3 mismatch samples | at most 5% | 0.0003%, met |
 | Stress through the -10 dBm power-up (field) | at most 100% | 85.8% unloaded (fast_hot), met |
 | Output at -10 dBm with no load (rf) | at most 3.0 V | 2.269 to 2.862 V (slow_cold worst), met |
@@ -34,9 +34,9 @@ The rectifier core is drawn (`layout/rect_core.tcl`): 18,905 um2, DRC clean in t
 | Start-up clamp peak and current (own rows) | 3.3 V, 30 nA | 3.237 V, 24.0 nA, met |
 | Controller bench failures | 0 | 0, met |
 
-The five select cells drew at most 18.3 nA in the rf runs (typical, -20 dBm), against 20 nA.
+The five select cells drew at most 18.2 nA in the rf runs at typical (-20 dBm), against 20 nA, and 5.7 nA at fast_hot, against 40 nA.
 
-CPU of each bench in that run, summed over its runs (`cpu_s`): rf 5,463 s over 15 runs, field 2,287 s over 5, peak 1,950 s over 3, powerup 540 s, testmode 393 s over 3, monitor 250 s over 13, limiter_loop 137 s over 3, startup 27 s over 3, clamp_startup 12 s over 3, iq 4 s, the drawn core's configuration about 20 s. The measured total is about 184 CPU-min, within the 200 CPU-min budget, and no run held more than 299 MB (`memory_mb`). The three void rf runs (-20 dBm at fast_hot and slow_cold, -16 dBm at slow_cold) wrote no CPU figure, so a run in which every bench completes will cost more and may pass the budget.
+CPU of each bench in that run, summed over its runs (`cpu_s`): rf 8,750 s over 18 runs, peak 2,235 s over 3, field 2,215 s over 5, powerup 549 s, testmode 388 s over 3, monitor 231 s over 13, limiter_loop 134 s over 3, startup 26 s over 3, clamp_startup 12 s over 3, iq 3 s, the drawn core's configuration about 20 s. The total is about 242 CPU-min, over the 200 CPU-min budget, and stands in `signoff/pending`. The two slow_cold rf runs at -20 and -16 dBm cost 21 and 19 CPU-min, because a forced neighbour ran to the end of its passes unsettled. No run held more than 299 MB (`memory_mb`).
 
 ## Use
 
