@@ -193,8 +193,10 @@ while segment < segment_total
         let node = node + 1
       end
       reset
-      * A retried pass runs with 1 Tohm shunts, whose operating point converged where the rf
-      * deck's 10 Tohm failed; they draw picoamps against the microamps of a loaded run.
+      * Once a pass of the segment has lost its precharge, the retry and every later pass of the
+      * segment run with 1 Tohm shunts, whose operating point converged where the rf deck's 10 Tohm
+      * failed; they draw picoamps against the microamps of a loaded run. reset restores the
+      * deck's value, so the next segment starts without them.
       if retried > 0
         option rshunt=1e12
       end
