@@ -2,7 +2,7 @@ TCLSH ?= tclsh
 SIGNOFF ?= signoff
 CONFIG = signoff/lomtap.toml
 
-.PHONY: all views netlists rtl layout saves demo test unit signoff powerstep crossings study clean
+.PHONY: all views netlists rtl layout saves demo test unit signoff powerstep crossings study screen clean
 
 all: views demo
 
@@ -44,6 +44,11 @@ crossings: views
 
 study: views
 	$(TCLSH) benches/study.tcl | tee build/study.txt
+
+# each forced count alone from 0 V at the three corners, read once settled or at the hold
+SCREEN_HOLD ?= 400e-6
+screen: views
+	$(SIGNOFF) sim $(CONFIG) testmode --corner typical,slow_cold,fast_hot --at count=3,4,5,6,7 --at hold=$(SCREEN_HOLD) --samples 0 --out build/screen | tee build/screen.txt
 
 clean:
 	rm -rf build

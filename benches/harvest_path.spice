@@ -18,7 +18,12 @@ cpgood pgood 0 100f
 xinject test_drive rf inject_en drive_n 0 inject
 xdischarge discharge_hv vout 0 discharge
 xmux v3 v4 v5 v6 v7 tap3_hv tap4_hv tap5_hv tap6_hv tap7_hv
-+ tap3_hv_n tap4_hv_n tap5_hv_n tap6_hv_n tap7_hv_n test_pad vout 0 testmux
++ tap3_hv_n tap4_hv_n tap5_hv_n tap6_hv_n tap7_hv_n boost3 boost4 boost5 boost6 boost7 test_pad vout 0 testmux
+xboost3 clock test_drive select select_n tap3_hv_n boost3 0 0 tap_boost
+xboost4 clock test_drive select select_n tap4_hv_n boost4 0 0 tap_boost
+xboost5 clock test_drive select select_n tap5_hv_n boost5 0 0 tap_boost
+xboost6 clock test_drive select select_n tap6_hv_n boost6 0 0 tap_boost
+xboost7 clock test_drive select select_n tap7_hv_n boost7 0 0 tap_boost
 rdrive test_drive 0 1g
 rpad test_pad 0 1g
 cpad test_pad 0 10p
@@ -27,6 +32,9 @@ cpad test_pad 0 10p
 * cells on the unpowered tester rail)
 rinject_en inject_en 0 {rshift_low}
 rdrive_n drive_n 0 {rshift_low}
+rclock clock 0 {rshift_low}
+rselect select 0 {rshift_low}
+rselect_n select_n 0 {rshift_low}
 rdischarge discharge_hv 0 {rshift_low}
 rtap3 tap3_hv 0 {rshift_low}
 rtap4 tap4_hv 0 {rshift_low}

@@ -1,39 +1,24 @@
-* lomtap testmode: production screen with rf_in open, a count 7 pump-up, counts 6 to 3 forced in turn, then a 7 to 3 change
+* lomtap testmode: production screen from 0 V, each forced count read once pad and tap have settled
 .options num_threads=1 method=gear reltol=1e-4
-* Without rshunt the operating point with the precharge fails at slow_cold, and the transient
-* one that follows drops every .ic. 1 Tohm at each node adds 1 pA a volt.
+* The chain nodes have no DC path but their devices, so 1 Tohm at each node holds the operating
+* point at rest. It adds 1 pA a volt.
 .options rshunt=1e12
 * abstol and chgtol above the defaults cut the time points by a third and move the pad
 * readings by under 0.2 mV.
 .options abstol=1e-10 chgtol=1e-13
 
-* PRECHARGE
-* The chain starts as a seven-stage ramp to vstart, with the pad at the same level. From the
-* 50 MHz drive count 7 lifts vout by only 0.01 to 0.06 V/us, so a run from 0 V would spend
-* tens of microseconds below 1 V. Count 7 must still pump vout up over the first segment.
-.param vstart=1.3 step={vstart/7}
-.ic v(vout)={vstart} v(test_pad)={vstart}
-+ v(xdut.xanalog.xcore.v1)={step} v(xdut.xanalog.xcore.v2)={2*step} v(xdut.xanalog.v3)={3*step} v(xdut.xanalog.v4)={4*step}
-+ v(xdut.xanalog.v5)={5*step} v(xdut.xanalog.v6)={6*step} v(xdut.xanalog.v7)={vstart}
-+ v(xdut.xanalog.xcore.x1)={0.5*step} v(xdut.xanalog.xcore.x2)={1.5*step} v(xdut.xanalog.xcore.x3)={2.5*step}
-+ v(xdut.xanalog.xcore.x4)={3.5*step} v(xdut.xanalog.xcore.x5)={4.5*step} v(xdut.xanalog.xcore.x6)={5.5*step} v(xdut.xanalog.xcore.x7)={6.5*step}
-
-* The reference starts from a nodeset near its running state, because the operating point with
-* the precharge fails from its zero-current state.
-.nodeset v(xdut.xanalog.nbias)=0.55 v(xdut.xanalog.pbias)={vstart - 0.75} v(xdut.xanalog.vref)=0.33
-
 * SCHEDULE
-* first: count 7 pumped up from the precharge, seg: each lower count, wait: discharge before
-* the 7 to 3 change, last: count 3 again. Every time is a multiple of the 20 ns drive period.
-* From the 50 MHz drive forced count 3 holds its tap near 0.7 V, and a stage released from its
-* bypass starts with no gate drive and stays collapsed, so counts raised from 3 pump nothing.
-* The count is therefore stepped down from the pumped-up output, one count a segment, and each
-* lowered count ties its tap to vout through the bypass switches.
-.param first=2.4u seg=0.8u wait=0.6u last=0.6u
-.param s7=100n e7={s7+first} s6={e7} e6={s6+seg} s5={e6} e5={s5+seg} s4={e5} e4={s4+seg}
-+ s3={e4} e3={s3+seg} sd={e3+40n} s8={e3+wait} e8={s8+last}
+* count 0 runs the whole sequence (counts 7, 3, 4, 5, 6), count k forces k alone. Each count
+* is written with the drive stopped, driven for hold, and read over its last 3 us. Between
+* counts the drive stops and the count is written with the discharge code, so every count
+* starts near 0 V, as the first one does after power-up. Every time is a multiple of the
+* 20 ns drive period.
+.param count=0 hold=6u dwait=2u
+.param s1=100n e1={s1+400n+hold} s2={e1+dwait} e2={s2+400n+hold} s3={e2+dwait} e3={s3+400n+hold}
++ s4={e3+dwait} e4={s4+400n+hold} s5={e4+dwait} e5={s5+400n+hold}
++ word1={count == 0 ? 255 : 192+9*count} tstop={count == 0 ? e5 : e1}
 
-.tran 2n {e8}
+.tran 2n {tstop}
 
 .include sg13g2_stdcell.spice
 .include spice/lomtap.spice
@@ -73,37 +58,35 @@ vcsn csn_idle 0 {vdd}
 vsck sck_idle 0 0
 vsdi sdi_idle 0 0
 
-* words: test_en, inject_en, count k, tap k (255 246 237 228 219), then the discharge command
-* with count 7 (185), then count 3 again
-xcount7 csn_idle csn1 sck_idle sck1 sdi_idle sdi1 tester_frame start={s7} word=255
-xcount6 csn1 csn2 sck1 sck2 sdi1 sdi2 tester_frame start={s6} word=246
-xcount5 csn2 csn3 sck2 sck3 sdi2 sdi3 tester_frame start={s5} word=237
-xcount4 csn3 csn4 sck3 sck4 sdi3 sdi4 tester_frame start={s4} word=228
-xcount3 csn4 csn5 sck4 sck5 sdi4 sdi5 tester_frame start={s3} word=219
-xdischarge csn5 csn6 sck5 sck6 sdi5 sdi6 tester_frame start={sd} word=185
-xrecount3 csn6 csn7 sck6 sck7 sdi6 sdi7 tester_frame start={s8} word=219
-rcsn csn7 test_csn 50
-rsck sck7 test_sck 50
-rsdi sdi7 test_sdi 50
+* words: test_en, inject_en, count k, tap k (255 219 228 237 246), and before each later count
+* the same count with the discharge code and the injection switch open (153 161 169 177)
+xcount7 csn_idle csn1 sck_idle sck1 sdi_idle sdi1 tester_frame start={s1} word={word1}
+xclear3 csn1 csn2 sck1 sck2 sdi1 sdi2 tester_frame start={e1+20n} word=153
+xcount3 csn2 csn3 sck2 sck3 sdi2 sdi3 tester_frame start={s2} word=219
+xclear4 csn3 csn4 sck3 sck4 sdi3 sdi4 tester_frame start={e2+20n} word=161
+xcount4 csn4 csn5 sck4 sck5 sdi4 sdi5 tester_frame start={s3} word=228
+xclear5 csn5 csn6 sck5 sck6 sdi5 sdi6 tester_frame start={e3+20n} word=169
+xcount5 csn6 csn7 sck6 sck7 sdi6 sdi7 tester_frame start={s4} word=237
+xclear6 csn7 csn8 sck7 sck8 sdi7 sdi8 tester_frame start={e4+20n} word=177
+xcount6 csn8 csn9 sck8 sck9 sdi8 sdi9 tester_frame start={s5} word=246
+rcsn csn9 test_csn 50
+rsck sck9 test_sck 50
+rsdi sdi9 test_sdi 50
 
-* drive: 1.2 V square at 50 MHz, gated in its low half so no runt pulse reaches the pin. A
-* forced count changes only with the drive off, so the drive stops for three periods around the
-* end of each later frame, where the controller takes the word. Longer stops let vout sag by
-* about 0.1 V/us.
+* drive: 1.2 V square at 50 MHz, switched in its low half so no runt pulse reaches the pin. It
+* starts once the controller has taken each count word and stops at the end of each read.
 vclock drive_clock 0 pulse(0 1.2 0 1n 1n 9n 20n)
-vgate drive_gate 0 pwl(0 0 {s7+415n} 0 {s7+416n} 1
-+ {s6+315n} 1 {s6+316n} 0 {s6+375n} 0 {s6+376n} 1 {s5+315n} 1 {s5+316n} 0 {s5+375n} 0 {s5+376n} 1
-+ {s4+315n} 1 {s4+316n} 0 {s4+375n} 0 {s4+376n} 1 {s3+315n} 1 {s3+316n} 0 {s3+375n} 0 {s3+376n} 1
-+ {e3+15n} 1 {e3+16n} 0 {s8+415n} 0 {s8+416n} 1)
+vgate drive_gate 0 pwl(0 0 {s1+415n} 0 {s1+416n} 1 {e1+15n} 1 {e1+16n} 0
++ {s2+415n} 0 {s2+416n} 1 {e2+15n} 1 {e2+16n} 0 {s3+415n} 0 {s3+416n} 1 {e3+15n} 1 {e3+16n} 0
++ {s4+415n} 0 {s4+416n} 1 {e4+15n} 1 {e4+16n} 0 {s5+415n} 0 {s5+416n} 1 {e5+15n} 1 {e5+16n} 0)
 bdrive drive_source 0 v=v(drive_clock)*v(drive_gate)
 rdrive drive_source test_drive 50
 
 * SCHEDULE AS NODES
 * The control block reads the schedule from these, so the times are written once.
-vfirst first_value 0 {first}
-vseg seg_value 0 {seg}
-vwait wait_value 0 {wait}
-vstart start_value 0 {vstart}
+vcount count_value 0 {count}
+vhold hold_value 0 {hold}
+vdwait dwait_value 0 {dwait}
 
 .control
 set num_threads=1
@@ -112,84 +95,183 @@ set xtrtol=7
 save v(vout) v(test_pad) v(xdut.xanalog.rf) v(xdut.xanalog.v3) v(xdut.xanalog.v4) v(xdut.xanalog.v5) v(xdut.xanalog.v6) v(xdut.xanalog.v7)
 + v(xdut.xanalog.xcore.v1) v(xdut.xanalog.xcore.v2) v(xdut.xanalog.xcore.x1) v(xdut.xanalog.xcore.x2) v(xdut.xanalog.xcore.x3)
 + v(xdut.xanalog.xcore.x4) v(xdut.xanalog.xcore.x5) v(xdut.xanalog.xcore.x6) v(xdut.xanalog.xcore.x7)
++ v(xdut.xanalog.f3) v(xdut.xanalog.f4) v(xdut.xanalog.f5) v(xdut.xanalog.f6) v(xdut.xanalog.f7)
 + v(test_drive) v(xdut.xanalog.xinject.inj) v(xdut.xanalog.xinject.boost) v(xdut.xanalog.xinject.pump) v(xdut.inject_en)
-+ v(first_value) v(seg_value) v(wait_value) v(start_value)
++ v(count_value) v(hold_value) v(dwait_value)
+
+* SETTLING CHECKS
+* A run that forces one count ends as soon as its read has settled, so a hold is only an upper
+* bound there. The run pauses every 5 us from 10 us to look.
+let check = 10u
+let checks = 0
+while checks < 80
+  set check = "$&check"
+  stop when time=$check
+  let check = check + 5u
+  let checks = checks + 1
+end
 run
 
-* PRECHARGE CHECK
-* A failed operating point falls back to a transient one that drops every .ic.
-let vstart = v(start_value)[0]
+* START FROM 0 V
+* The tester finds the macro discharged. An output above 10 mV at the first point means the
+* operating point did not start from rest, and the run prints no figure.
 let vout_start = v(vout)[0]
 echo "vout_start_v = $&vout_start"
-if abs(vout_start - vstart) > 0.01*vstart
-  echo "the run lost its precharge, so it prints no figure"
+if abs(vout_start) > 0.01
+  echo "the run did not start from 0 V, so it prints no figure"
   shell tclsh $ROOT/meas/cpu_mark.tcl cpu.txt
   quit
 end
 
+* The count node can read a hair off its whole value.
+let count = floor(v(count_value)[0] + 0.5)
+let hold = v(hold_value)[0]
+let dwait = v(dwait_value)[0]
+let drive_on = 100n + 400n
+let end_time = drive_on + hold
+if count = 0
+  let end_time = drive_on + 5*hold + 4*(dwait + 400n)
+end
+let now = time[length(time) - 1]
+let settled_early = 0
+while now < end_time - 1n
+  if count > 0
+    if now - drive_on >= 6u
+      let w0 = now - 6u
+      let w1 = now - 3u
+      set w0 = "$&w0"
+      set w1 = "$&w1"
+      set w2 = "$&now"
+      set k = "$&count"
+      meas tran pad_a avg v(test_pad) from=$w0 to=$w1
+      meas tran pad_b avg v(test_pad) from=$w1 to=$w2
+      meas tran tap_a avg v(xdut.xanalog.v$k) from=$w0 to=$w1
+      meas tran tap_b avg v(xdut.xanalog.v$k) from=$w1 to=$w2
+      let drift = 1000*max(abs(pad_b - pad_a), abs(tap_b - tap_a))/3
+      if drift < 0.1
+        let settled_early = 1
+        break
+      end
+    end
+  end
+  resume
+  let now = time[length(time) - 1]
+end
+
 * SCHEDULE
-let first = v(first_value)[0]
-let seg = v(seg_value)[0]
-let wait = v(wait_value)[0]
-let s7 = 100n
 let ends = vector(5)
-let ends[0] = s7 + first
-let ends[1] = ends[0] + seg
-let ends[2] = ends[1] + seg
-let ends[3] = ends[2] + seg
-let ends[4] = ends[3] + seg
-let s8 = ends[4] + wait
-let window = 200n
+let ends[0] = drive_on + hold
+let ends[1] = ends[0] + dwait + 400n + hold
+let ends[2] = ends[1] + dwait + 400n + hold
+let ends[3] = ends[2] + dwait + 400n + hold
+let ends[4] = ends[3] + dwait + 400n + hold
+let counts = vector(5)
+let counts[0] = 7
+let counts[1] = 3
+let counts[2] = 4
+let counts[3] = 5
+let counts[4] = 6
+let segments = 5
+if count > 0
+  let counts[0] = count
+  let segments = 1
+  let ends[0] = now
+  let read_time_us = 1e6*(now - drive_on)
+  echo "read_time_us = $&read_time_us"
+end
 
-* PAD AGAINST THE FORCED TAP
-* A tap below 1 V means the chain did not pump, and then a small pad error proves nothing.
+* READS
+* Pad and tap are averaged over the last 3 us of each hold, and their drift is the change from
+* the 3 us before, per us. A read counts as settled under 0.1 mV/us, and only a run in which
+* every read settled at the count it forced prints pad_error_mv.
 let pad_error = 0
+let drift_worst = 0
 let lowest_tap = 100
+let unsettled = 0
+let miscounted = 0
 let index = 0
-
-* The count 7 tap must climb over the first segment's last microsecond, or the chain is not
-* pumping and a tap above 1 V proves nothing.
-let t1 = ends[0]
-let t0 = t1 - 1u
-set t0 = "$&t0"
-set t1 = "$&t1"
-meas tran rise_start find v(xdut.xanalog.v7) at=$t0
-meas tran rise_end find v(xdut.xanalog.v7) at=$t1
-let count7_rise_mv = 1000*(rise_end - rise_start)
-echo "count7_rise_mv = $&count7_rise_mv"
-
-foreach k 7 6 5 4 3
-  let t1 = ends[index]
-  let t0 = t1 - window
+while index < segments
+  let k = counts[index]
+  let t2 = ends[index]
+  let t1 = t2 - 3u
+  let t0 = t2 - 6u
+  set k = "$&k"
   set t0 = "$&t0"
   set t1 = "$&t1"
-  meas tran pad avg v(test_pad) from=$t0 to=$t1
-  meas tran tap avg v(xdut.xanalog.v$k) from=$t0 to=$t1
-  meas tran rf_high max v(xdut.xanalog.rf) from=$t0 to=$t1
-  meas tran rf_low min v(xdut.xanalog.rf) from=$t0 to=$t1
-  let swing = rf_high - rf_low
-  echo "tap_v_$k = $&tap"
-  echo "pad_v_$k = $&pad"
-  echo "rf_swing_v_$k = $&swing"
-  let pad_error = max(pad_error, abs(pad - tap))
-  let lowest_tap = min(lowest_tap, tap)
-  if index = 0
-    let rf_swing = rf_high - rf_low
+  set t2 = "$&t2"
+  meas tran pad_a avg v(test_pad) from=$t0 to=$t1
+  meas tran pad_b avg v(test_pad) from=$t1 to=$t2
+  meas tran tap_a avg v(xdut.xanalog.v$k) from=$t0 to=$t1
+  meas tran tap_b avg v(xdut.xanalog.v$k) from=$t1 to=$t2
+  meas tran vout_c avg v(vout) from=$t1 to=$t2
+  meas tran rf_high max v(xdut.xanalog.rf) from=$t1 to=$t2
+  meas tran rf_low min v(xdut.xanalog.rf) from=$t1 to=$t2
+
+  * count read back from the force lines at the core: the lowest k whose line is above half
+  * of vout, 0 for none
+  let found = 0
+  foreach line 7 6 5 4 3
+    meas tran force_level avg v(xdut.xanalog.f$line) from=$t1 to=$t2
+    if force_level > vout_c/2
+      let found = $line
+    end
   end
-  let rf_swing = min(rf_swing, rf_high - rf_low)
+
+  let error_mv = 1000*(pad_b - tap_b)
+  let drift = 1000*max(abs(pad_b - pad_a), abs(tap_b - tap_a))/3
+  let swing = rf_high - rf_low
+  echo "tap_v_$k = $&tap_b"
+  echo "pad_v_$k = $&pad_b"
+  echo "vout_v_$k = $&vout_c"
+  echo "pad_error_mv_$k = $&error_mv"
+  echo "drift_mv_us_$k = $&drift"
+  echo "count_read_$k = $&found"
+  echo "rf_swing_v_$k = $&swing"
+  if index = 0
+    let rf_swing = swing
+  end
+  let rf_swing = min(rf_swing, swing)
+  let drift_worst = max(drift_worst, drift)
+  let pad_error = max(pad_error, abs(error_mv))
+  let lowest_tap = min(lowest_tap, tap_b)
+  if drift >= 0.1
+    echo "count $k has not settled: $&drift mV/us"
+    let unsettled = unsettled + 1
+  end
+  if found <> k
+    echo "count $k forced, count $&found read back"
+    let miscounted = miscounted + 1
+  end
   let index = index + 1
 end
-if lowest_tap < 1
-  echo "a forced tap reached only $&lowest_tap V, so no pad error is printed"
-else
-  if count7_rise_mv <= 0
-    echo "the count 7 tap did not climb, so no pad error is printed"
+echo "read_drift_mv_us = $&drift_worst"
+echo "rf_swing_v = $&rf_swing"
+* A chain that does not pump leaves pad and tap together near 0 V, which proves nothing.
+if unsettled + miscounted = 0
+  if lowest_tap < 0.3
+    echo "a forced tap reached only $&lowest_tap V, so no pad error is printed"
   else
-    let pad_error_mv = 1000*pad_error
+    let pad_error_mv = pad_error
     echo "pad_error_mv = $&pad_error_mv"
   end
+else
+  echo "a read did not settle or held another count, so no pad error is printed"
 end
-echo "rf_swing_v = $&rf_swing"
+
+* COUNT CHANGES
+* A count is written only with the drive off and vout below 1.5 V.
+let vout_change = 0
+let index = 1
+while index < segments
+  let t_change = ends[index - 1] + dwait
+  set t_change = "$&t_change"
+  meas tran vout_at find v(vout) at=$t_change
+  let vout_change = max(vout_change, vout_at)
+  let index = index + 1
+end
+if segments > 1
+  echo "vout_at_change_v = $&vout_change"
+end
 
 * INJECTION SWITCH STRESS
 * rf swings across the switch, so its pairs are held to 90% of the hv rating over the whole run.
@@ -204,15 +286,9 @@ let peak = max(peak, max(max(vecmax(abs(pump - boost)), vecmax(abs(pump - enable
 let inject_stress_pct = 100*peak/3.3
 echo "inject_stress_pct = $&inject_stress_pct"
 
-* 7 TO 3 CHANGE
-let t_change = s8 + 330n
-set t_change = "$&t_change"
-meas tran vout_at_change find v(vout) at=$t_change
-echo "vout_at_change_v = $&vout_at_change"
-
 * STRESS
 * Each stage's lv devices span the tap below it, its pump node and its own tap, so these
-* three pairs per stage are taken over the whole run, 7 to 3 change included.
+* three pairs per stage are taken over the whole run, count changes included.
 let below = 0*v(vout)
 let stage = 1
 let worst = 0

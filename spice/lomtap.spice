@@ -36,10 +36,26 @@ xls_tap7 tap7 tap7_n present tap7_hv tap7_hv_n vout vss lshift
 xinv_drive drive_n test_drive vddt vss sg13g2_inv_1
 xinject test_drive rf inject_en drive_n vss inject
 
+* multiplexer gate boost
+* In test vout can settle under both hv thresholds of the multiplexer's gates (about 0.75 V at
+* slow_cold with count 3 forced), so a boosted NMOS beside each gate takes its drive from
+* the tester rail and the test drive, as the injection switch does. Only the selected tap's
+* clock runs.
+xclock3 clock3 test_drive tap3 vddt vss sg13g2_nand2_1
+xclock4 clock4 test_drive tap4 vddt vss sg13g2_nand2_1
+xclock5 clock5 test_drive tap5 vddt vss sg13g2_nand2_1
+xclock6 clock6 test_drive tap6 vddt vss sg13g2_nand2_1
+xclock7 clock7 test_drive tap7 vddt vss sg13g2_nand2_1
+xboost3 clock3 test_drive tap3 tap3_n tap3_hv_n boost3 vddt vss tap_boost
+xboost4 clock4 test_drive tap4 tap4_n tap4_hv_n boost4 vddt vss tap_boost
+xboost5 clock5 test_drive tap5 tap5_n tap5_hv_n boost5 vddt vss tap_boost
+xboost6 clock6 test_drive tap6 tap6_n tap6_hv_n boost6 vddt vss tap_boost
+xboost7 clock7 test_drive tap7 tap7_n tap7_hv_n boost7 vddt vss tap_boost
+
 * switches
 xdischarge discharge_hv vout vss discharge
 xmux v3 v4 v5 v6 v7 tap3_hv tap4_hv tap5_hv tap6_hv tap7_hv
-+ tap3_hv_n tap4_hv_n tap5_hv_n tap6_hv_n tap7_hv_n test_pad vout vss testmux
++ tap3_hv_n tap4_hv_n tap5_hv_n tap6_hv_n tap7_hv_n boost3 boost4 boost5 boost6 boost7 test_pad vout vss testmux
 
 .ends lomtap_analog
 
