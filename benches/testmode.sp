@@ -10,9 +10,9 @@
 * SCHEDULE
 * count 0 runs the whole sequence (counts 7, 3, 4, 5, 6), count k forces k alone. Each count
 * is written with the drive stopped, driven for hold, and read over its last 3 us. Between
-* counts the drive stops and the count is written with the discharge code, so every count
-* starts near 0 V, as the first one does after power-up. Every time is a multiple of the
-* 20 ns drive period.
+* counts the drive stops and vout is discharged for dwait, which leaves it near 0.6 V: the
+* discharge switch loses its gate drive with vout. Every time is a multiple of the 20 ns drive
+* period.
 .param count=0 hold=6u dwait=2u
 .param s1=100n e1={s1+400n+hold} s2={e1+dwait} e2={s2+400n+hold} s3={e2+dwait} e3={s3+400n+hold}
 + s4={e3+dwait} e4={s4+400n+hold} s5={e4+dwait} e5={s5+400n+hold}
@@ -58,16 +58,17 @@ vcsn csn_idle 0 {vdd}
 vsck sck_idle 0 0
 vsdi sdi_idle 0 0
 
-* words: test_en, inject_en, count k, tap k (255 219 228 237 246), and before each later count
-* the same count with the discharge code and the injection switch open (153 161 169 177)
+* words: test_en, inject_en, count k, tap k (255 219 228 237 246), and after each count but
+* the last the same count with the discharge code and the injection switch open (185 153 161
+* 169), so the count only changes once vout is discharged
 xcount7 csn_idle csn1 sck_idle sck1 sdi_idle sdi1 tester_frame start={s1} word={word1}
-xclear3 csn1 csn2 sck1 sck2 sdi1 sdi2 tester_frame start={e1+20n} word=153
+xclear7 csn1 csn2 sck1 sck2 sdi1 sdi2 tester_frame start={e1+20n} word=185
 xcount3 csn2 csn3 sck2 sck3 sdi2 sdi3 tester_frame start={s2} word=219
-xclear4 csn3 csn4 sck3 sck4 sdi3 sdi4 tester_frame start={e2+20n} word=161
+xclear3 csn3 csn4 sck3 sck4 sdi3 sdi4 tester_frame start={e2+20n} word=153
 xcount4 csn4 csn5 sck4 sck5 sdi4 sdi5 tester_frame start={s3} word=228
-xclear5 csn5 csn6 sck5 sck6 sdi5 sdi6 tester_frame start={e3+20n} word=169
+xclear4 csn5 csn6 sck5 sck6 sdi5 sdi6 tester_frame start={e3+20n} word=161
 xcount5 csn6 csn7 sck6 sck7 sdi6 sdi7 tester_frame start={s4} word=237
-xclear6 csn7 csn8 sck7 sck8 sdi7 sdi8 tester_frame start={e4+20n} word=177
+xclear5 csn7 csn8 sck7 sck8 sdi7 sdi8 tester_frame start={e4+20n} word=169
 xcount6 csn8 csn9 sck8 sck9 sdi8 sdi9 tester_frame start={s5} word=246
 rcsn csn9 test_csn 50
 rsck sck9 test_sck 50

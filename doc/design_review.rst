@@ -126,7 +126,7 @@ Second review
    * - R5
      - A 50 ohm termination on ``rf_in`` in test mode stops the chain pumping, and a dead chain reads a pad error near 0.
      - serious
-     - ``rf_in`` is open in test mode, and no pad error is printed unless the forced tap reaches 1 V.
+     - ``rf_in`` is open in test mode, and no pad error is printed unless every forced tap reaches 0.3 V.
      - ``testmode``.
 
 Review of the first cut
@@ -181,7 +181,7 @@ A clean clone of the first cut was run as CI runs it (44 minutes on 8 cores, 6 o
    * - V8
      - The injected swing at ``rf`` was 0.59 V peak to peak at typical, the forced taps reached 0.24 to 0.74 V and the pad did not follow the tap.
      - serious
-     - A bootstrapped hv NMOS injection switch behind an 8 pF DC block gives 1.09 to 1.13 V peak to peak at every corner, and the multiplexer PMOS is 20 um wide. The forced taps reach 1 V through the test sequence of V17.
+     - A bootstrapped hv NMOS injection switch behind an 8 pF DC block gives 1.09 to 1.13 V peak to peak at every corner, and the multiplexer reads each tap through a low-pass with a 40 um PMOS, a 4 um NMOS and a boosted NMOS (V18).
      - ``testmode`` prints the swing, each tap and each pad reading at every corner.
    * - V9
      - The injection NMOS read 99.3% of its rating at -10 dBm, unloaded, typical, with its gate at the ``vout`` level.
@@ -226,8 +226,13 @@ A clean clone of the first cut was run as CI runs it (44 minutes on 8 cores, 6 o
    * - V17
      - Found while mending V8: from the 50 MHz test drive the core pumps far less than at 915 MHz, because the pump capacitors are sized for 915 MHz, so the forced taps stay under 1 V even with 1.1 V peak to peak at ``rf``.
      - serious
-     - The test sequence pumps count 7 first, which climbs from a seven-stage ramp, and then steps the count down to 3, one count a segment. Each lowered count ties its tap to ``vout`` through the bypass switches, so every forced tap stands at 1.13 V or more and the pad reads it within 2.7 mV at the three corners. Forced count 3 on its own holds its tap near 0.7 V from the 50 MHz drive, and counts raised from 3 stay collapsed. ``testmode`` prints no pad error while a forced tap is under 1 V or count 7 does not climb.
-     - ``testmode`` at every corner.
+     - Each forced count is read from 0 V once it has settled. Counts 4 to 7 settle with their taps at 0.8 V or more, and count 3 at 0.4 to 0.7 V, which the multiplexer reads through a filter and a boosted gate (V18).
+     - ``testmode`` at every corner, ``make screen`` (recorded).
+   * - V18
+     - Settled from 0 V, forced count 3 read 40 to 106 mV high: the multiplexer rectified its tap's ripple.
+     - serious
+     - A low-pass before each switch, its capacitor grounded only while routed, and a boosted NMOS.
+     - ``test_pad_settling``, ``make screen``.
 
 Review of the plan's changes
 ----------------------------

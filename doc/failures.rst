@@ -49,6 +49,13 @@ Test path
 - **d_cosim does not survive a reset.** After ``reset`` the controller instance reports no inputs or outputs, so a restarted run cannot write the register. The rf bench therefore runs its segments as one transient and rewrites the tester sources with ``alter`` at each ``stop``, without the two-pass restart.
 - **Forced taps under 1 V from the 50 MHz drive.** The pump capacitors are sized for 915 MHz, and three attempts left the taps at 0.24 to 0.97 V (testmode, typical): a bootstrapped injection switch behind an 8 pF DC block, which raised the swing at ``rf`` from 0.59 to 1.08 to 1.12 V peak to peak at every corner, a 20 um multiplexer PMOS with shifter hold capacitors, and a count 3 precharge at 0.9 V with 0.8 us segments. Scratch runs of the extracted core at typical found the cause in the sequence, not in the loads. Forced count 3 held for 8 us let ``v3`` fall from 0.77 to 0.70 V while ``vout`` stayed near 0.91 V, and leaving out the comparator and the limiter moved ``v3`` by under 20 mV. At that level the bypass switches Ms3 to Ms6 have under 0.9 V of gate drive, so the tap is an inner node of the chain with 0.25 V of ripple, which the multiplexer rectified into a pad reading 43 mV high. Counts 4 to 7 raised from count 3 pumped nothing, because a stage released from its bypass starts with its input at its output, where level-one compensation gives no gate drive, and ``vout`` only held its precharge. Count 7 forced from a seven-stage ramp does pump, with ``v3`` near 0 V: ``vout`` rose from 0.9 to 1.25 V and from 1.4 to 1.68 V in 8 us. The bench now pumps count 7 for 2.4 us from a seven-stage ramp to 1.3 V and then steps the count down to 3, one count every 0.8 us. Each lowered count ties its tap to ``vout`` through bypass switches with over 1.1 V of gate drive. This fourth attempt reads the pad within 2.621 mV at typical, 2.259 mV at slow_cold and 2.575 mV at fast_hot, with every forced tap at 1.134 V or more (testmode, extracted core, commit 69c1091). The lowest tap is count 3, and stage 3 carries the worst stress of the run, 74.5% of the lv rating at fast_hot. A ramp to 1.2 V left the count 3 tap at 1.028 V at slow_cold, so the ramp was raised to 1.3 V, where count 7 still climbs 11 mV over its last microsecond at slow_cold.
 - **A long drive stop sags vout.** With the drive stopped for 400 ns over each frame, ``vout`` fell by about 0.1 V/us and each lower count read about 40 mV less. The drive now stops for three periods around the end of each frame, where the controller takes the word.
+- **Precharged test reads hid a rectifying multiplexer.** The testmode sequence started the chain, ``vout`` and the pad at 1.3 V and read each count 0.8 us after forcing it, so every tap stood above 1.1 V, which no tester can arrange. The bench now runs the tester's sequence from 0 V and reads a count only once pad and tap drift under 0.1 mV/us. On the multiplexer of commit a0b3a31 it read forced count 3 39.7 mV high at typical and 106.1 mV high at fast_hot after 60 us, still drifting 0.44 and 0.29 mV/us (testmode, count 3 alone, extracted core). From the 50 MHz drive count 3 settles with its tap at 0.49 to 0.70 V and ``vout`` at 0.70 to 0.82 V. There the bypass switches have no more gate drive than the tap, so the tap stays an inner node of the chain with about 0.3 V of ripple, and the transmission gate, gated between 0 V and ``vout``, rectified it. At slow_cold the tap settles at 0.4 to 0.6 V with ``vout`` near 0.77 V, under both hv thresholds of the gate. The attempts:
+
+  1. The select return pulled to -0.3 V while a count is forced, to give the bypass gates more drive (scratch runs of the macro without its controller, ideal source, typical, 20 us). With the comparator sinks cut off, ``v3`` came within 40 mV of ``vout`` but kept 280 mV of ripple, and with the sinks left on their bias they loaded the chain down to 0.37 V. Dropped.
+  2. An RC low-pass (rhigh 106 kohm, 0.5 pF) ahead of each switch, which passes the tap's mean and cuts the drive ripple about 17 times, with the switches doubled in width behind it (the filter alone on commit a0b3a31). Count 3 read -0.52 mV at typical after 84.5 us, and counts 4, 5 and 7 read within 0.62 mV at fast_hot (testmode, one count, extracted core). At slow_cold the pad still lagged count 3 by 367 mV after 100 us, rising 3.1 mV/us.
+  3. The filter, and beside each gate a boosted NMOS whose gate a clocked doubler lifts to about two ``vddt`` while its tap is selected (``tap_boost``). A gate pulsed at the drive rate sampled the ripple left on the filtered tap and read up to 7 mV off, so the doubler rectifies onto a DC gate. Count 3 read -0.18 mV at typical, settled after 59.5 us (testmode, count 3 alone, extracted core, commit 710d668).
+
+  The filter capacitors, grounded at all times, also loaded the taps in the field and slowed the chain's settling: at -16 dBm slow_cold each step of the output's tail was 0.91 to 0.98 of the step before, one window apart, against 0.81 to 0.86 without the filter, and peak ended that run unsettled with 2.7% drift (peak, CI run of commit 710d668). Each capacitor is now grounded through an hv NMOS under the boosted gate, only while its tap is routed, and the same run settles at 1.5051 V against 1.5044 V without the filter (peak, slow_cold, extracted core, commits of this change and a0b3a31).
 
 Rectifier and whole-macro benches
 ---------------------------------

@@ -117,37 +117,68 @@ C {devices/lab_pin.sym} 0 1070 0 0 {name=l60 lab=v3}
 C {devices/lab_pin.sym} 0 1130 0 0 {name=l61 lab=m3}
 C {sg13g2_pr/cap_cmim.sym} 300 1100 0 0 {name=CF3 model=cap_cmim w=18.3e-6 l=18.3e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 1070 0 0 {name=l62 lab=m3}
-C {devices/lab_pin.sym} 300 1130 0 0 {name=l63 lab=vss}
+C {devices/lab_pin.sym} 300 1130 0 0 {name=l63 lab=cb3}
 T {rhigh 37u x 0.5u: 106 kohm, so the 10 pF pad follows the tap within about 1 us} -60 1145 0 0 0.2 0.2 {}
-T {0.5 pF: with RF3 the 50 MHz drive ripple of a tap reaches the switches cut about 17 times, so they see its mean and cannot rectify it} 240 1145 0 0 0.2 0.2 {}
+T {0.5 pF: with RF3 the 50 MHz drive ripple of a tap reaches the switches cut about 17 times, so they see its mean and cannot rectify it; MC3 grounds it only while tap 3 is routed} 240 1145 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 600 1100 0 0 {name=RF4 w=0.5e-6 l=37e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 600 1070 0 0 {name=l64 lab=v4}
 C {devices/lab_pin.sym} 600 1130 0 0 {name=l65 lab=m4}
 C {sg13g2_pr/cap_cmim.sym} 900 1100 0 0 {name=CF4 model=cap_cmim w=18.3e-6 l=18.3e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 1070 0 0 {name=l66 lab=m4}
-C {devices/lab_pin.sym} 900 1130 0 0 {name=l67 lab=vss}
+C {devices/lab_pin.sym} 900 1130 0 0 {name=l67 lab=cb4}
 T {tap 4 filter} 540 1145 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1200 1100 0 0 {name=RF5 w=0.5e-6 l=37e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1200 1070 0 0 {name=l68 lab=v5}
 C {devices/lab_pin.sym} 1200 1130 0 0 {name=l69 lab=m5}
 C {sg13g2_pr/cap_cmim.sym} 1500 1100 0 0 {name=CF5 model=cap_cmim w=18.3e-6 l=18.3e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 1070 0 0 {name=l70 lab=m5}
-C {devices/lab_pin.sym} 1500 1130 0 0 {name=l71 lab=vss}
+C {devices/lab_pin.sym} 1500 1130 0 0 {name=l71 lab=cb5}
 T {tap 5 filter} 1140 1145 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1800 1100 0 0 {name=RF6 w=0.5e-6 l=37e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1800 1070 0 0 {name=l72 lab=v6}
 C {devices/lab_pin.sym} 1800 1130 0 0 {name=l73 lab=m6}
 C {sg13g2_pr/cap_cmim.sym} 2100 1100 0 0 {name=CF6 model=cap_cmim w=18.3e-6 l=18.3e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2100 1070 0 0 {name=l74 lab=m6}
-C {devices/lab_pin.sym} 2100 1130 0 0 {name=l75 lab=vss}
+C {devices/lab_pin.sym} 2100 1130 0 0 {name=l75 lab=cb6}
 T {tap 6 filter} 1740 1145 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 2400 1100 0 0 {name=RF7 w=0.5e-6 l=37e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2400 1070 0 0 {name=l76 lab=v7}
 C {devices/lab_pin.sym} 2400 1130 0 0 {name=l77 lab=m7}
 C {sg13g2_pr/cap_cmim.sym} 2700 1100 0 0 {name=CF7 model=cap_cmim w=18.3e-6 l=18.3e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2700 1070 0 0 {name=l78 lab=m7}
-C {devices/lab_pin.sym} 2700 1130 0 0 {name=l79 lab=vss}
+C {devices/lab_pin.sym} 2700 1130 0 0 {name=l79 lab=cb7}
 T {tap 7 filter} 2340 1145 0 0 0.2 0.2 {}
+T {FILTER SWITCHES} -80 1200 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1300 0 0 {name=MC3 l=0.6u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 1270 0 0 {name=l200 lab=cb3}
+C {devices/lab_pin.sym} -20 1300 0 0 {name=l201 lab=boost3}
+C {devices/lab_pin.sym} 20 1330 0 0 {name=l202 lab=vss}
+C {devices/lab_pin.sym} 20 1300 0 0 {name=l203 lab=vss}
+T {W 4u: about 1 kohm under the boosted gate, against the 6.4 kohm of 0.5 pF at 50 MHz. Off in the field (gate at 0 V), so the filter capacitor floats and does not slow the chain's settling} -60 1345 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 1300 0 0 {name=MC4 l=0.6u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 320 1270 0 0 {name=l204 lab=cb4}
+C {devices/lab_pin.sym} 280 1300 0 0 {name=l205 lab=boost4}
+C {devices/lab_pin.sym} 320 1330 0 0 {name=l206 lab=vss}
+C {devices/lab_pin.sym} 320 1300 0 0 {name=l207 lab=vss}
+T {tap 4 filter switch} 240 1345 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 1300 0 0 {name=MC5 l=0.6u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 1270 0 0 {name=l208 lab=cb5}
+C {devices/lab_pin.sym} 580 1300 0 0 {name=l209 lab=boost5}
+C {devices/lab_pin.sym} 620 1330 0 0 {name=l210 lab=vss}
+C {devices/lab_pin.sym} 620 1300 0 0 {name=l211 lab=vss}
+T {tap 5 filter switch} 540 1345 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 1300 0 0 {name=MC6 l=0.6u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 920 1270 0 0 {name=l212 lab=cb6}
+C {devices/lab_pin.sym} 880 1300 0 0 {name=l213 lab=boost6}
+C {devices/lab_pin.sym} 920 1330 0 0 {name=l214 lab=vss}
+C {devices/lab_pin.sym} 920 1300 0 0 {name=l215 lab=vss}
+T {tap 6 filter switch} 840 1345 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1300 0 0 {name=MC7 l=0.6u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1270 0 0 {name=l216 lab=cb7}
+C {devices/lab_pin.sym} 1180 1300 0 0 {name=l217 lab=boost7}
+C {devices/lab_pin.sym} 1220 1330 0 0 {name=l218 lab=vss}
+C {devices/lab_pin.sym} 1220 1300 0 0 {name=l219 lab=vss}
+T {tap 7 filter switch} 1140 1345 0 0 0.2 0.2 {}
 T {BOOSTED HALVES} -80 1400 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 1500 0 0 {name=MB3 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 1470 0 0 {name=l100 lab=m3}

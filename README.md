@@ -26,7 +26,8 @@ The rectifier core is drawn (`layout/rect_core.tcl`): 18,905 um2, DRC clean in t
 | Harvest at -12 dBm (field, pgood) | 1 | 1 at every corner, met |
 | Field levels of the shifters at -12 dBm and through the power-up | at most 50 mV | 5.66 mV and 6.98 mV (fast_hot), met |
 | Power-good rise in the whole-macro power-up | 0.9 to 1.1 V | 1.1017 V (typical), missed |
-| Pad against tap (testmode) | at most 10 mV | 1.96 to 2.20 mV, met |
+| Pad against tap (testmode) | at most 10 mV | no value: the sequence holds each count for 6 us from 0 V, and no count settles in that time; missed, with the settled single counts under Production test |
+| Drift at the pad read (own row, testmode) | at most 0.1 mV/us | 30.6 to 102.4 mV/us in the 6 us holds (CI run of 710d668), missed |
 | Power-good rise, hysteresis, rise with mismatch | | 0.972 to 1.035 V, 102.5 to 116.5 mV, 0.945 to 1.024 V, met |
 | Hysteresis with 10 mismatch samples (own row) | 70 to 130 mV | 80.2 to 106.4 mV, met |
 | Monitor and limiter current at 1.2 V | at most 200 nA | 133.4 nA, met |
@@ -38,6 +39,27 @@ The five select cells drew at most 18.2 nA in the rf runs at typical (-20 dBm), 
 
 CPU of each bench in that run, summed over its runs (`cpu_s`): rf 8,750 s over 18 runs, peak 2,235 s over 3, field 2,215 s over 5, powerup 549 s, testmode 388 s over 3, monitor 231 s over 13, limiter_loop 134 s over 3, startup 26 s over 3, clamp_startup 12 s over 3, iq 3 s, the drawn core's configuration about 20 s. The total is about 242 CPU-min, over the 200 CPU-min budget, and stands in `signoff/pending`. The two slow_cold rf runs at -20 and -16 dBm cost 21 and 19 CPU-min, because a forced neighbour ran to the end of its passes unsettled. No run held more than 299 MB (`memory_mb`).
 
+## Production test
+
+A tester screens the macro without an RF source. It powers `vddt` (1.08 to 1.32 V), writes the test register over the serial pins, drives `test_drive` with a 1.2 V, 50 MHz square wave through 50 ohm and reads the routed tap at `test_pad`, loaded by 1 Gohm and 10 pF. `rf_in` stays open and `vout` unloaded. A word is framed by `test_csn` low, `test_sdi` is sampled on the rising edge of `test_sck`, MSB first, and the word takes effect when `test_csn` rises.
+
+| Bits | Name | Meaning |
+|---|---|---|
+| 7 | test_en | test mode, multiplexer enabled |
+| 6 | inject_en | injection switch closed |
+| 5:3 | count | 0 self-selecting, 3 to 7 forced, 1 and 2 taken as 0 |
+| 2:0 | tap | 3 to 7 routes tap vk to `test_pad`, 1 discharges `vout` (with test_en), other values release the pad |
+
+`testmode` runs the sequence below for counts 7, 3, 4, 5 and 6, holding each count for 6 us, which the CPU budget of a CI run allows. `make screen` runs steps 1 to 4 for one count at a time from 0 V, waiting up to 400 us, at typical, slow_cold and fast_hot.
+
+1. Raise `vddt` and pulse `test_rstn` low.
+2. Write count k with test_en, inject_en and tap k: 0xDB, 0xE4, 0xED, 0xF6 and 0xFF for counts 3 to 7.
+3. Start the drive after `test_csn` has risen. The drive starts and stops in its low half.
+4. Wait until pad and tap have settled, their mean over 3 us moving less than 0.1 mV/us against the 3 us before, then read the pad averaged over 3 us.
+5. Stop the drive and write the same count with the discharge code and inject_en clear (0x99, 0xA1, 0xA9, 0xB1 and 0xB9 for counts 3 to 7). After 2 us `vout` has fallen below 1.5 V (to about 0.6 V, where the discharge switch runs out of gate drive). Go on at step 2 with the next count.
+
+The count only changes with the drive stopped and `vout` discharged, so no stage sees `vout` across its lv devices.
+
 ## Use
 
 Two commands do all the set-up and checking:
@@ -47,7 +69,7 @@ Two commands do all the set-up and checking:
 | `make` | builds every view (netlists from the xschem leaves, the controller for Icarus and `d_cosim`) and runs the whole macro at -16 dBm into 1 Mohm at typical, printing vout, PCE and the selected count |
 | `make test` | draws the core, runs the tcltest cases, then `signoff run signoff/rect_core.toml` and `signoff run signoff/lomtap.toml`, whole |
 
-`make layout` draws the core with Magic and writes its LVS schematic, `make crossings` runs each block's shortest bench at the four crossings (recorded in Crossings), and `make study` runs the integration study. `make powerstep` steps the core from -24 to -10 to -24 dBm in 1 dB steps at typical and records the selected count against the best forced count in a power-step note. It is too long for CI, and it has not been run yet: at the present cost of a core run it needs several CPU-hours.
+`make screen` runs each forced count alone from 0 V at the three corners until its pad reading settles or 400 us have passed (`SCREEN_HOLD`), several CPU-hours in all, and writes `build/screen.txt`. `make layout` draws the core with Magic and writes its LVS schematic, `make crossings` runs each block's shortest bench at the four crossings (recorded in Crossings), and `make study` runs the integration study. `make powerstep` steps the core from -24 to -10 to -24 dBm in 1 dB steps at typical and records the selected count against the best forced count in a power-step note. It is too long for CI, and it has not been run yet: at the present cost of a core run it needs several CPU-hours.
 
 The project needs the machine's `signoff` command, which is its sign-off. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in `signoff/pending`, which CI prints. The kit is found through `PDK_ROOT`, and the tools used are ngspice, xschem, Icarus Verilog, Magic, Netgen, KLayout's Python module (`PYTHON_EXE`), tclsh with tcllib, and make.
 
