@@ -226,7 +226,7 @@ A clean clone of the first cut was run as CI runs it (44 minutes on 8 cores, 6 o
    * - V17
      - Found while mending V8: from the 50 MHz test drive the core pumps far less than at 915 MHz, because the pump capacitors are sized for 915 MHz, so the forced taps stay under 1 V even with 1.1 V peak to peak at ``rf``.
      - serious
-     - Each forced count is read from 0 V once it has settled. Counts 4 to 7 settle with their taps at 0.8 V or more, and count 3 at 0.4 to 0.7 V, which the multiplexer reads through a filter and a boosted gate (V18).
+     - Each forced count is read from 0 V once it has settled. Settled, count 3 holds its tap at 0.40 to 0.70 V and counts 4 to 7 at 0.80 to 2.23 V, which the multiplexer reads through a filter and a boosted gate (V18).
      - ``testmode`` at every corner, ``make screen`` (recorded).
    * - V18
      - Settled from 0 V, forced count 3 read 40 to 106 mV high: the multiplexer rectified its tap's ripple.

@@ -53,9 +53,9 @@ Test path
 
   1. The select return pulled to -0.3 V while a count is forced, to give the bypass gates more drive (scratch runs of the macro without its controller, ideal source, typical, 20 us). With the comparator sinks cut off, ``v3`` came within 40 mV of ``vout`` but kept 280 mV of ripple, and with the sinks left on their bias they loaded the chain down to 0.37 V. Dropped.
   2. An RC low-pass (rhigh 106 kohm, 0.5 pF) ahead of each switch, which passes the tap's mean and cuts the drive ripple about 17 times, with the switches doubled in width behind it (the filter alone on commit a0b3a31). Count 3 read -0.52 mV at typical after 84.5 us, and counts 4, 5 and 7 read within 0.62 mV at fast_hot (testmode, one count, extracted core). At slow_cold the pad still lagged count 3 by 367 mV after 100 us, rising 3.1 mV/us.
-  3. The filter, and beside each gate a boosted NMOS whose gate a clocked doubler lifts to about two ``vddt`` while its tap is selected (``tap_boost``). A gate pulsed at the drive rate sampled the ripple left on the filtered tap and read up to 7 mV off, so the doubler rectifies onto a DC gate. Count 3 read -0.18 mV at typical, settled after 59.5 us (testmode, count 3 alone, extracted core, commit 710d668).
+  3. The filter, and beside each gate a boosted NMOS whose gate a clocked doubler lifts to about two ``vddt`` while its tap is selected (``tap_boost``). A gate pulsed at the drive rate sampled the ripple left on the filtered tap and read up to 7 mV off, so the doubler rectifies onto a DC gate. Count 3 read -0.18 mV at typical, settled after 59.5 us (testmode, count 3 alone, extracted core, commit 710d668). With the filter capacitors switched as below, every count that settled read within 0.7 mV of its tap: typical counts 3 to 7 -0.22 to -0.45 mV after 79.5 to 179.5 us, fast_hot counts 3 to 7 -0.68 to +0.10 mV after 59.5 to 199.5 us, and slow_cold counts 3 and 4 +0.28 and -0.25 mV after 284.5 and 294.5 us (make screen runs, one count from 0 V, extracted core, commit 1d51e7e). slow_cold counts 5 to 7 were still rising 0.52 to 1.07 mV/us when their 400 us ended, with the pad 1.17 to 2.12 mV under the tap, about 2 us behind it. In CI the testmode sequence holds each count for 6 us, where no count settles, so ``test_pad`` gives no value and stays open.
 
-  The filter capacitors, grounded at all times, also loaded the taps in the field and slowed the chain's settling: at -16 dBm slow_cold each step of the output's tail was 0.91 to 0.98 of the step before, one window apart, against 0.81 to 0.86 without the filter, and peak ended that run unsettled with 2.7% drift (peak, CI run of commit 710d668). Each capacitor is now grounded through an hv NMOS under the boosted gate, only while its tap is routed, and the same run settles at 1.5051 V against 1.5044 V without the filter (peak, slow_cold, extracted core, commits of this change and a0b3a31).
+  The filter capacitors, grounded at all times, also loaded the taps in the field and slowed the chain's settling: at -16 dBm slow_cold each step of the output's tail was 0.91 to 0.98 of the step before, one window apart, against 0.81 to 0.86 without the filter, and peak ended that run unsettled with 2.7% drift (peak, CI run of commit 710d668). Each capacitor is now grounded through an hv NMOS under the boosted gate, only while its tap is routed, and the same run settles at 1.5051 V against 1.5044 V without the filter (peak, slow_cold, extracted core, commits 1d51e7e and a0b3a31).
 
 Rectifier and whole-macro benches
 ---------------------------------

@@ -13,21 +13,21 @@ lomtap is a 915 MHz RF-to-DC harvester hard macro on IHP SG13G2, the supply of a
 
 ## Results
 
-The rectifier core is drawn (`layout/rect_core.tcl`): 18,905 um2, DRC clean in the kit's KLayout decks and LVS matched (`signoff run signoff/rect_core.toml`, SIGNOFF PASS). Every bench that holds `rect_core` simulates its extracted netlist. The figures below come from one clean-clone run of `.ci/run` at commit 47a8775 on 8 cores (empty HOME), whose `signoff run signoff/lomtap.toml` ended in SIGNOFF OPEN: every row that is not met is listed in `signoff/pending`. The complete table is written to `build/signoff/lomtap/spec/table.md`. The RF decks drive at 899.59 MHz, which trapezoidal integration at 14 points a cycle shows every reactance as 915 MHz (Integration method of the RF decks), and the match is centred on that drive.
+The rectifier core is drawn (`layout/rect_core.tcl`): 18,905 um2, DRC clean in the kit's KLayout decks and LVS matched (`signoff run signoff/rect_core.toml`, SIGNOFF PASS). Every bench that holds `rect_core` simulates its extracted netlist. The figures below come from one clean-clone run of `.ci/run` at commit 1d51e7e on 8 cores (empty HOME, 54 minutes, with four to six `make screen` runs sharing the machine), whose `signoff run signoff/lomtap.toml` ended in SIGNOFF OPEN: every row that is not met is listed in `signoff/pending`. The complete table is written to `build/signoff/lomtap/spec/table.md`. The RF decks drive at 899.59 MHz, which trapezoidal integration at 14 points a cycle shows every reactance as 915 MHz (Integration method of the RF decks), and the match is centred on that drive.
 
 | Row | Limit | Result (worst, corner) |
 |---|---|---|
-| Peak PCE into 1 Mohm (peak, extracted core) | at least 12% | 12.34% (fast_hot) to 15.09% (typical), met |
-| Output at -20 dBm (rf) | at least 0.8 V | 0.308 V (slow_cold, count 3), 0.685 V (typical, count 3), 1.002 V (fast_hot, count 7), missed; the slow_cold run printed no value, because a forced neighbour had not settled |
-| Tap error at -20, -16, -12 and -10 dBm (rf) | at most 5% | 0.0003 to 0.0004% in every run from -16 to -10 dBm that gave a value and at -20 dBm fast_hot, 5.62% at -20 dBm (typical), missed; no value at -20 and -16 dBm at slow_cold, where a forced neighbour had not settled |
+| Peak PCE into 1 Mohm (peak, extracted core) | at least 12% | 12.37% (fast_hot) to 15.26% (typical), met |
+| Output at -20 dBm (rf) | at least 0.8 V | 0.679 V (typical, count 3), 1.000 V (fast_hot, count 7), missed; the slow_cold run printed no value, because its self-selecting segment had not settled (4.2% drift) |
+| Tap error at -20, -16, -12 and -10 dBm (rf) | at most 5% | 0.0003 to 0.0005% from -16 to -10 dBm and at -20 dBm fast_hot, 0.90% at -16 dBm slow_cold (count 5), 7.36% at -20 dBm (typical), missed; no value at -20 dBm slow_cold |
 | Tap error at -16 dBm, 3 mismatch samples | at most 5% | 0.0003%, met |
-| Stress through the -10 dBm power-up (field) | at most 100% | 85.8% unloaded (fast_hot), met |
-| Output at -10 dBm with no load (rf) | at most 3.0 V | 2.269 to 2.862 V (slow_cold worst), met |
+| Stress through the -10 dBm power-up (field) | at most 100% | 85.7% unloaded (fast_hot), met |
+| Output at -10 dBm with no load (rf) | at most 3.0 V | 2.268 to 2.863 V (slow_cold worst), met |
 | Harvest at -12 dBm (field, pgood) | 1 | 1 at every corner, met |
-| Field levels of the shifters at -12 dBm and through the power-up | at most 50 mV | 5.66 mV and 6.98 mV (fast_hot), met |
-| Power-good rise in the whole-macro power-up | 0.9 to 1.1 V | 1.1017 V (typical), missed |
+| Field levels of the shifters at -12 dBm and through the power-up | at most 50 mV | 5.82 mV and 7.28 mV (fast_hot), met |
+| Power-good rise in the whole-macro power-up | 0.9 to 1.1 V | 1.1017 V (typical, clean-clone run of f3222b4), missed; in this run pgood did not rise within the run, so no value |
 | Pad against tap (testmode) | at most 10 mV | no value: the sequence holds each count for 6 us from 0 V, and no count settles in that time; missed, with the settled single counts under Production test |
-| Drift at the pad read (own row, testmode) | at most 0.1 mV/us | 30.6 to 102.4 mV/us in the 6 us holds (CI run of 710d668), missed |
+| Drift at the pad read (own row, testmode) | at most 0.1 mV/us | 29.3 to 105.7 mV/us in the 6 us holds, missed |
 | Power-good rise, hysteresis, rise with mismatch | | 0.972 to 1.035 V, 102.5 to 116.5 mV, 0.945 to 1.024 V, met |
 | Hysteresis with 10 mismatch samples (own row) | 70 to 130 mV | 80.2 to 106.4 mV, met |
 | Monitor and limiter current at 1.2 V | at most 200 nA | 133.4 nA, met |
@@ -35,9 +35,9 @@ The rectifier core is drawn (`layout/rect_core.tcl`): 18,905 um2, DRC clean in t
 | Start-up clamp peak and current (own rows) | 3.3 V, 30 nA | 3.237 V, 24.0 nA, met |
 | Controller bench failures | 0 | 0, met |
 
-The five select cells drew at most 18.2 nA in the rf runs at typical (-20 dBm), against 20 nA, and 5.7 nA at fast_hot, against 40 nA.
+The five select cells drew at most 20.015 nA in the rf runs at typical (-20 dBm), 15 pA over their 20 nA budget (listed), and 6.8 nA at fast_hot, against 40 nA.
 
-CPU of each bench in that run, summed over its runs (`cpu_s`): rf 8,750 s over 18 runs, peak 2,235 s over 3, field 2,215 s over 5, powerup 549 s, testmode 388 s over 3, monitor 231 s over 13, limiter_loop 134 s over 3, startup 26 s over 3, clamp_startup 12 s over 3, iq 3 s, the drawn core's configuration about 20 s. The total is about 242 CPU-min, over the 200 CPU-min budget, and stands in `signoff/pending`. The two slow_cold rf runs at -20 and -16 dBm cost 21 and 19 CPU-min, because a forced neighbour ran to the end of its passes unsettled. No run held more than 299 MB (`memory_mb`).
+CPU of each bench in that run, summed over its runs (`cpu_s`): rf 7,414 s over 18 runs, peak 2,083 s over 3, field 2,068 s over 5, testmode 1,765 s over 3, powerup 478 s, monitor 205 s over 13, limiter_loop 99 s over 3, startup 20 s over 3, clamp_startup 9 s over 3, iq 3 s, the drawn core's configuration about 20 s. The total is about 236 CPU-min, over the 200 CPU-min budget, and stands in `signoff/pending`. Five runs took over 10 CPU-min: peak at slow_cold 16.4, rf at slow_cold -16 and -20 dBm 16.0 and 15.2, field at -10 dBm fast_hot loaded 13.4 and rf at -20 dBm typical 12.2. No run held more than 350 MB (`memory_mb`).
 
 ## Production test
 
@@ -55,10 +55,30 @@ A tester screens the macro without an RF source. It powers `vddt` (1.08 to 1.32 
 1. Raise `vddt` and pulse `test_rstn` low.
 2. Write count k with test_en, inject_en and tap k: 0xDB, 0xE4, 0xED, 0xF6 and 0xFF for counts 3 to 7.
 3. Start the drive after `test_csn` has risen. The drive starts and stops in its low half.
-4. Wait until pad and tap have settled, their mean over 3 us moving less than 0.1 mV/us against the 3 us before, then read the pad averaged over 3 us.
+4. Wait until pad and tap have settled, their mean over 3 us moving less than 0.1 mV/us against the 3 us before, then read the pad averaged over 3 us. From 0 V a count settled 60 to 200 us after the drive started at typical and fast_hot, and counts 3 and 4 after 285 and 295 us at slow_cold. slow_cold counts 5 to 7 were still rising 0.5 to 1.1 mV/us after 400 us. Until a count settles the pad lags its rising tap by about 2 us.
 5. Stop the drive and write the same count with the discharge code and inject_en clear (0x99, 0xA1, 0xA9, 0xB1 and 0xB9 for counts 3 to 7). After 2 us `vout` has fallen below 1.5 V (to about 0.6 V, where the discharge switch runs out of gate drive). Go on at step 2 with the next count.
 
 The count only changes with the drive stopped and `vout` discharged, so no stage sees `vout` across its lv devices.
+
+Readings of the fifteen runs that `make screen` makes, started here one at a time with its options, at commit 1d51e7e (testmode, one count from 0 V, extracted core). The count read back from the force lines matched the forced count in every run.
+
+| Corner | Count | Read after the drive starts | Tap | vout | Pad minus tap |
+|---|---|---|---|---|---|
+| typical | 3 | 79.5 us | 0.697 V | 0.824 V | -0.22 mV |
+| typical | 4 | 99.5 us | 1.074 V | 1.100 V | -0.23 mV |
+| typical | 5 | 154.5 us | 1.491 V | 1.500 V | -0.34 mV |
+| typical | 6 | 159.5 us | 1.898 V | 1.902 V | -0.45 mV |
+| typical | 7 | 179.5 us | 2.225 V | 2.225 V | -0.34 mV |
+| fast_hot | 3 | 194.5 us | 0.506 V | 0.721 V | -0.68 mV |
+| fast_hot | 4 | 59.5 us | 0.797 V | 0.866 V | +0.10 mV |
+| fast_hot | 5 | 199.5 us | 1.136 V | 1.151 V | -0.53 mV |
+| fast_hot | 6 | 159.5 us | 1.480 V | 1.485 V | -0.17 mV |
+| fast_hot | 7 | 59.5 us | 1.578 V | 1.578 V | -0.12 mV |
+| slow_cold | 3 | 284.5 us | 0.399 V | 0.752 V | +0.28 mV |
+| slow_cold | 4 | 294.5 us | 1.045 V | 1.060 V | -0.25 mV |
+| slow_cold | 5 | not settled at 400 us, still rising 0.58 mV/us | 1.487 V | 1.492 V | -1.25 mV |
+| slow_cold | 6 | not settled at 400 us, still rising 0.52 mV/us | 1.849 V | 1.851 V | -1.17 mV |
+| slow_cold | 7 | not settled at 400 us, still rising 1.07 mV/us | 2.016 V | 2.016 V | -2.12 mV |
 
 ## Use
 
