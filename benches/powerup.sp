@@ -10,7 +10,8 @@
 
 * PRECHARGE
 * vout and the chain start at 0.8 V, and the operating point settles the monitor there, so the
-* run starts from a harvester that has sat just below the threshold.
+* run starts from a harvester that has sat just below the threshold. It does not show a power-up
+* from 0 V, where the reference starts itself and pgood waits for ready.
 .param vstart=0.8 step={vstart/7}
 .ic v(vout)={vstart}
 + v(xdut.xanalog.xcore.v1)={step} v(xdut.xanalog.xcore.v2)={2*step} v(xdut.xanalog.v3)={3*step} v(xdut.xanalog.v4)={4*step}

@@ -1,6 +1,6 @@
 # lomtap
 
-lomtap is a 915 MHz RF-to-DC harvester hard macro on IHP SG13G2, the supply of a batteryless sensor chip. It takes -24 to -10 dBm from a 50 ohm antenna feed over 0 to 70 C and delivers a harvested output `vout` with a power-good flag. Its rectifier has three fixed and four variable full-wave PMOS Dickson stages and selects its own number of stages with the bypass switches Ms3 to Ms6 (Md3 to Md6, which diode-connect the last active device, act only on a count forced in test), so PCE stays near its peak over a wide input span.
+lomtap is a 915 MHz RF-to-DC harvester hard macro on IHP SG13G2, the supply of a batteryless sensor chip. Its specified input range is -24 to -10 dBm from a 50 ohm antenna feed over 0 to 70 C, and it delivers a harvested output `vout` with a power-good flag. The output at -20 dBm misses the specification (0.679 V at typical, listed in `signoff/pending`) and at typical already stands under the power-good rise, so the bottom of the range gives no usable output; no bench runs below -20 dBm. Its rectifier has three fixed and four variable full-wave PMOS Dickson stages and selects its own number of stages with the bypass switches Ms3 to Ms6 (Md3 to Md6, which diode-connect the last active device, act only on a count forced in test), to hold PCE near its peak as the input changes. The transistor runs already give a span well short of the specification's 8 dB: at typical, PCE stays at or above 80% of its peak over at most 6 dB (Span, below).
 
 ```
  rf_in --[L, Q 30, off-core]--+-- rf --> rect_core: 3 fixed + 4 variable stages, v1..v7 --> Ms3..Ms6 --> vout --+-- storage 5 pF 
@@ -13,7 +13,7 @@ lomtap is a 915 MHz RF-to-DC harvester hard macro on IHP SG13G2, the supply of a
 
 ## Results
 
-The rectifier core is drawn (`layout/rect_core.tcl`): 18,905 um2, DRC clean in the kit's KLayout decks and LVS matched (`signoff run signoff/rect_core.toml`, SIGNOFF PASS). Every bench that holds `rect_core` simulates its extracted netlist. The figures below come from one clean-clone run of `.ci/run` at commit 1d51e7e on 8 cores (empty HOME, 54 minutes, with four to six `make screen` runs sharing the machine), whose `signoff run signoff/lomtap.toml` ended in SIGNOFF OPEN: every row that is not met is listed in `signoff/pending`. The complete table is written to `build/signoff/lomtap/spec/table.md`. The RF decks drive at 899.59 MHz, which trapezoidal integration at 14 points a cycle shows every reactance as 915 MHz (Integration method of the RF decks), and the match is centred on that drive.
+The rectifier core is drawn (`layout/rect_core.tcl`): 18,905 um2, DRC clean in the kit's KLayout decks and LVS matched (`signoff run signoff/rect_core.toml`, SIGNOFF PASS). Every bench that holds `rect_core` simulates its extracted netlist. The figures below come from one clean-clone run of `.ci/run` at commit bf73108 on 8 cores (empty HOME, about 30 minutes, the machine otherwise idle), whose `signoff run signoff/lomtap.toml` ended in SIGNOFF OPEN: every row that is not met is listed in `signoff/pending`. The complete table is written to `build/signoff/lomtap/spec/table.md`. The RF decks drive at 899.59 MHz, which trapezoidal integration at 14 points a cycle shows every reactance as 915 MHz (Integration method of the RF decks), and the match is centred on that drive.
 
 | Row | Limit | Result (worst, corner) |
 |---|---|---|
@@ -25,7 +25,7 @@ The rectifier core is drawn (`layout/rect_core.tcl`): 18,905 um2, DRC clean in t
 | Output at -10 dBm with no load (rf) | at most 3.0 V | 2.268 to 2.863 V (slow_cold worst), met |
 | Harvest at -12 dBm (field, pgood) | 1 | 1 at every corner, met |
 | Field levels of the shifters at -12 dBm and through the power-up | at most 50 mV | 5.82 mV and 7.28 mV (fast_hot), met |
-| Power-good rise in the whole-macro power-up | 0.9 to 1.1 V | 1.1017 V (typical, clean-clone run of f3222b4), missed; in this run pgood did not rise within the run, so no value |
+| Power-good rise in the whole-macro power-up | 0.9 to 1.1 V | no value: from the 0.8 V start at -16 dBm `vout` fell to 0.735 V in 8 us (typical), so pgood did not rise; missed. The 1.1017 V of the clean-clone run of f3222b4 came from that 0.8 V start with the reference already running (nodeset). From 0 V the reference must start itself and pgood waits for `ready`, so pgood rises well above 1.1 V, which fails (`signoff/pending`) |
 | Pad against tap (testmode) | at most 10 mV | no value: the sequence holds each count for 6 us from 0 V, and no count settles in that time; missed, with the settled single counts under Production test |
 | Drift at the pad read (own row, testmode) | at most 0.1 mV/us | 29.3 to 105.7 mV/us in the 6 us holds, missed |
 | Power-good rise, hysteresis, rise with mismatch | | 0.972 to 1.035 V, 102.5 to 116.5 mV, 0.945 to 1.024 V, met |
@@ -37,7 +37,9 @@ The rectifier core is drawn (`layout/rect_core.tcl`): 18,905 um2, DRC clean in t
 
 The five select cells drew at most 20.015 nA in the rf runs at typical (-20 dBm), 15 pA over their 20 nA budget (listed), and 6.8 nA at fast_hot, against 40 nA.
 
-CPU of each bench in that run, summed over its runs (`cpu_s`): rf 7,414 s over 18 runs, peak 2,083 s over 3, field 2,068 s over 5, testmode 1,765 s over 3, powerup 478 s, monitor 205 s over 13, limiter_loop 99 s over 3, startup 20 s over 3, clamp_startup 9 s over 3, iq 3 s, the drawn core's configuration about 20 s. The total is about 236 CPU-min, over the 200 CPU-min budget, and stands in `signoff/pending`. Five runs took over 10 CPU-min: peak at slow_cold 16.4, rf at slow_cold -16 and -20 dBm 16.0 and 15.2, field at -10 dBm fast_hot loaded 13.4 and rf at -20 dBm typical 12.2. No run held more than 350 MB (`memory_mb`).
+Span. The span row judges the Verilog-A model, which is not built. The rf and peak runs of that clean-clone run (extracted core, PCE into 1 Mohm) already give a span well short of its 8 dB. At typical PCE is 4.68% at -20 dBm, 15.26% at -16, 13.91% at -14, 11.06% at -12 and 7.76% at -10 dBm; 80% of the peak is 12.21%, reached only at -16 and -14 dBm, while -20 and -12 dBm read 31% and 72% of the peak. With PCE falling away from its peak between the points run, the span at typical is at most 6 dB (-19 to -13 dBm). At slow_cold the peak is 14.47% at -14 dBm, -12 dBm reads 83% (rf) and 85% (peak) of it, and -16 and -10 dBm read 62% and 55% (count 5 was selected at -16 dBm), so the span is at most 4 dB. At fast_hot the peak is 12.37% at -16 dBm, -20 dBm reads 81% and -14 dBm 76%, and no point below -20 dBm was run. No point between those listed was run.
+
+CPU of each bench in that run, summed over its runs (`cpu_s`): rf 6,278 s over 18 runs, peak 1,705 s over 3, field 1,700 s over 5, testmode 1,494 s over 3, powerup 392 s, monitor 172 s over 13, limiter_loop 87 s over 3, startup 17 s over 3, clamp_startup 8 s over 3, iq 2 s, the drawn core's configuration a few seconds. The total is 11,856 CPU-s, about 198 CPU-min, within the 200 CPU-min budget. Four runs took over 10 CPU-min, which stands in `signoff/pending`: peak at slow_cold 13.8, rf at slow_cold -16 and -20 dBm 13.7 and 12.7, and field at -10 dBm fast_hot loaded 11.1; rf at -20 dBm typical took 10.0. No run held more than 351 MB (`memory_mb`).
 
 ## Production test
 
