@@ -20,9 +20,9 @@
 + v(xdut.xanalog.xcore.x5)={4.5*step} v(xdut.xanalog.xcore.x6)={5.5*step} v(xdut.xanalog.xcore.x7)={6.5*step}
 
 * The reference starts from a nodeset near its running state, because the operating point with
-* the precharge fails from its zero-current state. tester_present starts in its field state: left
-* free, the operating point latched it high, the shifters raised every force line and count 3 was
-* forced for the whole run.
+* the precharge fails from its zero-current state. The nodeset on tester_present aims at its field
+* state, but the operating point still latches it high (0.52 V at typical), the shifters raise every
+* force line and count 3 is forced, so this start is void for the power-good row.
 .nodeset v(xdut.xanalog.nbias)=0.55 v(xdut.xanalog.pbias)={vstart - 0.75} v(xdut.xanalog.vref)=0.33
 + v(xdut.xanalog.present)=0
 

@@ -84,7 +84,7 @@ First review
      - A power-up from 0 V and the 0.05% escape read figures too early.
      - serious
      - The power-up starts near 0.8 V, windows are at least 1 us, and the escape needs r outside 0 to 1.
-     - tcltest ``settle-3``. ``powerup``, from 0.8 V with the reference running; from 0 V pgood waits for ``ready`` and rises well above 1.1 V, which no bench covers (pending).
+     - tcltest ``settle-3``. ``powerup``, from 0.8 V, is void: its operating point latches ``tester_present`` high and forces count 3. From 0 V pgood waits for ``ready`` and rises well above 1.1 V, which no bench covers (pending).
    * - B5
      - The wcs cap corner detunes the fixed inductor from 0.81 to 0.73 of the power.
      - moderate

@@ -25,7 +25,7 @@ The rectifier core is drawn (`layout/rect_core.tcl`): 18,905 um2, DRC clean in t
 | Output at -10 dBm with no load (rf) | at most 3.0 V | 2.268 to 2.863 V (slow_cold worst), met |
 | Harvest at -12 dBm (field, pgood) | 1 | 1 at every corner, met |
 | Field levels of the shifters at -12 dBm and through the power-up | at most 50 mV | 5.82 mV and 7.28 mV (fast_hot), met |
-| Power-good rise in the whole-macro power-up | 0.9 to 1.1 V | no value: from the 0.8 V start at -16 dBm `vout` fell to 0.735 V in 8 us (typical), so pgood did not rise; missed. The 1.1017 V of the clean-clone run of f3222b4 came from that 0.8 V start with the reference already running (nodeset). From 0 V the reference must start itself and pgood waits for `ready`, so pgood rises well above 1.1 V, which fails (`signoff/pending`) |
+| Power-good rise in the whole-macro power-up | 0.9 to 1.1 V | no value: the 0.8 V start at -16 dBm is void, because its operating point latches `tester_present` high, which forces count 3 (`vout` held at 0.735 V, typical); missed. The 1.1017 V of the clean-clone run of f3222b4 came from that 0.8 V start with the reference already running (nodeset). From 0 V the reference must start itself and pgood waits for `ready`, so pgood rises well above 1.1 V, which fails (`signoff/pending`) |
 | Pad against tap (testmode) | at most 10 mV | no value: the sequence holds each count for 6 us from 0 V, and no count settles in that time; missed, with the settled single counts under Production test |
 | Drift at the pad read (own row, testmode) | at most 0.1 mV/us | 29.3 to 105.7 mV/us in the 6 us holds, missed |
 | Power-good rise, hysteresis, rise with mismatch | | 0.972 to 1.035 V, 102.5 to 116.5 mV, 0.945 to 1.024 V, met |
