@@ -21,8 +21,8 @@
 
 * The reference starts from a nodeset near its running state, because the operating point with
 * the precharge fails from its zero-current state. The nodeset on tester_present aims at its field
-* state, but the operating point still latches it high (0.52 V at typical), the shifters raise every
-* force line and count 3 is forced, so this start is void for the power-good row.
+* state, but the operating point still latches it high, the shifters raise the force lines and
+* count 3 is forced, so this start is void for the power-good row.
 .nodeset v(xdut.xanalog.nbias)=0.55 v(xdut.xanalog.pbias)={vstart - 0.75} v(xdut.xanalog.vref)=0.33
 + v(xdut.xanalog.present)=0
 

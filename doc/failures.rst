@@ -98,7 +98,7 @@ Rectifier and whole-macro benches
 
   At -20 dBm the taps stand at 0.6 to 0.75 V, so the hv bypass switches get about 0.6 V of gate drive, under their threshold, and even 16 um of switch drops several percent at four in series. The chain itself gives only about 0.70 V at ``v3`` at count 3, and forced count 4 reads less, so no bypass network on the present stages reaches 0.8 V at typical. Open.
 - **Control-block arithmetic in the peak bench.** ``pwr()`` and two-argument ``min()`` are numparam functions and do not exist in the ngspice control language, so every first pass of the peak bench failed. The bench now uses ``10^x`` and an ``if``.
-- **The power-up row was read from a warm start.** The powerup deck starts ``vout`` and the chain at 0.8 V with the reference placed at its running state by a nodeset, so its 1.1017 V (powerup, typical, extracted core, clean-clone run of f3222b4) was read with ``ready`` already high, and the miss was put down to a comparator lag of about 0.4 us on the 0.25 V/us ramp. From 0 V the reference must start itself, and pgood waits for ``ready``. In the clean-clone run of bf73108 ``ready`` rose 9.1 to 52.4 us after the output stepped from 0 to 1.2 V (startup), and the -10 dBm field power-ups from 0 V passed 1.1 V after 1.45 and 1.54 us and still held pgood low at 2.25 and 2.20 V when they ended at 7 and 14 us (field, fast_hot, unloaded and loaded). So from 0 V pgood rises well above 1.1 V, which fails, and the comparator lag does not set the miss. No bench runs a power-up from 0 V at -16 dBm. In the same run the 0.8 V start gave no value, with ``vout`` at 0.735 V after 8 us. That run is void, not a fall of ``vout``: its operating point latches ``tester_present`` high, which forces count 3. A probe of the same deck at commit ad211af (typical, extracted core, ``present`` and ``f3`` to ``f7`` saved, 0.2 us) put ``present`` at 0.520 V and ``f3`` and ``f7`` at 0.800 V, the level of ``vout``, at the first time point, so the ``present`` nodeset no longer keeps the operating point off the latched state. The field power-ups from 0 V did not show that state: at -10 dBm (fast_hot) every shifter and ``tester_present`` output stayed within 7.28 mV of its field level once ``vout`` had passed 1.0 V (field, clean-clone run of bf73108); below 1.0 V the field deck does not measure them. Open.
+- **The power-up row was read from a warm start.** The powerup deck starts ``vout`` and the chain at 0.8 V with the reference placed at its running state by a nodeset, so its 1.1017 V (powerup, typical, extracted core, clean-clone run of f3222b4) was read with ``ready`` already high, and the miss was put down to a comparator lag of about 0.4 us on the 0.25 V/us ramp. From 0 V the reference must start itself, and pgood waits for ``ready``. In the clean-clone run of bf73108 ``ready`` rose 9.1 to 52.4 us after the output stepped from 0 to 1.2 V (startup), and the -10 dBm field power-ups from 0 V passed 1.1 V after 1.45 and 1.54 us and still held pgood low at 2.25 and 2.20 V when they ended at 7 and 14 us (field, fast_hot, unloaded and loaded). So from 0 V pgood rises well above 1.1 V, which fails, and the comparator lag does not set the miss. No bench runs a power-up from 0 V at -16 dBm. In the same run the 0.8 V start gave no value, with ``vout`` at 0.735 V after 8 us. That run is void, not a fall of ``vout``: its operating point latches ``tester_present`` high, which forces count 3. A probe of the same deck at commit ad211af (typical, extracted core, ``present``, ``f3`` and ``f7`` saved, 0.2 us) put ``present`` at 0.520 V and ``f3`` and ``f7`` at 0.800 V, the level of ``vout``, at the first time point, so the ``present`` nodeset no longer keeps the operating point off the latched state. The field power-ups from 0 V did not show that state: at -10 dBm (fast_hot) every shifter and ``tester_present`` output stayed within 7.28 mV of its field level once ``vout`` had passed 1.0 V (field, clean-clone run of bf73108); below 1.0 V the field deck does not measure them. Open.
 - **The input range was written as delivered.** The README said that the macro takes -24 to -10 dBm, delivers a harvested output and keeps PCE near its peak over a wide span. At -20 dBm, typical, the output is 0.679 V, under the 0.8 V limit and under the power-good rise of 1.000 V (monitor, typical), and no bench runs below -20 dBm. The rf and peak points of the clean-clone run of bf73108 at typical reach 80% of the 15.26% peak only at -16 and -14 dBm, with -20 and -12 dBm at 31% and 72%, so the span is at most 6 dB there and at most 4 dB at slow_cold, against 8 dB. The README now gives -24 to -10 dBm as the specified range, says that its bottom gives no usable output, and states the span bound. Open, with the output at -20 dBm and the span.
 
 Benches and measurements

@@ -39,7 +39,7 @@ The five select cells drew at most 20.015 nA in the rf runs at typical (-20 dBm)
 
 Span. The span row judges the Verilog-A model, which is not built. The rf and peak runs of that clean-clone run (extracted core, PCE into 1 Mohm) already give a span well short of its 8 dB. At typical PCE is 4.68% at -20 dBm, 15.26% at -16, 13.91% at -14, 11.06% at -12 and 7.76% at -10 dBm; 80% of the peak is 12.21%, reached only at -16 and -14 dBm, while -20 and -12 dBm read 31% and 72% of the peak. With PCE falling away from its peak between the points run, the span at typical is at most 6 dB (-19 to -13 dBm). At slow_cold the peak is 14.47% at -14 dBm, -12 dBm reads 83% (rf) and 85% (peak) of it, and -16 and -10 dBm read 62% and 55% (count 5 was selected at -16 dBm), so the span is at most 4 dB. At fast_hot the peak is 12.37% at -16 dBm, -20 dBm reads 81% and -14 dBm 76%, and no point below -20 dBm was run. No point between those listed was run.
 
-CPU of each bench in that run, summed over its runs (`cpu_s`): rf 6,278 s over 18 runs, peak 1,705 s over 3, field 1,700 s over 5, testmode 1,494 s over 3, powerup 392 s, monitor 172 s over 13, limiter_loop 87 s over 3, startup 17 s over 3, clamp_startup 8 s over 3, iq 2 s, the drawn core's configuration a few seconds. The total is 11,856 CPU-s, about 198 CPU-min, within the 200 CPU-min budget by 2 CPU-min. Four runs took over 10 CPU-min, which stands in `signoff/pending`: peak at slow_cold 13.8, rf at slow_cold -16 and -20 dBm 13.7 and 12.7, and field at -10 dBm fast_hot loaded 11.1; rf at -20 dBm typical took 10.0. No run held more than 351 MB (`memory_mb`). The next clean-clone run, of commit 4de2bae with the same circuits and the same figures, summed 12,774 CPU-s, about 213 CPU-min, with its longest runs at 14.5 CPU-min (rf, slow_cold, -16 dBm) and 14.4 CPU-min (peak, slow_cold), so the total budget is not held from one run to the next.
+CPU of each bench in that run, summed over its runs (`cpu_s`): rf 6,278 s over 18 runs, peak 1,705 s over 3, field 1,700 s over 5, testmode 1,494 s over 3, powerup 392 s, monitor 172 s over 13, limiter_loop 87 s over 3, startup 17 s over 3, clamp_startup 8 s over 3, iq 2 s, the drawn core's configuration a few seconds. The total is 11,856 CPU-s, about 198 CPU-min, within the 200 CPU-min budget by 2 CPU-min. Four runs took over 10 CPU-min, which stands in `signoff/pending`: peak at slow_cold 13.8, rf at slow_cold -16 and -20 dBm 13.7 and 12.7, and field at -10 dBm fast_hot loaded 11.1; rf at -20 dBm typical took 10.0. No run held more than 351 MB (`memory_mb`). The next clean-clone run, of commit 4de2bae with the same circuits and the same figures, summed 12,774 CPU-s, about 213 CPU-min, with its longest runs at 14.5 CPU-min (rf, slow_cold, -16 dBm) and 14.4 CPU-min (peak, slow_cold), so the total budget is not held from one run to the next. The clean-clone run of ad211af summed 227 CPU-min, longest 15.9 CPU-min (peak, slow_cold). On a slower machine the clean-clone run of 0db9c39, same circuits, summed 520 CPU-min over the 47 runs that finished, longest 38.8 CPU-min (testmode, slow_cold), at most 239 MB, and six runs (peak slow_cold, field fast_hot -10 dBm loaded, rf typical -20 dBm, rf slow_cold -16 and -20 dBm, powerup) passed signoff's 30-minute patience and gave no value.
 
 ## Production test
 
