@@ -8,7 +8,7 @@
 .param emf={sqrt(8*50*1e-3*pwr(10, source_dbm/10))}
 * The drive runs at 915 MHz times theta/tan(theta), theta = pi/points. The trapezoidal rule
 * shows a reactance the frequency (2/h)*tan(w*h/2), so every reactance then responds as at 915 MHz.
-.param points=14 drive={915e6*(3.14159265358979/points)/tan(3.14159265358979/points)}
+.param points=8 drive={915e6*(3.14159265358979/points)/tan(3.14159265358979/points)}
 
 * STARTING STATE
 * At -10 dBm and above every node starts at 0 V and stress is taken over the whole power-up.

@@ -6,7 +6,7 @@
 .param emf={sqrt(8*50*1e-3*pwr(10, pin_dbm/10))}
 * The drive runs at 915 MHz times theta/tan(theta), theta = pi/points. The trapezoidal rule
 * shows a reactance the frequency (2/h)*tan(w*h/2), so every reactance then responds as at 915 MHz.
-.param points=14 drive={915e6*(3.14159265358979/points)/tan(3.14159265358979/points)}
+.param points=8 drive={915e6*(3.14159265358979/points)/tan(3.14159265358979/points)}
 
 * PRECHARGE
 * vout and the chain start at 0.8 V, and the operating point settles the monitor there, so the

@@ -2,6 +2,9 @@
 .options num_threads=1 reltol=1e-3
 .options rshunt=1e13
 .param pin_dbm=-16 rload=1e6 forced=0 points=20 gear=0 trtol=7 xmu=0.5 reltol=1e-3 chgtol=1e-14 abstol=1e-12
+* 10 Tohm from every node to ground, as in the rf deck. At slow_cold the operating point of the
+* count 3 precharge dropped it at 10 Tohm, and the study runs there at 1 Tohm, the rf deck's retry.
+.param rshunt=1e13
 .param rshift_low=6k rshift_high=16k
 * With prewarp=1 the drive runs at 915 MHz times theta/tan(theta), theta = pi/points, so that the
 * trapezoidal rule, which maps a frequency w to (2/h)*tan(w*h/2), shows every reactance 915 MHz.
@@ -38,6 +41,7 @@ rload vout 0 {rload}
 
 .csparam use_gear={gear} points_per_cycle={points} vstart_value={vstart} drive_frequency={freq}
 .csparam trtol_value={trtol} xmu_value={xmu} reltol_value={reltol} chgtol_value={chgtol} abstol_value={abstol}
+.csparam rshunt_value={rshunt}
 
 .control
 set num_threads=1
@@ -56,6 +60,8 @@ set value = "$&chgtol_value"
 option chgtol=$value
 set value = "$&abstol_value"
 option abstol=$value
+set value = "$&rshunt_value"
+option rshunt=$value
 
 let period = 1/drive_frequency
 let tstep = period/points_per_cycle

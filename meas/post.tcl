@@ -4,10 +4,10 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 foreach file {waveform harvest stress cpu} { source [file join $root meas $file.tcl] }
 
 namespace eval post {
-    # The RF decks drive at 915 MHz times theta/tan(theta), theta = pi/14, which trapezoidal
-    # integration at 14 points a cycle shows every reactance as 915 MHz. Windows and phasors
-    # take the drive's own period.
-    variable points 14
+    # The RF decks drive at 915 MHz times theta/tan(theta), theta = pi/8, which trapezoidal
+    # integration at 8 points a cycle shows every reactance as 915 MHz. Windows and phasors
+    # take the drive's own period. points is the decks' own parameter of that name.
+    variable points 8
     variable frequency 915e6
     variable period [expr {tan(acos(-1) / $points) / (acos(-1) / $points) / $frequency}]
     variable cstore 5e-12         ;# on-chip storage on vout
