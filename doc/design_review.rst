@@ -156,7 +156,7 @@ A clean clone of the first cut was run as CI runs it (44 minutes on 8 cores, 6 o
    * - V3
      - The 41 runs that finished summed 244 CPU-min, so CI would not finish on 2 cores.
      - serious
-     - Trapezoidal integration at 14 points an RF cycle (integration study), the bench split into ``field``, ``rf`` and ``peak``, 5 pF of storage, a leaner select, and segments of a first pass and a restart.
+     - Trapezoidal integration at 8 points an RF cycle with the prewarped drive (integration study), the bench split into ``field``, ``rf`` and ``peak``, 5 pF of storage, a leaner select, and segments of a first pass and a restart.
      - Every run prints ``cpu_s`` and ``simulated_us``. The README's CPU table.
    * - V4
      - Self-selecting segments of 4 us and forced segments of 3.3 us ended with 1.2 to 19% of drift, so 11 of 12 tap-error runs printed nothing.
@@ -216,8 +216,8 @@ A clean clone of the first cut was run as CI runs it (44 minutes on 8 cores, 6 o
    * - V15
      - Gear at 20 points an RF cycle read the output about 5% low.
      - serious
-     - RF decks set their own method: trapezoidal at 14 points an RF cycle, chosen by the integration study against trapezoidal at 40 points and gear at 80 on the first-cut core. The global gear option is gone. On the present core 14 points read 2.3% high at -16 dBm and 14% high at -20 dBm at forced counts, because the rule warps the drive to 930.7 MHz. The RF decks now drive at 899.59 MHz, which the rule shows as 915 MHz, and read within 0.01% of the same correction at 40 points. The match was centred again on the prewarped drive (50 fF).
-     - The integration study (``make study``), run on both cores; ``signoff/pending``.
+     - RF decks set their own method: trapezoidal at 14 points an RF cycle, chosen by the integration study against trapezoidal at 40 points and gear at 80 on the first-cut core. The global gear option is gone. On the present core 14 points read 2.3% high at -16 dBm and 14% high at -20 dBm at forced counts, because the rule warps the drive to 930.7 MHz. The RF decks drove at 899.59 MHz, which the rule shows as 915 MHz, and read within 0.01% of the same correction at 40 points. The match was centred again on the prewarped drive (50 fF). The decks now run 8 points with the drive prewarped to 867.47 MHz, which read PCE at -20 dBm within 0.86% of the prewarped 40-point reference at every corner.
+     - The integration study (``make study``), run on both cores, and its points of the prewarped drive at every corner.
    * - V16
      - Nothing judged the field power-up or the shifters' field levels.
      - serious
@@ -251,7 +251,7 @@ The changes that the plan made after the first cut were reviewed in turn. Each i
    * - C1
      - The CPU table did not cover the settling that the rows need (about 51 settled RF segments).
      - serious
-     - Segments of a short first pass and a restart from the extrapolated output, trapezoidal integration at 14 points a cycle, 5 pF of storage and a select of about 20 MOS. Windows are never shortened and no row is dropped.
+     - Segments of a short first pass and a restart from the extrapolated output, trapezoidal integration at 8 points a cycle with the prewarped drive, 5 pF of storage and a select of about 20 MOS. Windows are never shortened and no row is dropped.
      - The README's CPU table from one clean-clone run.
    * - C2
      - The PCE and rf capacitance budgets assumed a 2 kohm input, while the first cut presented 3.9 kohm at -16 dBm.

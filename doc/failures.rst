@@ -75,7 +75,7 @@ Rectifier and whole-macro benches
 - **The injection switch detuned the match.** The open switch puts about 56 fF on ``rf`` (106 uA at 0.33 V and 915 MHz), and the match had been centred without it. At -20 dBm, typical, the harvest path then settled on count 3 near 0.6 V. The match capacitor was cut from 10.65 to 8.74 um a side, and the self-selecting segment settles on count 4 at 0.978 V (rf bench, typical).
 - **Match not centred.** The rectifier input was 3.9 kohm at -16 dBm, not the 6 kohm that the 79.3 nH and 300 fF match was drawn for. With the leaner select it reads 4.69 kohm and 0.40 pF (peak bench, typical), still above the 2 kohm aimed at. Open.
 
-- **Whole-macro runs cost about 4 CPU-minutes a simulated microsecond.** The architecture budgeted 1.5. The test path alone adds about 200 kit devices (shifters, stdcell buffers and inverters) that are evaluated at every RF time step even though they are idle in the field. At 30 points an RF cycle a loaded rf run took about 40 CPU-minutes. The benches now use 20 points a cycle, which the architecture allows, and the rf bench has no first pass. The rf bench stayed over its budget of 6 CPU-minutes a run. The integration study, the bench split and the segment restarts that followed are in the integration study and under Benches and measurements below.
+- **Whole-macro runs cost about 4 CPU-minutes a simulated microsecond.** The architecture budgeted 1.5. The test path alone adds about 200 kit devices (shifters, stdcell buffers and inverters) that are evaluated at every RF time step even though they are idle in the field. At 30 points an RF cycle a loaded rf run took about 40 CPU-minutes. The benches then went to 20 points a cycle, which the architecture allows (8 now, with the prewarped drive), and the rf bench had no first pass. The rf bench stayed over its budget of 6 CPU-minutes a run. The integration study, the bench split and the segment restarts that followed are in the integration study and under Benches and measurements below.
 - **XSPICE lowers trtol to 1.** With the controller in the deck, ngspice set ``trtol`` to 1 for the whole circuit and took twice as many time points. Every deck with the macro sets ``xtrtol=7``.
 - **The operating point with a 0.8 V precharge failed at reltol 1e-4.** Gmin and source stepping both failed, and the transient operating point that follows ignores ``.ic``, so the power-up started from 0 V. At ``reltol=1e-3`` the operating point converges with the precharge held.
 - **One-hot forces against a thermometer core.** The core holds every bypass above tap k on when count k is forced, so it needs f_k up to f7 raised. The controller now decodes the forced count as a thermometer code.
@@ -123,6 +123,7 @@ Benches and measurements
 - **The study collapsed on the schematic core.** At -16 dBm the study deck on the schematic fell from 2.0 V to 0.94 V in 5 us at forced count 7, and to 0.97 V self-selecting, while the extracted core held 1.94 V. The match is centred for the extracted core's capacitance at ``rf`` (Drawn core, below). The study now runs on the extracted core.
 - **The match was centred on the warped drive.** Every earlier centring ran at 14 points with the plain drive, so the match was centred near 930.7 MHz, and with the prewarped drive the forced outputs fell to 1.901 V at -16 dBm (count 7) and 0.497 V at -20 dBm (count 3). The match capacitor was stepped from 25 to 66 fF in the study deck (extracted core, typical, prewarped drive at 14 points, commit 5e987dd with the capacitor changed). Both outputs peak at 50 fF (1.957 V and 0.590 V), and the match capacitor is now 50 fF.
 - **-20 dBm restarts lose their operating point.** With the prewarped drive and the 50 fF match, the rf runs at -20 dBm into 1 Mohm were void at typical and fast_hot (commit 365086a, extracted core). At typical the first two passes of the self-selecting segment ran (0.621 to 0.675 V, still climbing), and the restart at 0.6748 V failed gmin and source stepping, so the transient operating point dropped the precharge and the run started at 2.4 mV. The retry from the last window failed the same way. The match does not enter the operating point, so the restart state itself is the cause, with the select gates held at the levels of the last window. Two option sets were tried in the rf deck at typical: more iterations and steps (itl1 500, gminsteps and srcsteps 50) failed the first operating point, and gmin 1e-11 with itl1 500 voided the first restart. The retry of a settling pass now puts each select gate on the rail it is nearer, which keeps the count. That rescued the typical run, which then settled at count 3 and 0.6846 V with 5.61% tap error (rf, typical, -20 dBm, extracted core, commit f3222b4). At fast_hot the restart of the forced count 6 segment still failed with its gates held by the forced count, so gates between the rails are not the only cause. In the clean-clone run of f3222b4 the same failure voided -20 dBm at fast_hot and slow_cold (the first operating point there) and -16 dBm at slow_cold, where forced count 6 fell from 1.49 to 1.00 V within two passes with its gates moving and its restart then failed. The clean-clone run of 3d55321, before the prewarp, had met -16 dBm at slow_cold. A test with the levels of the failing fast_hot restart, run as a bare operating point, failed with 10 Tohm shunts and converged with 1 Tohm, also when the option was set after ``reset``, while moving the pump nodes, the taps or the select gates alone to their earlier levels did not help. A pass that lost its precharge now runs once more with 1 Tohm shunts, the first pass too. In the clean-clone run of 47a8775 every rf run kept its precharge. The slow_cold runs at -20 and -16 dBm then ran to their ends with a forced neighbour unsettled, and cost 21 and 19 CPU-min, which took the whole run to 242 CPU-min.
+- **RF runs outlasted signoff's wait on a slower host.** On an 8-core host where the runs took 3 to 4.5 times their earlier CPU (``monitor`` 12.8 against 2.9 CPU-min in all), the clean-clone runs of 0db9c39 and 4d06060 left six and nine RF runs without a value at signoff's 30-minute wait. ``testmode``, whose rows come last and whose runs start last, ended near CI's two hours, and the landing run of 4d06060 failed after 7003 s. A harvest-path run costs about 92 CPU-s a simulated microsecond alone on that host and about 140 with every core busy; a 0.3 us probe at typical spent 83% of its time in device evaluation, at 3.3 Newton iterations a time point. Fix: 8 points a cycle with the prewarped drive, from the points study (Integration method of the RF decks), at 0.56 of the CPU of 14 points, and the RF benches wait an hour a run. Windows stay at 1 us. Tried and not taken, in scratch runs at typical on the extracted core: ``reltol`` 1e-3 in ``testmode`` halved its time points but moved the mean of ``vout`` over 3.5 to 6.5 us from 0.381 to 0.337 V, so the deck keeps 1e-4; leaving the open test switches (multiplexer, tap boosts, discharge) out of the harvest path cut 21% of the CPU but moved the output by +0.32% at -16 dBm and -0.14% at -20 dBm (fast_hot), so they stay; the KLU solver cut about 10% of a 1.5 us ``testmode`` probe and was not tried on the operating points of the other corners.
 
 Drawn core
 ----------

@@ -1,9 +1,62 @@
 Integration method of the RF decks
 ==================================
 
-Every RF deck (rf, peak, field and powerup) runs trapezoidal integration at 14 points an RF cycle, with the drive prewarped from 915 MHz to 899.59 MHz. The trapezoidal rule with step h responds to a sinusoid of angular frequency w as the circuit would at (2/h) tan(wh/2). At 14 points a cycle that is 1.71% above the drive, so the match and the pump capacitors were simulated as if driven at 930.7 MHz. A drive at 915 MHz times theta/tan(theta), with theta = pi/14, is seen by every reactance at exactly 915 MHz. The step stays at 1/14 of the drive's period. The decks set the frequency and the step from one parameter (``points``), and the segment script takes both from the deck.
+Every RF deck (rf, peak, field and powerup) runs trapezoidal integration at 8 points an RF cycle, with the drive prewarped from 915 MHz to 867.47 MHz. The trapezoidal rule with step h responds to a sinusoid of angular frequency w as the circuit would at (2/h) tan(wh/2). At 14 points a cycle that is 1.71% above the drive, so with the plain drive the match and the pump capacitors were simulated as if driven at 930.7 MHz. A drive at 915 MHz times theta/tan(theta), with theta = pi/points, is seen by every reactance at exactly 915 MHz. The step stays at one of ``points`` parts of the drive's period. The decks set the frequency and the step from that one parameter, and the segment script takes both from the deck.
 
-Prewarping is exact for the fundamental only, and a simulated microsecond holds 1.7% fewer RF cycles. Prewarped runs at 14 and 40 points, whose drives differ by 1.5% and whose harmonics are warped differently, agree within 0.01% (below). The CPU a simulated microsecond is that of the plain drive.
+Prewarping is exact for the fundamental only, and at 8 points a simulated microsecond holds 5.2% fewer RF cycles. The step follows the architecture's rule: the references are prewarped runs at 40 and 80 points, which must agree within 0.2%, and a step is kept when it reads PCE within 1% of them at -20 dBm at all three corners. 8 points meet it, at 0.56 of the CPU of 14 points (Points of the prewarped drive, below). The decks ran 14 points before, and the sections after that one were run at 14 points or with the plain drive.
+
+Points of the prewarped drive
+-----------------------------
+
+The study deck ran at forced count 3 at -20 dBm at every corner and at forced count 7 at -16 dBm at typical, each for 5 us from one precharge, with the mean of ``vout`` over the last microsecond (extracted core, circuits of commit ea25da7, one thread each). The slow_cold runs hold 1 Tohm from every node (``rshunt=1e12``): at 10 Tohm their operating point dropped the count 3 precharge, and ``vout`` started at 33 mV at every step. The runs shared the 8-core machine with up to 20 other runs, so the CPU column compares only roughly. ``make study`` runs the same list one run at a time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Points a cycle
+     - Drive (MHz)
+     - -16 dBm, typical (V)
+     - -20 dBm, typical (V)
+     - -20 dBm, slow_cold (V)
+     - -20 dBm, fast_hot (V)
+     - CPU at -20 dBm, typical (s)
+   * - 8
+     - 867.47
+     - 1.9652
+     - 0.62757
+     - 0.46126
+     - 0.58123
+     - 332
+   * - 10
+     - 884.70
+     - 1.9629
+     - 0.62889
+     - 0.45900
+     - 0.58149
+     - 434
+   * - 14
+     - 899.59
+     - 1.9606
+     - 0.62890
+     - 0.45933
+     - 0.58157
+     - 595
+   * - 40
+     - 913.12
+     - 1.9592
+     - 0.62879
+     - 0.45928
+     - 0.58157
+     - 1628
+   * - 80
+     - 914.53
+     - not run
+     - 0.62879
+     - 0.45928
+     - 0.58158
+     - 3172
+
+The runs are not settled and the load is the same in each, so PCE is taken as the square of the output's ratio. The 80-point references agree with 40 points within 0.002% in output. Against either reference, 8 points read the -20 dBm output 0.19% low at typical, 0.43% high at slow_cold and 0.06% low at fast_hot, so PCE is within 0.39%, 0.86% and 0.12%, inside the rule's 1%; at -16 dBm, typical, against 40 points, the output reads 0.31% high (PCE 0.61%). 10 points read within 0.19% and 14 points within 0.07% in every column. 8 points were taken because CI needs the CPU (Design failures, Benches and measurements). In a scratch rf run at typical, -16 dBm, 8 points settled the self-selecting segment at count 7 and 1.96268 V, 0.26% above the 1.95767 V of the clean-clone run of 4d06060 at 14 points; that run was stopped before its forced segment ended.
 
 Match after the prewarp
 -----------------------
@@ -153,7 +206,7 @@ Settings tried
 - Plain trapezoidal at 14 points (the setting before the prewarp): +2.27% and +13.98%.
 - trtol 1 instead of 7: the error falls to +1.43% and +9.62% at 1.6 to 1.75 times the CPU. At the default of 7 the truncation check never shortened a step (64,059 time points, exactly 14 a cycle), and the points that trtol 1 adds (82,000 to 86,000 in all) leave most of the warping in place.
 - xmu 0.4: the backward-Euler share damps the match and reads the output 30 to 34% low.
-- Prewarped drive at 14 points: within 0.01% of the prewarped reference at both powers, at the same CPU. This is the setting of the RF decks.
+- Prewarped drive at 14 points: within 0.01% of the prewarped reference at both powers, at the same CPU. This was the setting of the RF decks until the points study above.
 
 Effect on the rf deck
 ~~~~~~~~~~~~~~~~~~~~~

@@ -13,7 +13,7 @@ lomtap is a 915 MHz RF-to-DC harvester hard macro on IHP SG13G2, the supply of a
 
 ## Results
 
-The rectifier core is drawn (`layout/rect_core.tcl`): 18,905 um2, DRC clean in the kit's KLayout decks and LVS matched (`signoff run signoff/rect_core.toml`, SIGNOFF PASS). Every bench that holds `rect_core` simulates its extracted netlist. The figures below come from one clean-clone run of `.ci/run` at commit bf73108 on 8 cores (empty HOME, about 30 minutes, the machine otherwise idle), whose `signoff run signoff/lomtap.toml` ended in SIGNOFF OPEN: every row that is not met is listed in `signoff/pending`. The complete table is written to `build/signoff/lomtap/spec/table.md`. The RF decks drive at 899.59 MHz, which trapezoidal integration at 14 points a cycle shows every reactance as 915 MHz (Integration method of the RF decks), and the match is centred on that drive.
+The rectifier core is drawn (`layout/rect_core.tcl`): 18,905 um2, DRC clean in the kit's KLayout decks and LVS matched (`signoff run signoff/rect_core.toml`, SIGNOFF PASS). Every bench that holds `rect_core` simulates its extracted netlist. The figures below come from one clean-clone run of `.ci/run` at commit bf73108 on 8 cores (empty HOME, about 30 minutes, the machine otherwise idle), whose `signoff run signoff/lomtap.toml` ended in SIGNOFF OPEN: every row that is not met is listed in `signoff/pending`. The complete table is written to `build/signoff/lomtap/spec/table.md`. In that run the RF decks drove at 899.59 MHz, which trapezoidal integration at 14 points a cycle shows every reactance as 915 MHz (Integration method of the RF decks), and the match is centred on that drive. They now run 8 points a cycle at 867.47 MHz, which the integration study keeps within 0.86% of PCE at 80 points at -20 dBm.
 
 | Row | Limit | Result (worst, corner) |
 |---|---|---|
