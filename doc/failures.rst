@@ -99,7 +99,7 @@ Rectifier and whole-macro benches
   At -20 dBm the taps stand at 0.6 to 0.75 V, so the hv bypass switches get about 0.6 V of gate drive, under their threshold, and even 16 um of switch drops several percent at four in series. The chain itself gives only about 0.70 V at ``v3`` at count 3, and forced count 4 reads less, so no bypass network on the present stages reaches 0.8 V at typical. Open.
 - **Control-block arithmetic in the peak bench.** ``pwr()`` and two-argument ``min()`` are numparam functions and do not exist in the ngspice control language, so every first pass of the peak bench failed. The bench now uses ``10^x`` and an ``if``.
 - **The power-up row was read from a warm start.** The powerup deck starts ``vout`` and the chain at 0.8 V with the reference placed at its running state by a nodeset, so its 1.1017 V (powerup, typical, extracted core, clean-clone run of f3222b4) was read with ``ready`` already high, and the miss was put down to a comparator lag of about 0.4 us on the 0.25 V/us ramp. From 0 V the reference must start itself, and pgood waits for ``ready``. In the clean-clone run of bf73108 ``ready`` rose 9.1 to 52.4 us after the output stepped from 0 to 1.2 V (startup), and the -10 dBm field power-ups from 0 V passed 1.1 V after 1.45 and 1.54 us and still held pgood low at 2.25 and 2.20 V when they ended at 7 and 14 us (field, fast_hot, unloaded and loaded). So from 0 V pgood rises well above 1.1 V, which fails, and the comparator lag does not set the miss. No bench runs a power-up from 0 V at -16 dBm. In the same run the 0.8 V start gave no value, with ``vout`` at 0.735 V after 8 us. That run is void, not a fall of ``vout``: its operating point latches ``tester_present`` high, which forces count 3. A probe of the same deck at commit ad211af (typical, extracted core, ``present``, ``f3`` and ``f7`` saved, 0.2 us) put ``present`` at 0.520 V and ``f3`` and ``f7`` at 0.800 V, the level of ``vout``, at the first time point, so the ``present`` nodeset no longer keeps the operating point off the latched state. The field power-ups from 0 V did not show that state: at -10 dBm (fast_hot) every shifter and ``tester_present`` output stayed within 7.28 mV of its field level once ``vout`` had passed 1.0 V (field, clean-clone run of bf73108); below 1.0 V the field deck does not measure them. Open.
-- **The input range was written as delivered.** The README said that the macro takes -24 to -10 dBm, delivers a harvested output and keeps PCE near its peak over a wide span. At -20 dBm, typical, the output is 0.679 V, under the 0.8 V limit and under the power-good rise of 1.000 V (monitor, typical), and no bench runs below -20 dBm. The rf and peak points of the clean-clone run of bf73108 at typical reach 80% of the 15.26% peak only at -16 and -14 dBm, with -20 and -12 dBm at 31% and 72%, so the span is at most 6 dB there and at most 4 dB at slow_cold, against 8 dB. The README now gives -24 to -10 dBm as the specified range, says that its bottom gives no usable output, and states the span bound. Open, with the output at -20 dBm and the span.
+- **The input range was written as delivered.** The README said that the macro takes -24 to -10 dBm, delivers a harvested output and keeps PCE near its peak over a wide span. At -20 dBm, typical, the output was 0.679 V in the clean-clone run of bf73108 (0.680 V at 8 points in that of 500f07a), under the 0.8 V limit and under the power-good rise of 1.000 V (monitor, typical), and no bench runs below -20 dBm. The rf and peak points of the clean-clone run of bf73108 at typical reach 80% of the 15.26% peak only at -16 and -14 dBm, with -20 and -12 dBm at 31% and 72%, so the span is at most 6 dB there and at most 4 dB at slow_cold, against 8 dB. The README now gives -24 to -10 dBm as the specified range, says that its bottom gives no usable output, and states the span bound. Open, with the output at -20 dBm and the span.
 
 Benches and measurements
 ------------------------
@@ -123,7 +123,7 @@ Benches and measurements
 - **The study collapsed on the schematic core.** At -16 dBm the study deck on the schematic fell from 2.0 V to 0.94 V in 5 us at forced count 7, and to 0.97 V self-selecting, while the extracted core held 1.94 V. The match is centred for the extracted core's capacitance at ``rf`` (Drawn core, below). The study now runs on the extracted core.
 - **The match was centred on the warped drive.** Every earlier centring ran at 14 points with the plain drive, so the match was centred near 930.7 MHz, and with the prewarped drive the forced outputs fell to 1.901 V at -16 dBm (count 7) and 0.497 V at -20 dBm (count 3). The match capacitor was stepped from 25 to 66 fF in the study deck (extracted core, typical, prewarped drive at 14 points, commit 5e987dd with the capacitor changed). Both outputs peak at 50 fF (1.957 V and 0.590 V), and the match capacitor is now 50 fF.
 - **-20 dBm restarts lose their operating point.** With the prewarped drive and the 50 fF match, the rf runs at -20 dBm into 1 Mohm were void at typical and fast_hot (commit 365086a, extracted core). At typical the first two passes of the self-selecting segment ran (0.621 to 0.675 V, still climbing), and the restart at 0.6748 V failed gmin and source stepping, so the transient operating point dropped the precharge and the run started at 2.4 mV. The retry from the last window failed the same way. The match does not enter the operating point, so the restart state itself is the cause, with the select gates held at the levels of the last window. Two option sets were tried in the rf deck at typical: more iterations and steps (itl1 500, gminsteps and srcsteps 50) failed the first operating point, and gmin 1e-11 with itl1 500 voided the first restart. The retry of a settling pass now puts each select gate on the rail it is nearer, which keeps the count. That rescued the typical run, which then settled at count 3 and 0.6846 V with 5.61% tap error (rf, typical, -20 dBm, extracted core, commit f3222b4). At fast_hot the restart of the forced count 6 segment still failed with its gates held by the forced count, so gates between the rails are not the only cause. In the clean-clone run of f3222b4 the same failure voided -20 dBm at fast_hot and slow_cold (the first operating point there) and -16 dBm at slow_cold, where forced count 6 fell from 1.49 to 1.00 V within two passes with its gates moving and its restart then failed. The clean-clone run of 3d55321, before the prewarp, had met -16 dBm at slow_cold. A test with the levels of the failing fast_hot restart, run as a bare operating point, failed with 10 Tohm shunts and converged with 1 Tohm, also when the option was set after ``reset``, while moving the pump nodes, the taps or the select gates alone to their earlier levels did not help. A pass that lost its precharge now runs once more with 1 Tohm shunts, the first pass too. In the clean-clone run of 47a8775 every rf run kept its precharge. The slow_cold runs at -20 and -16 dBm then ran to their ends with a forced neighbour unsettled, and cost 21 and 19 CPU-min, which took the whole run to 242 CPU-min.
-- **RF runs outlasted signoff's wait on a slower host.** On an 8-core host where the runs took 3 to 4.5 times their earlier CPU (``monitor`` 12.8 against 2.9 CPU-min in all), the clean-clone runs of 0db9c39 and 4d06060 left six and nine RF runs without a value at signoff's 30-minute wait. ``testmode``, whose rows come last and whose runs start last, ended near CI's two hours, and the landing run of 4d06060 failed after 7003 s. A harvest-path run costs about 92 CPU-s a simulated microsecond alone on that host and about 140 with every core busy; a 0.3 us probe at typical spent 83% of its time in device evaluation, at 3.3 Newton iterations a time point. Fix: 8 points a cycle with the prewarped drive, from the points study (Integration method of the RF decks), at 0.56 of the CPU of 14 points, and the RF benches wait an hour a run. Windows stay at 1 us. Tried and not taken, in scratch runs at typical on the extracted core: ``reltol`` 1e-3 in ``testmode`` halved its time points but moved the mean of ``vout`` over 3.5 to 6.5 us from 0.381 to 0.337 V, so the deck keeps 1e-4; leaving the open test switches (multiplexer, tap boosts, discharge) out of the harvest path cut 21% of the CPU but moved the output by +0.32% at -16 dBm and -0.14% at -20 dBm (fast_hot), so they stay; the KLU solver cut about 10% of a 1.5 us ``testmode`` probe and was not tried on the operating points of the other corners.
+- **RF runs outlasted signoff's wait on a slower host.** On an 8-core host where the runs took 3 to 4.5 times their earlier CPU (``monitor`` 12.8 against 2.9 CPU-min in all), the clean-clone runs of 0db9c39 and 4d06060 left six and nine RF runs without a value at signoff's 30-minute wait. ``testmode``, whose rows come last and whose runs start last, ended near CI's two hours, and the landing run of 4d06060 failed after 7003 s. A harvest-path run costs about 92 CPU-s a simulated microsecond alone on that host and about 140 with every core busy; a 0.3 us probe at typical spent 83% of its time in device evaluation, at 3.3 Newton iterations a time point. Fix: 8 points a cycle with the prewarped drive, from the points study (Integration method of the RF decks), at 0.56 of the CPU of 14 points, and the RF benches wait an hour a run. Windows stay at 1 us. At 8 points the -16 dBm segments of rf and peak at slow_cold, at count 5, ended still falling, so peak printed no PCE there (listed). Tried and not taken, in scratch runs at typical on the extracted core: ``reltol`` 1e-3 in ``testmode`` halved its time points but moved the mean of ``vout`` over 3.5 to 6.5 us from 0.381 to 0.337 V, so the deck keeps 1e-4; leaving the open test switches (multiplexer, tap boosts, discharge) out of the harvest path cut 21% of the CPU but moved the output by +0.32% at -16 dBm and -0.14% at -20 dBm (fast_hot), so they stay; the KLU solver cut about 10% of a 1.5 us ``testmode`` probe and was not tried on the operating points of the other corners.
 
 Drawn core
 ----------

@@ -56,7 +56,7 @@ The study deck ran at forced count 3 at -20 dBm at every corner and at forced co
      - 0.58158
      - 3172
 
-The runs are not settled and the load is the same in each, so PCE is taken as the square of the output's ratio. The 80-point references agree with 40 points within 0.002% in output. Against either reference, 8 points read the -20 dBm output 0.19% low at typical, 0.43% high at slow_cold and 0.06% low at fast_hot, so PCE is within 0.39%, 0.86% and 0.12%, inside the rule's 1%; at -16 dBm, typical, against 40 points, the output reads 0.31% high (PCE 0.61%). 10 points read within 0.19% and 14 points within 0.07% in every column. 8 points were taken because CI needs the CPU (Design failures, Benches and measurements). In a scratch rf run at typical, -16 dBm, 8 points settled the self-selecting segment at count 7 and 1.96268 V, 0.26% above the 1.95767 V of the clean-clone run of 4d06060 at 14 points; that run was stopped before its forced segment ended.
+The runs are not settled and the load is the same in each, so PCE is taken as the square of the output's ratio. The 80-point references agree with 40 points within 0.002% in output. Against either reference, 8 points read the -20 dBm output 0.19% low at typical, 0.43% high at slow_cold and 0.06% low at fast_hot, so PCE is within 0.39%, 0.86% and 0.12%, inside the rule's 1%; at -16 dBm, typical, against 40 points, the output reads 0.31% high (PCE 0.61%). 10 points read within 0.19% and 14 points within 0.07% in every column. 8 points were taken because CI needs the CPU (Design failures, Benches and measurements). In the clean-clone run of 500f07a, at 8 points, the rf run at typical, -16 dBm, settled at count 7 and 1.96268 V, 0.26% above the 1.95767 V of the clean-clone run of 4d06060 at 14 points. At slow_cold the -16 dBm segments of rf and peak, at count 5, ended that run still falling, where the clean-clone run of bf73108 at 14 points had settled them (``signoff/pending``).
 
 Match after the prewarp
 -----------------------

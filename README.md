@@ -1,6 +1,6 @@
 # lomtap
 
-lomtap is a 915 MHz RF-to-DC harvester hard macro on IHP SG13G2, the supply of a batteryless sensor chip. Its specified input range is -24 to -10 dBm from a 50 ohm antenna feed over 0 to 70 C, and it delivers a harvested output `vout` with a power-good flag. The output at -20 dBm misses the specification (0.679 V at typical, listed in `signoff/pending`) and at typical already stands under the power-good rise, so the bottom of the range gives no usable output; no bench runs below -20 dBm. Its rectifier has three fixed and four variable full-wave PMOS Dickson stages and selects its own number of stages with the bypass switches Ms3 to Ms6 (Md3 to Md6, which diode-connect the last active device, act only on a count forced in test), to hold PCE near its peak as the input changes. The transistor runs already give a span well short of the specification's 8 dB: at typical, PCE stays at or above 80% of its peak over at most 6 dB (Span, below).
+lomtap is a 915 MHz RF-to-DC harvester hard macro on IHP SG13G2, the supply of a batteryless sensor chip. Its specified input range is -24 to -10 dBm from a 50 ohm antenna feed over 0 to 70 C, and it delivers a harvested output `vout` with a power-good flag. The output at -20 dBm misses the specification (0.680 V at typical, where the sign-off run gives no figure because a forced neighbour did not settle; listed in `signoff/pending`) and at typical already stands under the power-good rise, so the bottom of the range gives no usable output; no bench runs below -20 dBm. Its rectifier has three fixed and four variable full-wave PMOS Dickson stages and selects its own number of stages with the bypass switches Ms3 to Ms6 (Md3 to Md6, which diode-connect the last active device, act only on a count forced in test), to hold PCE near its peak as the input changes. The transistor runs already give a span well short of the specification's 8 dB: at typical, PCE stays at or above 80% of its peak over at most 6 dB (Span, below).
 
 ```
  rf_in --[L, Q 30, off-core]--+-- rf --> rect_core: 3 fixed + 4 variable stages, v1..v7 --> Ms3..Ms6 --> vout --+-- storage 5 pF 
@@ -13,18 +13,18 @@ lomtap is a 915 MHz RF-to-DC harvester hard macro on IHP SG13G2, the supply of a
 
 ## Results
 
-The rectifier core is drawn (`layout/rect_core.tcl`): 18,905 um2, DRC clean in the kit's KLayout decks and LVS matched (`signoff run signoff/rect_core.toml`, SIGNOFF PASS). Every bench that holds `rect_core` simulates its extracted netlist. The figures below come from one clean-clone run of `.ci/run` at commit bf73108 on 8 cores (empty HOME, about 30 minutes, the machine otherwise idle), whose `signoff run signoff/lomtap.toml` ended in SIGNOFF OPEN: every row that is not met is listed in `signoff/pending`. The complete table is written to `build/signoff/lomtap/spec/table.md`. In that run the RF decks drove at 899.59 MHz, which trapezoidal integration at 14 points a cycle shows every reactance as 915 MHz (Integration method of the RF decks), and the match is centred on that drive. They now run 8 points a cycle at 867.47 MHz, which the integration study keeps within 0.86% of PCE at 80 points at -20 dBm.
+The rectifier core is drawn (`layout/rect_core.tcl`): 18,905 um2, DRC clean in the kit's KLayout decks and LVS matched (`signoff run signoff/rect_core.toml`, SIGNOFF PASS). Every bench that holds `rect_core` simulates its extracted netlist. The figures below come from one clean-clone run of `.ci/run` at commit 500f07a on 8 cores (empty HOME, 81 minutes, the machine otherwise idle), whose `signoff run signoff/lomtap.toml` ended in SIGNOFF OPEN: every row that is not met is listed in `signoff/pending`. The complete table is written to `build/signoff/lomtap/spec/table.md`. The RF decks drive at 867.47 MHz, which trapezoidal integration at 8 points a cycle shows every reactance as 915 MHz; the integration study keeps that step within 0.86% of PCE at 80 points at -20 dBm at every corner (Integration method of the RF decks). The match was centred at 14 points on the same correction.
 
 | Row | Limit | Result (worst, corner) |
 |---|---|---|
-| Peak PCE into 1 Mohm (peak, extracted core) | at least 12% | 12.37% (fast_hot) to 15.26% (typical), met |
-| Output at -20 dBm (rf) | at least 0.8 V | 0.679 V (typical, count 3), 1.000 V (fast_hot, count 7), missed; the slow_cold run printed no value, because its self-selecting segment had not settled (4.2% drift) |
-| Tap error at -20, -16, -12 and -10 dBm (rf) | at most 5% | 0.0003 to 0.0005% from -16 to -10 dBm and at -20 dBm fast_hot, 0.90% at -16 dBm slow_cold (count 5), 7.36% at -20 dBm (typical), missed; no value at -20 dBm slow_cold |
+| Peak PCE into 1 Mohm (peak, extracted core) | at least 12% | 12.37% (fast_hot) and 15.34% (typical), met; no value at slow_cold, whose -16 dBm segment was still falling at count 5 after its last pass (listed) |
+| Output at -20 dBm (rf) | at least 0.8 V | no value, missed: at typical the run settled at 0.680 V (count 3), but its forced count 4 had not settled, so the measurement stopped and the run counts as giving none; at slow_cold the self-selecting segment had not settled (7.2% drift), and at fast_hot a forced segment lost its precharge twice, which voids the run |
+| Tap error at -20, -16, -12 and -10 dBm (rf) | at most 5% | 0.0003 to 0.0005% from -16 to -10 dBm; no value at -20 dBm at any corner (at typical the forced count 4 had not settled) nor at -16 dBm slow_cold (count 5, not settled), missed |
 | Tap error at -16 dBm, 3 mismatch samples | at most 5% | 0.0003%, met |
-| Stress through the -10 dBm power-up (field) | at most 100% | 85.7% unloaded (fast_hot), met |
-| Output at -10 dBm with no load (rf) | at most 3.0 V | 2.268 to 2.863 V (slow_cold worst), met |
+| Stress through the -10 dBm power-up (field) | at most 100% | 84.2% unloaded, 80.6% loaded (fast_hot), met |
+| Output at -10 dBm with no load (rf) | at most 3.0 V | 2.269 to 2.863 V (slow_cold worst), met |
 | Harvest at -12 dBm (field, pgood) | 1 | 1 at every corner, met |
-| Field levels of the shifters at -12 dBm and through the power-up | at most 50 mV | 5.82 mV and 7.28 mV (fast_hot), met |
+| Field levels of the shifters at -12 dBm and through the power-up | at most 50 mV | 5.82 mV and 7.23 mV (fast_hot), met |
 | Power-good rise in the whole-macro power-up | 0.9 to 1.1 V | no value: the 0.8 V start at -16 dBm is void, because its operating point latches `tester_present` high, which forces count 3 (`vout` held at 0.735 V, typical); missed. The 1.1017 V of the clean-clone run of f3222b4 came from that 0.8 V start with the reference already running (nodeset). From 0 V the reference must start itself and pgood waits for `ready`, so pgood rises well above 1.1 V, which fails (`signoff/pending`) |
 | Pad against tap (testmode) | at most 10 mV | no value: the sequence holds each count for 6 us from 0 V, and no count settles in that time; missed, with the settled single counts under Production test |
 | Drift at the pad read (own row, testmode) | at most 0.1 mV/us | 29.3 to 105.7 mV/us in the 6 us holds, missed |
@@ -35,11 +35,11 @@ The rectifier core is drawn (`layout/rect_core.tcl`): 18,905 um2, DRC clean in t
 | Start-up clamp peak and current (own rows) | 3.3 V, 30 nA | 3.237 V, 24.0 nA, met |
 | Controller bench failures | 0 | 0, met |
 
-The five select cells drew at most 20.015 nA in the rf runs at typical (-20 dBm), 15 pA over their 20 nA budget (listed), and 6.8 nA at fast_hot, against 40 nA.
+The five select cells drew at most 19.553 nA in the rf runs at typical (-20 dBm), within their 20 nA budget, and 7.6 nA at fast_hot, against 40 nA; the -20 dBm runs at slow_cold and fast_hot gave no value (listed).
 
-Span. The span row judges the Verilog-A model, which is not built. The rf and peak runs of that clean-clone run (extracted core, PCE into 1 Mohm) already give a span well short of its 8 dB. At typical PCE is 4.68% at -20 dBm, 15.26% at -16, 13.91% at -14, 11.06% at -12 and 7.76% at -10 dBm; 80% of the peak is 12.21%, reached only at -16 and -14 dBm, while -20 and -12 dBm read 31% and 72% of the peak. With PCE falling away from its peak between the points run, the span at typical is at most 6 dB (-19 to -13 dBm). At slow_cold the peak is 14.47% at -14 dBm, -12 dBm reads 83% (rf) and 85% (peak) of it, and -16 and -10 dBm read 62% and 55% (count 5 was selected at -16 dBm), so the span is at most 4 dB. At fast_hot the peak is 12.37% at -16 dBm, -20 dBm reads 81% and -14 dBm 76%, and no point below -20 dBm was run. No point between those listed was run.
+Span. The span row judges the Verilog-A model, which is not built. The rf and peak runs of that clean-clone run (extracted core, PCE into 1 Mohm) already give a span well short of its 8 dB. At typical PCE is 4.67% at -20 dBm, 15.34% at -16, 14.01% at -14, 11.09% at -12 and 7.77% at -10 dBm; 80% of the peak is 12.27%, reached only at -16 and -14 dBm, while -20 and -12 dBm read 30% and 72% of the peak. With PCE falling away from its peak between the points run, the span at typical is at most 6 dB (-19 to -13 dBm). At fast_hot the peak is 12.37% at -16 dBm, -14 dBm reads 77% of it and -12 dBm 55%, and the -20 dBm run was void. At slow_cold peak gave no value; rf reads 12.18% at -12 dBm and 7.93% at -10 dBm. At 14 points (clean-clone run of bf73108) the slow_cold span was at most 4 dB. No point between those listed was run.
 
-CPU of each bench in that run, summed over its runs (`cpu_s`): rf 6,278 s over 18 runs, peak 1,705 s over 3, field 1,700 s over 5, testmode 1,494 s over 3, powerup 392 s, monitor 172 s over 13, limiter_loop 87 s over 3, startup 17 s over 3, clamp_startup 8 s over 3, iq 2 s, the drawn core's configuration a few seconds. The total is 11,856 CPU-s, about 198 CPU-min, within the 200 CPU-min budget by 2 CPU-min. Four runs took over 10 CPU-min, which stands in `signoff/pending`: peak at slow_cold 13.8, rf at slow_cold -16 and -20 dBm 13.7 and 12.7, and field at -10 dBm fast_hot loaded 11.1; rf at -20 dBm typical took 10.0. No run held more than 351 MB (`memory_mb`). The next clean-clone run, of commit 4de2bae with the same circuits and the same figures, summed 12,774 CPU-s, about 213 CPU-min, with its longest runs at 14.5 CPU-min (rf, slow_cold, -16 dBm) and 14.4 CPU-min (peak, slow_cold), so the total budget is not held from one run to the next. The clean-clone run of ad211af summed 227 CPU-min, longest 15.9 CPU-min (peak, slow_cold). On a slower machine the clean-clone run of 0db9c39, same circuits, summed 520 CPU-min over the 47 runs that finished, longest 38.8 CPU-min (testmode, slow_cold), at most 239 MB, and six runs (peak slow_cold, field fast_hot -10 dBm loaded, rf typical -20 dBm, rf slow_cold -16 and -20 dBm, powerup) passed signoff's 30-minute patience and gave no value.
+CPU of each bench in that run, summed over its runs (`cpu_s`): rf 13,011 s over the 17 runs that printed it (the void fast_hot -20 dBm run stops before its CPU line), testmode 5,886 s over 3, field 4,295 s over 5, peak 3,965 s over 3, powerup 987 s, monitor 527 s over 13, limiter_loop 304 s over 3, startup 58 s over 3, clamp_startup 23 s over 3, iq 8 s. The total is 29,066 CPU-s, about 484 CPU-min, against the 200 CPU-min budget, and 18 runs took over 10 CPU-min, the longest 33.5 (testmode, slow_cold), 32.8 (peak, slow_cold), 32.4 and 32.2 (testmode) and 32.1 CPU-min (rf, slow_cold, -16 dBm); both stand in `signoff/pending`. No run held more than 239 MB (`memory_mb`). This host runs ngspice about 3 to 4.5 times slower than the one of the clean-clone run of bf73108, which summed about 198 CPU-min at 14 points a cycle; at 14 points the clean-clone runs of 0db9c39 and 4d06060 on this host left six and nine RF runs at signoff's former 30-minute wait without a value, and the landing run of 4d06060 failed after 7003 s. The RF benches now wait an hour a run. The rows of `testmode` come last, so its runs start last: in this run they started 46 minutes in and ended the run.
 
 ## Production test
 
